@@ -1,0 +1,277 @@
+"""Calibration and six DC levels on transistors, with the trim equation's prediction at the same corner.
+
+Run by the sign-off tool as a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST in its own decks
+and works in $SIGNOFF_DIR.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path.cwd()
+LEVELS = [37, 219, 401, 603, 805, 987]
+TCLK = 1 / 2.8e6
+LEVEL_START = 25e-6
+LEVEL_SPAN = 6e-6
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ANALOG_PINS = ("vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3 "
+               "trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd vss")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("DIR", "HEADER", "NETLIST", "VDD", "VREF", "VCM")
+    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise BenchError(f"not set: {', '.join('SIGNOFF_' + name for name in missing)}")
+    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
+
+
+def run_ngspice(folder, name, body):
+    deck = folder / f"{name}.sp"
+    deck.write_text(body)
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|could not find", line)]
+    if done.returncode != 0 or trouble:
+        raise BenchError(f"ngspice failed on {deck}: {trouble[0] if trouble else f'exit code {done.returncode}'}")
+    return text
+
+
+def common_lines(env):
+    return [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
+            f'.include "{ROOT / "spice/funcal_analog.spice"}"']
+
+
+def binary_source(name, node, value, vdd, bits):
+    return [f"v{name}{bit} {node}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(bits)]
+
+
+# calibration and conversions, with the controller in d_cosim
+
+def calibration_deck(env, with_levels):
+    vref = float(env["vref"])
+    end = LEVEL_START + len(LEVELS) * LEVEL_SPAN + 4e-6 if with_levels else LEVEL_START
+    rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_ctrl"', '"funcal_ctrl"')
+    if '"funcal_ctrl"' not in rtl:
+        raise BenchError("benches/funcal_rtl.inc no longer names the cosim build as expected")
+    points = [f"0 {(LEVELS[0] + 0.5) * vref / 1024}"]
+    for index, level in enumerate(LEVELS):
+        start = LEVEL_START + index * LEVEL_SPAN
+        points.append(f"{start + 100e-9} {(level + 0.5) * vref / 1024}")
+        if index + 1 < len(LEVELS):
+            points.append(f"{start + LEVEL_SPAN} {(level + 0.5) * vref / 1024}")
+    lines = ["* funcal calibration and dc levels", *common_lines(env), rtl,
+             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
+             "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
+             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl",
+             f"vinput vin_s 0 pwl({' '.join(points)})",
+             "vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})",
+             "vpd pd_s 0 0",
+             "vcal cal_s 0 pwl(0 0 3u 0 3.002u {vdd})",
+             *[f"v{pin} {pin}_s 0 0" for pin in ("tm0", "tm1", "tc0", "tc1", "tc2", "tc3")],
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}",
+             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(valid) v(busy) v(calok) "
+             + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
+             + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
+             + " ".join(f"v(xdut.trim{bit})" for bit in range(6)),
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def calibration_result(columns, vdd):
+    time = measure.column(columns, "time")
+    falls = measure.edges(time, measure.column(columns, "v(busy)"), vdd / 2, rising=False)
+    rises = measure.edges(time, measure.column(columns, "v(busy)"), vdd / 2, rising=True)
+    if not rises:
+        raise BenchError("busy never rose after cal")
+    ends = [fall for fall in falls if fall > rises[0]]
+    if not ends:
+        raise BenchError("busy never fell: the calibration did not end within the run")
+    settled = ends[0] + TCLK
+    calok = measure.value_at(time, measure.column(columns, "v(calok)"), settled) > vdd / 2
+    cc = measure.code_at(columns, settled, vdd / 2, width=4, prefix="v(xdut.cc")
+    trim = measure.code_at(columns, settled, vdd / 2, width=6, prefix="v(xdut.trim")
+    return {"end": ends[0], "calok": calok, "cc": cc, "trim": trim}
+
+
+def level_codes(columns, vdd, vref):
+    found = measure.conversions(columns, vdd)
+    codes = []
+    for index, level in enumerate(LEVELS):
+        start = LEVEL_START + index * LEVEL_SPAN + 0.5e-6
+        inside = [one for one in found if start <= one["sampled_at"] < start - 0.5e-6 + LEVEL_SPAN]
+        if not inside:
+            raise BenchError(f"no conversion sampled within the level of code {level}")
+        codes.append(inside[-1]["code"])
+    return codes
+
+
+# capacitances at node x, with the analog core's pins held by sources
+
+def forced_deck(env, steps, probes, name):
+    """A transient of funcal_analog with its control pins driven by piecewise-linear sources through its own buffers."""
+    vdd = float(env["vdd"])
+    pins = ["smp", "rstp", "rstx", *(f"dm{bit}" for bit in range(5)), *(f"dl{bit}" for bit in range(6)),
+            *(f"cc{bit}" for bit in range(4)), *(f"trim{bit}" for bit in range(6)), "clk_cmp", "pda"]
+    start = {"rstp": 1, "rstx": 1, "trim5": 1}
+    lines = [f"* funcal {name}", *common_lines(env),
+             "vsupply vdd 0 {}".format(vdd), f"vrefsrc vref_s 0 {env['vref']}", "rref vref_s vref 50",
+             f"vcmsrc vcm_s 0 {env['vcm']}", "rcm vcm_s vcm 50", "rsource vin 0 1k",
+             f"xanalog vin vref vcm cmp {' '.join(pins)} vdd 0 funcal_analog"]
+    for pin in pins:
+        level, points = start.get(pin, 0), [f"0 {start.get(pin, 0) * vdd}"]
+        for when, changes in steps:
+            if pin in changes and changes[pin] != level:
+                points += [f"{when:.9g} {level * vdd}", f"{when + 2e-9:.9g} {changes[pin] * vdd}"]
+                level = changes[pin]
+        lines.append(f"v{pin} {pin} 0 pwl({' '.join(points)})")
+    end = steps[-1][0] + 1e-6
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}",
+              f"wrdata {name}.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lsb_all(level):
+    return {f"dl{bit}": level for bit in range(6)}
+
+
+def code_pins(code):
+    return {f"cc{bit}": code >> bit & 1 for bit in range(4)}
+
+
+def x_capacitance_ratio(env, folder):
+    """The total capacitance at x over the lsb array's 32 units, at cc = 0 and cc = 15, from the step that x takes."""
+    steps = [(0.2e-6, code_pins(0)), (1.0e-6, {"rstx": 0}), (1.5e-6, lsb_all(1)),
+             (3.0e-6, {"rstx": 1, **lsb_all(0)}), (3.2e-6, code_pins(15)), (4.0e-6, {"rstx": 0}), (4.5e-6, lsb_all(1)),
+             (6.0e-6, {"rstx": 1})]
+    run_ngspice(folder, "cx", forced_deck(env, steps, ["v(xanalog.x)", "v(xanalog.bl4)"], "cx"))
+    columns = measure.read_wrdata(folder / "cx.txt")
+    time, x, bottom = measure.column(columns, "time"), measure.column(columns, "v(xanalog.x)"), measure.column(columns, "v(xanalog.bl4)")
+    ratios = []
+    for before, after in ((1.45e-6, 2.5e-6), (4.45e-6, 5.5e-6)):
+        step_x = measure.value_at(time, x, after) - measure.value_at(time, x, before)
+        step_bottom = measure.value_at(time, bottom, after) - measure.value_at(time, bottom, before)
+        if step_x <= 0 or step_bottom <= 0:
+            raise BenchError(f"x or the lsb bottoms did not rise ({step_x:.4g} V, {step_bottom:.4g} V)")
+        ratios.append(step_bottom / step_x)
+    return ratios
+
+
+def residual_at_p(env, folder, code):
+    """The step at p when the whole lsb array goes up and the msb unit of bit 5 goes down, at one cc code."""
+    steps = [(0.2e-6, {**code_pins(code), "dm0": 1}), (1.0e-6, {"rstx": 0}), (1.5e-6, {"rstp": 0}),
+             (2.0e-6, {**lsb_all(1), "dm0": 0}), (3.0e-6, {"rstp": 1, "rstx": 1})]
+    run_ngspice(folder, "residual", forced_deck(env, steps, ["v(xanalog.p)"], "residual"))
+    columns = measure.read_wrdata(folder / "residual.txt")
+    time, p = measure.column(columns, "time"), measure.column(columns, "v(xanalog.p)")
+    return measure.value_at(time, p, 2.9e-6) - measure.value_at(time, p, 1.95e-6)
+
+
+def mim_sizes(netlist):
+    """W and L of the unit (bit 5, on node bm0) and of the bridge (from p to x) in the dac's netlist."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    body = re.search(r"(?ims)^\.subckt\s+funcal_dac\s+(.*?)^\.ends", text)
+    if not body:
+        raise BenchError("the netlist has no .subckt funcal_dac")
+    unit = bridge = None
+    for line in body[1].splitlines():
+        words = line.split()
+        if len(words) < 4 or "cap_mim_m3_1" not in line.lower():
+            continue
+        nodes = {words[1].lower(), words[2].lower()}
+        size = {key.lower(): float(value) for key, value in re.findall(r"\b([WwLl])\s*=\s*([\d.eE+-]+)", line)}
+        if nodes == {"p", "bm0"}:
+            unit = (size["w"], size["l"])
+        elif nodes == {"p", "x"}:
+            bridge = (size["w"], size["l"])
+    if not unit or not bridge:
+        raise BenchError("no unit capacitor on bm0 or no bridge from p to x in funcal_dac")
+    return unit, bridge
+
+
+def mim_values(env, folder, unit, bridge):
+    """The kit's value of each size at this corner, from a small-signal run."""
+    lines = [f'* funcal mim values', f'.include "{env["header"]}"',
+             "vunit u 0 dc 0 ac 1", f"xunit u 0 sky130_fd_pr__cap_mim_m3_1 W={unit[0]} L={unit[1]}",
+             "vbridge b 0 dc 0 ac 1", f"xbridge b 0 sky130_fd_pr__cap_mim_m3_1 W={bridge[0]} L={bridge[1]}",
+             ".control", "ac lin 1 1meg 1meg", "let cu = mag(i(vunit))/(2*pi*1meg)", "let cb = mag(i(vbridge))/(2*pi*1meg)",
+             "print cu cb", ".endc", ".end"]
+    text = run_ngspice(folder, "mim", "\n".join(lines) + "\n")
+    found = dict(re.findall(r"(?m)^\s*(cu|cb)\s*=\s*([\d.eE+-]+)", text))
+    if set(found) != {"cu", "cb"}:
+        raise BenchError("the mim run printed no values")
+    return float(found["cu"]), float(found["cb"])
+
+
+def predicted_code(ratio_zero, ratio_full, unit, bridge):
+    """Code at which 32 C + Cp1 + Cc = 31 Cb, with the capacitance at x (Cb included) from the two steps."""
+    total_zero, total_full = 32 * unit * ratio_zero, 32 * unit * ratio_full
+    step = (total_full - total_zero) / 15
+    if step <= 0:
+        raise BenchError("cc = 15 did not add capacitance at x")
+    cp1 = total_zero - 32 * unit - bridge
+    return (32 * bridge - total_zero) / step, cp1 / unit, step / unit
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--calibrate-only", action="store_true")
+    args = parser.parse_args()
+    try:
+        env = environment()
+        folder = Path(env["dir"])
+        vdd, vref = float(env["vdd"]), float(env["vref"])
+        link = folder / "funcal_ctrl"
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
+
+        run_ngspice(folder, "dc", calibration_deck(env, not args.calibrate_only))
+        columns = measure.read_wrdata(folder / "dc.txt")
+        result = calibration_result(columns, vdd)
+        print(f"cal_done = {int(result['calok'])}")
+        print(f"cal_code = {result['cc']}")
+        print(f"trim_code = {result['trim']}")
+        print(f"cal_end_us = {result['end'] * 1e6:.3f}")
+
+        ratios = x_capacitance_ratio(env, folder)
+        unit, bridge = mim_values(env, folder, *mim_sizes(env["netlist"]))
+        prediction, cp1, step = predicted_code(*ratios, unit, bridge)
+        print(f"unit_ff = {unit * 1e15:.3f}")
+        print(f"cp1_units = {cp1:.3f}")
+        print(f"cc_step_units = {step:.4f}")
+        print(f"cal_pred = {prediction:.3f}")
+        print(f"cal_step_err = {abs(result['cc'] - prediction):.3f}")
+
+        if args.calibrate_only:
+            print(f"residual_p_mv = {residual_at_p(env, folder, result['cc']) * 1e3:.4f}")
+            return 0
+
+        codes = level_codes(columns, vdd, vref)
+        for level, code in zip(LEVELS, codes):
+            print(f"code_{level} = {code}")
+        figures = measure.dc_figures(LEVELS, codes)
+        for name, value in figures.items():
+            print(f"{name} = {value:.3f}")
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

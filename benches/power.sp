@@ -1,0 +1,30 @@
+funcal supply current at 200 ks/s, controller as gates
+.param vdd=1.8 vref=1.2 vcm=0.6
+.param tclk={1/2.8e6} t_from={20*tclk} t_to={48*tclk}
+.include pins.inc
+.include ../spice/funcal_analog.spice
+.include ../spice/funcal.spice
+.include ../build/synth/funcal_ctrl_gates.spice
+xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal
+
+* mid-range input, normal mode
+vinput vin_s 0 {603.5*1.2/1024}
+vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})
+vpd pd_s 0 0
+vcal cal_s 0 0
+vtm0 tm0_s 0 0
+vtm1 tm1_s 0 0
+vtc0 tc0_s 0 0
+vtc1 tc1_s 0 0
+vtc2 tc2_s 0 0
+vtc3 tc3_s 0 0
+
+* two whole frames; vcm may sink, so its magnitude counts
+.tran 1n {t_to}
+.meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
+.meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}
+.meas tran i_cm avg i(vcmsrc) from={t_from} to={t_to}
+.meas tran idd_ua param='(-i_vdd-i_ref+abs(i_cm))*1e6'
+.meas tran iref_ua param='-i_ref*1e6'
+.end

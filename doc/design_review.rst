@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The input pair's random offset (about 3.4 mV sigma) is several times the calibration window of about 1.2 mV, so both Cc searches pin at their ends and the result is 8 whatever Cp1 is.
+     - Serious
+     - A 6-bit offset trim in the preamplifier, found by a binary search with P reset and released, before the Cc searches.
+     - The ``dc`` bench runs the whole calibration on transistors at every corner (no mismatch). The model's mismatch run and the transistor calibration at three mismatch samples are not built yet.
+   * - R2
+     - PD during a search freezes a trial code into the latches; CAL in power-down runs on a stopped comparator and writes an end code over a good one.
+     - Serious
+     - Searches run in working registers and the latches are written once at a complete end. PD, RST_N or a TM change aborts and keeps the old codes. CAL in power-down is held until after the wake count.
+     - Controller tests in Icarus (``tests/test_ctrl.py``): PD during a search, CAL during power-down, RST_N during a search.
+   * - R3
+     - A macro that never wakes gives the same code every frame and passes a bench that compares the first and fourth codes.
+     - Serious
+     - The first valid code is the first VALID within 2 LSB of the code converted before PD, with PD released just after a rising CLK edge.
+     - The ``wake`` bench, and the planted fault ``bias_off_after_pd``, which the ``wake_up`` row must catch.
+   * - R4
+     - At ss and -40 C the standard-Vt transmission gate is nearly off between about 0.7 and 1.05 V, and a bench that only steps to 1.2 V passes.
+     - Serious
+     - lvt devices in the sampling gate and in the VS switches.
+     - The ``sample`` bench steps from 0 V to 0.6, 0.8, 1.0 and 1.2 V at every corner. The crossings run is not built yet.
+   * - R5
+     - R = 4 repeats gives a code sigma of 0.56 step, and R = 15 on transistors would take over 10 minutes a corner.
+     - Serious
+     - R is a parameter, 15 by default. The transistor benches build the controller with R = 1, because a transient has no noise.
+     - Controller tests at R = 1 and R = 15. The model's code sigma against R is not built yet.
+   * - R6
+     - P is driven to about -0.5 V in the guard cycle when the plates return to VSS with P floating.
+     - Minor
+     - rstp and rstx rise at the falling edge of cycle 12, before the plates move. Power-down entry resets P and X before the plates go to VSS.
+     - The controller tests check the order; the ``conv`` bench runs it on transistors.
+   * - R7
+     - X reaches about 1.16 V at code 0 with small Cp1, not the 1.05 V that the plan stated.
+     - Minor
+     - The range of X is stated as 0 to 1.2 V.
+     - Documentation only.
+   * - R8
+     - RST_N silently sets the Cc code to 8.
+     - Minor
+     - RST_N clears CALOK.
+     - Controller tests.
+   * - R9
+     - A skewed TM change from 00 to 11 passes through 01 and copies TCODE into the latches; a TCODE change mid-frame moves Cc while X holds charge.
+     - Minor
+     - TM and TCODE are synchronised, a forced code is taken only after 01 is seen at two frame boundaries, and Cc changes only in the guard cycle.
+     - Controller tests with a skewed 00 to 11 change.
+   * - R10
+     - The power-down budget left out clock power and used the 100 C Liberty.
+     - Minor
+     - Every register but the PD synchroniser is clock-gated in power-down; the budget is made at 125 C.
+     - The ``pd`` bench at ff_hot, with the controller as kit gates. The row is a stretch row and is expected to miss while the controller stays powered.
+   * - R11
+     - The noise budget left out the attenuation at P and the low-capacitance corner.
+     - Minor
+     - The comparator's budget is 200 uV rms at P, and the total is made at ff_hot.
+     - The comparator's .noise estimate (design notes). The ``sndr`` model bench is not built yet.
+   * - R12
+     - The reset switch's injection (about 0.5 mV) uses up the calibration window even without mismatch.
+     - Minor
+     - The trim search releases P exactly as a conversion does, so the trim absorbs the injection, and the A/B pairs cancel what remains.
+     - The ``dc`` bench's calibration on transistors.
+   * - S1
+     - A calibration that fails on transistors (no edge found) keeps code 8, which can lie within one step of a prediction of 7.5, so ``cal_code`` and ``dc_error`` pass on a calibration that never completed.
+     - Serious
+     - The ``dc`` bench prints ``cal_done``, which is 1 only when BUSY falls with CALOK high, and the project's own row ``cal_complete`` requires it at every corner.
+     - The ``cal_complete`` row of ``signoff/funcal.toml``.

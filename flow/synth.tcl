@@ -1,0 +1,27 @@
+yosys -import
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+file mkdir $root/build/synth
+
+yosys read_liberty -lib $liberty
+yosys read_slang $root/rtl/funcal_ctrl.sv --top funcal_ctrl -G REPEATS=15
+yosys hierarchy -check -top funcal_ctrl
+yosys synth -top funcal_ctrl -flatten
+
+# isolation cells of the low-power family stay out of ordinary logic
+yosys dfflibmap -liberty $liberty -dont_use *lpflow*
+yosys abc -liberty $liberty -dont_use *lpflow*
+yosys opt_clean
+yosys setundef -zero
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+yosys splitnets -ports
+yosys opt_clean -purge
+
+# an output that is another net or a port gets a kit buffer, so the spice netlist needs no aliases
+yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X
+yosys opt_clean -purge
+
+yosys check -assert
+yosys tee -o $root/build/synth/funcal_ctrl_stat.txt stat -liberty $liberty
+yosys write_verilog -noattr -noexpr $root/build/synth/funcal_ctrl_gates.v

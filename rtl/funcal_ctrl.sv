@@ -1,0 +1,493 @@
+`timescale 1ns / 1ps
+
+module funcal_ctrl #(
+    parameter int REPEATS = 15
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pd,
+    input  logic       cal,
+    input  logic [1:0] tm,
+    input  logic [3:0] tcode,
+    input  logic       cmp,
+    output logic [9:0] dout,
+    output logic       valid,
+    output logic       busy,
+    output logic       calok,
+    output logic       smp,
+    output logic       rstp,
+    output logic       rstx,
+    output logic [4:0] dm,
+    output logic [5:0] dl,
+    output logic [3:0] cc,
+    output logic [5:0] trim,
+    output logic       clk_cmp,
+    output logic       pda
+);
+
+  localparam int COUNT_WIDTH = $clog2(REPEATS + 1);
+
+  localparam logic [1:0] POWER_RUN = 2'd0;
+  localparam logic [1:0] POWER_PARK = 2'd1;
+  localparam logic [1:0] POWER_SLEEP = 2'd2;
+  localparam logic [1:0] POWER_WAKE = 2'd3;
+
+  localparam logic [1:0] PHASE_CONVERT = 2'd0;
+  localparam logic [1:0] PHASE_TRIM = 2'd1;
+  localparam logic [1:0] PHASE_CC = 2'd2;
+  localparam logic [1:0] PHASE_FINISH = 2'd3;
+
+  localparam logic [1:0] TM_NORMAL = 2'b00;
+  localparam logic [1:0] TM_FORCE = 2'b01;
+  localparam logic [1:0] TM_READBACK = 2'b10;
+  localparam logic [1:0] TM_COMPARE = 2'b11;
+
+  localparam logic [3:0] LAST_CYCLE = 4'd13;
+
+  // reset synchroniser
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // always-clocked: pd synchroniser, power state, cal request
+  logic [1:0] pd_sync;
+  logic       pd_s;
+  logic [1:0] power;
+  logic [2:0] cal_sync;
+  logic       cal_rise;
+  logic       cal_pending;
+  logic       frame_boundary;
+  logic       cal_take;
+
+  assign pd_s = pd_sync[1];
+  assign pda = pd_s;
+  assign cal_rise = cal_sync[1] & ~cal_sync[2];
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      pd_sync <= 2'b00;
+      power   <= POWER_RUN;
+    end else begin
+      pd_sync <= {pd_sync[0], pd};
+      case (power)
+        POWER_RUN:   if (pd_s) power <= POWER_PARK;
+        POWER_PARK:  power <= POWER_SLEEP;
+        POWER_SLEEP: if (!pd_s) power <= POWER_WAKE;
+        default:     power <= pd_s ? POWER_PARK : POWER_RUN;
+      endcase
+    end
+
+  // a request that arrives in power-down waits here for the first frame boundary
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      cal_sync    <= 3'b000;
+      cal_pending <= 1'b0;
+    end else begin
+      cal_sync <= {cal_sync[1:0], cal};
+      if (cal_rise && !busy && !cal_take) cal_pending <= 1'b1;
+      else if (frame_boundary) cal_pending <= 1'b0;
+    end
+
+  // clock gates
+  logic gate_enable;
+  logic gate_enable_latched;
+  logic gclk;
+  logic compare_enable;
+  logic compare_enable_latched;
+
+  assign gate_enable = power != POWER_SLEEP;
+
+  always_latch
+    if (!reset_n) gate_enable_latched <= 1'b1;
+    else if (!clk) gate_enable_latched <= gate_enable;
+
+  assign gclk = clk & gate_enable_latched;
+
+  // the comparator clock is ~clk, so its enable latch is open while clk is high
+  assign compare_enable = power == POWER_RUN && !pd_s;
+
+  always_latch
+    if (!reset_n) compare_enable_latched <= 1'b0;
+    else if (clk) compare_enable_latched <= compare_enable;
+
+  assign clk_cmp = ~clk & compare_enable_latched;
+
+  // gated state
+  logic [1:0]             tm_meta;
+  logic [1:0]             tm_s;
+  logic [3:0]             tcode_meta;
+  logic [3:0]             tcode_s;
+  logic [1:0]             phase;
+  logic [3:0]             cycle;
+  logic [1:0]             frame_mode;
+  logic [9:0]             sar;
+  logic [1:0]             force_count;
+  logic [3:0]             cc_code;
+  logic [5:0]             trim_code;
+  logic [2:0]             bit_index;
+  logic                   polarity;
+  logic [1:0]             step;
+  logic [COUNT_WIDTH-1:0] repeat_count;
+  logic [COUNT_WIDTH-1:0] vote_count;
+  logic [5:0]             trim_work;
+  logic [3:0]             cc_a;
+  logic [3:0]             cc_b;
+  logic [1:0]             trim_seen;
+  logic [1:0]             a_seen;
+  logic [1:0]             b_seen;
+  logic                   aborted;
+  logic                   rstp_early;
+  logic                   rstx_early;
+  logic                   rstp_late;
+  logic                   rstx_late;
+
+  // rising-edge part and falling-edge part of each reset switch
+  assign rstp = rstp_early & rstp_late;
+  assign rstx = rstx_early & rstx_late;
+
+  assign frame_boundary = phase == PHASE_CONVERT && cycle == LAST_CYCLE
+                          && power == POWER_RUN && !pd_s;
+  assign cal_take = frame_boundary && cal_pending && tm_s == TM_NORMAL;
+
+  // decisions
+  logic [COUNT_WIDTH:0] vote_total;
+  logic                 majority;
+  logic                 last_repeat;
+  logic                 keep;
+  logic [9:0]           decided_mask;
+  logic [9:0]           next_sar;
+  logic [5:0]           trim_mask;
+  logic [5:0]           next_trim;
+  logic [3:0]           cc_mask;
+  logic [3:0]           next_cc_a;
+  logic [3:0]           next_cc_b;
+  logic [4:0]           cc_sum;
+  logic [3:0]           cc_mean;
+
+  assign vote_total = vote_count + cmp;
+  assign majority = 2 * int'(vote_total) > REPEATS;
+  assign last_repeat = int'(repeat_count) == REPEATS - 1;
+  assign keep = polarity ? !majority : majority;
+
+  assign decided_mask = 10'b1 << (4'd11 - cycle);
+  assign next_sar = (sar & ~(cmp ? decided_mask : 10'b0)) | (decided_mask >> 1);
+
+  assign trim_mask = 6'b1 << bit_index;
+  assign next_trim = (majority ? trim_work : trim_work & ~trim_mask) | (trim_mask >> 1);
+
+  assign cc_mask = 4'b1 << bit_index;
+  assign next_cc_a = (keep ? cc_a : cc_a & ~cc_mask) | (cc_mask >> 1);
+  assign next_cc_b = (keep ? cc_b : cc_b & ~cc_mask) | (cc_mask >> 1);
+
+  assign cc_sum = cc_a + cc_b + 5'd1;
+  assign cc_mean = cc_sum[4:1];
+
+  // falling-edge part of the reset switches
+  logic rstp_low;
+  logic rstx_low;
+
+  always_comb begin
+    case (phase)
+      PHASE_CONVERT: begin
+        rstp_low = cycle == 4'd0 || cycle >= 4'd12;
+        rstx_low = rstp_low;
+      end
+      PHASE_TRIM: begin
+        rstp_low = step == 2'd1;
+        rstx_low = step == 2'd1;
+      end
+      PHASE_CC: begin
+        rstp_low = step != 2'd1;
+        rstx_low = step == 2'd2;
+      end
+      default: begin
+        rstp_low = 1'b1;
+        rstx_low = 1'b1;
+      end
+    endcase
+    if (pd_s || power != POWER_RUN) begin
+      rstp_low = 1'b1;
+      rstx_low = 1'b1;
+    end
+  end
+
+  always_ff @(negedge gclk or negedge reset_n)
+    if (!reset_n) begin
+      rstp_late <= 1'b1;
+      rstx_late <= 1'b1;
+    end else begin
+      rstp_late <= rstp_low;
+      rstx_late <= rstx_low;
+    end
+
+  always_ff @(posedge gclk or negedge reset_n)
+    if (!reset_n) begin
+      tm_meta      <= 2'b00;
+      tm_s         <= 2'b00;
+      tcode_meta   <= 4'd0;
+      tcode_s      <= 4'd0;
+      phase        <= PHASE_CONVERT;
+      cycle        <= 4'd0;
+      frame_mode   <= TM_NORMAL;
+      sar          <= 10'd0;
+      force_count  <= 2'd0;
+      cc_code      <= 4'd8;
+      trim_code    <= 6'd32;
+      calok        <= 1'b0;
+      busy         <= 1'b0;
+      dout         <= 10'd0;
+      valid        <= 1'b0;
+      smp          <= 1'b1;
+      dm           <= 5'd0;
+      dl           <= 6'd0;
+      cc           <= 4'd8;
+      trim         <= 6'd32;
+      rstp_early   <= 1'b1;
+      rstx_early   <= 1'b1;
+      bit_index    <= 3'd0;
+      polarity     <= 1'b0;
+      step         <= 2'd0;
+      repeat_count <= '0;
+      vote_count   <= '0;
+      trim_work    <= 6'd32;
+      cc_a         <= 4'd8;
+      cc_b         <= 4'd8;
+      trim_seen    <= 2'b00;
+      a_seen       <= 2'b00;
+      b_seen       <= 2'b00;
+      aborted      <= 1'b0;
+    end else begin
+      tm_meta    <= tm;
+      tm_s       <= tm_meta;
+      tcode_meta <= tcode;
+      tcode_s    <= tcode_meta;
+      valid      <= 1'b0;
+      if (tm_s != TM_FORCE) force_count <= 2'd0;
+
+      if (power == POWER_WAKE) begin
+        // first frame after the wake count
+        phase      <= PHASE_CONVERT;
+        cycle      <= 4'd0;
+        frame_mode <= tm_s;
+        smp        <= 1'b1;
+        dm         <= 5'd0;
+        dl         <= 6'd0;
+        rstp_early <= 1'b1;
+        rstx_early <= 1'b1;
+      end else if (power == POWER_PARK) begin
+        // plates to vss one cycle after the resets rose
+        phase      <= PHASE_CONVERT;
+        busy       <= 1'b0;
+        smp        <= 1'b0;
+        dm         <= 5'd0;
+        dl         <= 6'd0;
+        cc         <= cc_code;
+        trim       <= trim_code;
+        rstp_early <= 1'b1;
+        rstx_early <= 1'b1;
+      end else if (pd_s) begin
+        // power-down entry: resets first, plates held, search abandoned
+        phase      <= PHASE_CONVERT;
+        busy       <= 1'b0;
+        rstp_early <= 1'b1;
+        rstx_early <= 1'b1;
+      end else begin
+        case (phase)
+          PHASE_CONVERT: begin
+            case (cycle)
+              4'd0: cycle <= 4'd1;
+
+              4'd1: begin
+                cycle <= 4'd2;
+                smp   <= 1'b0;
+                sar   <= 10'b10_0000_0000;
+                dm    <= 5'b10000;
+                dl    <= 6'd0;
+              end
+
+              4'd12: begin
+                cycle <= LAST_CYCLE;
+                dm    <= 5'd0;
+                dl    <= 6'd0;
+                trim  <= trim_code;
+                if (tm_s == TM_FORCE && force_count == 2'd2) begin
+                  cc_code <= tcode_s;
+                  cc      <= tcode_s;
+                  calok   <= 1'b0;
+                end else begin
+                  cc <= cc_code;
+                end
+              end
+
+              LAST_CYCLE: begin
+                frame_mode <= tm_s;
+                if (tm_s == TM_FORCE && force_count != 2'd2) force_count <= force_count + 2'd1;
+                if (cal_take) begin
+                  phase        <= PHASE_TRIM;
+                  busy         <= 1'b1;
+                  step         <= 2'd0;
+                  bit_index    <= 3'd5;
+                  trim_work    <= 6'b100000;
+                  trim         <= 6'b100000;
+                  repeat_count <= '0;
+                  vote_count   <= '0;
+                  trim_seen    <= 2'b00;
+                  a_seen       <= 2'b00;
+                  b_seen       <= 2'b00;
+                  aborted      <= 1'b0;
+                end else begin
+                  cycle <= 4'd0;
+                  smp   <= 1'b1;
+                end
+              end
+
+              default: begin
+                cycle <= cycle + 4'd1;
+                if (frame_mode == TM_COMPARE) begin
+                  // bit 9 alone stays on the plates until the guard cycle
+                  if (cycle == 4'd2) sar[9] <= !cmp;
+                end else begin
+                  sar <= next_sar;
+                  dm  <= next_sar[9:5];
+                  dl  <= {1'b0, next_sar[4:0]};
+                end
+                if (cycle == 4'd11) begin
+                  valid <= 1'b1;
+                  case (frame_mode)
+                    TM_READBACK: dout <= {trim_code, cc_code};
+                    TM_COMPARE:  dout <= {9'd0, sar[9]};
+                    default:     dout <= next_sar;
+                  endcase
+                end
+              end
+            endcase
+          end
+
+          PHASE_TRIM: begin
+            if (tm_s != TM_NORMAL) begin
+              phase      <= PHASE_FINISH;
+              aborted    <= 1'b1;
+              rstp_early <= 1'b1;
+              rstx_early <= 1'b1;
+            end else if (step == 2'd0) begin
+              step       <= 2'd1;
+              rstp_early <= 1'b0;
+              rstx_early <= 1'b0;
+            end else begin
+              step       <= 2'd0;
+              rstp_early <= 1'b1;
+              rstx_early <= 1'b1;
+              if (last_repeat) begin
+                repeat_count         <= '0;
+                vote_count           <= '0;
+                trim_seen[majority]  <= 1'b1;
+                trim_work            <= next_trim;
+                trim                 <= next_trim;
+                if (bit_index == 3'd0) begin
+                  phase     <= PHASE_CC;
+                  bit_index <= 3'd3;
+                  polarity  <= 1'b0;
+                  cc_a      <= 4'b1000;
+                  cc_b      <= 4'b1000;
+                  cc        <= 4'b1000;
+                  dm        <= 5'b00001;
+                  dl        <= 6'd0;
+                end else begin
+                  bit_index <= bit_index - 3'd1;
+                end
+              end else begin
+                repeat_count <= repeat_count + 1'b1;
+                vote_count   <= vote_total[COUNT_WIDTH-1:0];
+              end
+            end
+          end
+
+          PHASE_CC: begin
+            if (tm_s != TM_NORMAL) begin
+              phase      <= PHASE_FINISH;
+              aborted    <= 1'b1;
+              rstp_early <= 1'b1;
+              rstx_early <= 1'b1;
+            end else begin
+              case (step)
+                2'd0: begin
+                  step       <= 2'd1;
+                  rstx_early <= 1'b0;
+                  // polarity b raises the lsb array while p is still held
+                  if (polarity) dl <= 6'b111111;
+                end
+
+                2'd1: begin
+                  step       <= 2'd2;
+                  rstp_early <= 1'b0;
+                  dm         <= polarity ? 5'b00001 : 5'b00000;
+                  dl         <= polarity ? 6'b000000 : 6'b111111;
+                end
+
+                default: begin
+                  step       <= 2'd0;
+                  rstp_early <= 1'b1;
+                  rstx_early <= 1'b1;
+                  if (!last_repeat) begin
+                    repeat_count <= repeat_count + 1'b1;
+                    vote_count   <= vote_total[COUNT_WIDTH-1:0];
+                    dm           <= polarity ? 5'b00000 : 5'b00001;
+                    dl           <= 6'd0;
+                  end else begin
+                    repeat_count <= '0;
+                    vote_count   <= '0;
+                    if (!polarity) begin
+                      cc_a         <= next_cc_a;
+                      a_seen[keep] <= 1'b1;
+                      polarity     <= 1'b1;
+                      cc           <= cc_b;
+                      dm           <= 5'd0;
+                      dl           <= 6'd0;
+                    end else begin
+                      cc_b         <= next_cc_b;
+                      b_seen[keep] <= 1'b1;
+                      if (bit_index == 3'd0) begin
+                        phase <= PHASE_FINISH;
+                      end else begin
+                        bit_index <= bit_index - 3'd1;
+                        polarity  <= 1'b0;
+                        cc        <= cc_a;
+                        dm        <= 5'b00001;
+                        dl        <= 6'd0;
+                      end
+                    end
+                  end
+                end
+              endcase
+            end
+          end
+
+          default: begin
+            // resets are up since the last edge, so the plates may return
+            phase <= PHASE_CONVERT;
+            cycle <= LAST_CYCLE;
+            busy  <= 1'b0;
+            dm    <= 5'd0;
+            dl    <= 6'd0;
+            if (!aborted && (&trim_seen) && (&a_seen) && (&b_seen)) begin
+              trim_code <= trim_work;
+              cc_code   <= cc_mean;
+              trim      <= trim_work;
+              cc        <= cc_mean;
+              calok     <= 1'b1;
+            end else begin
+              trim <= trim_code;
+              cc   <= cc_code;
+              if (!aborted) calok <= 1'b0;
+            end
+          end
+        endcase
+      end
+    end
+
+endmodule

@@ -1,0 +1,47 @@
+`timescale 1ns / 1ps
+
+module tb_calibrate;
+
+  parameter int REPEATS = 15;
+
+  `include "harness.svh"
+
+  real parasitics[0:5] = '{1.0, 1.0, 1.0, 1.0, 0.3, 2.2};
+  real offsets[0:5] = '{0.0, -6.2e-3, 3.3e-3, 11.7e-3, -2.0e-3, 7.4e-3};
+  integer length;
+  integer code;
+  integer expected;
+
+  initial begin
+    // majority voting is exercised with noise only when there are repeats
+    analog.noise = REPEATS > 1 ? 0.1e-3 : 0.0;
+    start();
+
+    for (int i = 0; i < 6; i++) begin
+      begin_case($sformatf("calibration_cp1_%0.1f_offset_%0.1fmV", parasitics[i], offsets[i] * 1e3));
+      analog.cp1 = parasitics[i];
+      analog.offset = offsets[i];
+      calibrate(length);
+      check(calok, "calok did not rise");
+      check(absolute(cc - ideal_cc(parasitics[i])) <= 1.0,
+            $sformatf("cc %0d, ideal %0.2f", cc, ideal_cc(parasitics[i])));
+      check(absolute(trim - ideal_trim(offsets[i])) <= 1.0,
+            $sformatf("trim %0d, ideal %0.2f", trim, ideal_trim(offsets[i])));
+      check(length >= 36 * REPEATS && length <= 36 * REPEATS + 8,
+            $sformatf("busy for %0d cycles, expected 36 R to 36 R + 8", length));
+      $display("cp1 %0.2f C, offset %0.2f mV: cc %0d (ideal %0.2f), trim %0d (ideal %0.2f), busy %0d cycles",
+               parasitics[i], offsets[i] * 1e3, cc, ideal_cc(parasitics[i]), trim,
+               ideal_trim(offsets[i]), length);
+      end_case();
+    end
+
+    begin_case("conversion_after_calibration");
+    expected = 603;
+    convert((expected + 0.5) * analog.vref / 1024.0, code);
+    check(code >= expected - 1 && code <= expected + 1, $sformatf("code %0d, expected %0d", code, expected));
+    end_case();
+
+    finish_bench();
+  end
+
+endmodule
