@@ -32,10 +32,10 @@ build/cosim/funcal_ctrl: $(RTL)
 
 synth: build/synth/funcal_ctrl_gates.spice
 
-build/synth/funcal_ctrl_gates.spice: rtl/funcal_ctrl.sv flow/synth.ys flow/gates_to_spice.py
+build/synth/funcal_ctrl_gates.spice: rtl/funcal_ctrl.sv flow/synth.tcl flow/gates_to_spice.py
 	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -s flow/synth.ys
-	$(PYTHON) flow/gates_to_spice.py build/synth/funcal_ctrl.v $@
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/gates_to_spice.py --verilog build/synth/funcal_ctrl_gates.v --spice $@
 
 conv: build
 	signoff sim $(CONFIG) conv1 --corner $(corner_name) $(at_temp) --at vin=$(VIN)

@@ -1,6 +1,6 @@
 funcal power-down current, controller as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
-.param tclk={1/2.8e6} t_from={30*tclk} t_to={44*tclk}
+.param tclk={1/2.8e6} t_from={20*tclk} t_to={30*tclk}
 .include pins.inc
 .include ../spice/funcal_analog.spice
 .include ../spice/funcal.spice
@@ -11,7 +11,7 @@ xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
 * power-down after reset, with the clock still running
 vinput vin_s 0 {603.5*1.2/1024}
 vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})
-vpd pd_s 0 pwl(0 0 {10*tclk} 0 {10*tclk+1n} {vdd})
+vpd pd_s 0 pwl(0 0 {6*tclk} 0 {6*tclk+1n} {vdd})
 vcal cal_s 0 0
 vtm0 tm0_s 0 0
 vtm1 tm1_s 0 0

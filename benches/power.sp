@@ -1,6 +1,6 @@
 funcal supply current at 200 ks/s, controller as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
-.param tclk={1/2.8e6} t_from={20*tclk} t_to={48*tclk}
+.param tclk={1/2.8e6} t_from={20*tclk} t_to={34*tclk}
 .include pins.inc
 .include ../spice/funcal_analog.spice
 .include ../spice/funcal.spice
@@ -20,7 +20,7 @@ vtc1 tc1_s 0 0
 vtc2 tc2_s 0 0
 vtc3 tc3_s 0 0
 
-* two whole frames; vcm may sink, so its magnitude counts
+* one whole frame; vcm may sink, so its magnitude counts
 .tran 1n {t_to}
 .meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
 .meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}

@@ -1,6 +1,5 @@
 `timescale 1ns / 1ps
 
-// charge model of the split array and a clocked comparator with offset, trim and noise
 module funcal_analog_model (
     input  logic       clk_cmp,
     input  logic       smp,

@@ -1,5 +1,3 @@
-// shared bench body: controller, charge model, clock and checks
-
 localparam real PERIOD = 1000.0 / 2.8;
 
 logic       clk = 1'b0;

@@ -1,0 +1,58 @@
+# Funcal
+
+Funcal is a 10-bit, 200 kS/s successive-approximation ADC hard macro for SKY130 sensor chips in automotive and industrial parts. It runs from 1.62 to 1.98 V over -40 to 125 C, is built to be duty-cycled, and calibrates its own split-capacitor DAC so that it holds 9 effective bits over that range. Production testers reach it through a test mode on pins.
+
+The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on purpose, so the LSB array always weighs too much. A 4-bit calibration capacitor Cc from the LSB-side node X to ground, in quarter-unit steps, trims it back to exactly one unit. The condition is Cc = 31 Cb - 32 C - Cp1, and the controller finds the code on chip: first a 6-bit offset trim of the comparator, then two interleaved searches over Cc with the test pattern in opposite polarity, so that the comparator's residual offset cancels. Both codes sit in latches that stay powered in power-down, so wake-up does not calibrate again.
+
+```
+ VIN --1k--[sample TG]-- VS --+-- MSB bottoms (16 8 4 2 1 C, Cg) ----- P --+--[preamp + trim > StrongARM > SR]-- cmp
+                              |                                           |           VCM --^
+ VREF, VSS --[bottom-plate switches]-- LSB bottoms (16 8 4 2 1 C, Ct) -- X --Cb (9/8 C)--+
+                                       Cc (8 4 2 1 x C/4) to VSS ------- X
+ [bias, PD] -- VBP, VBN --> preamp tail and trim
+ [controller] <-- cmp ; --> smp, rstp, rstx, dm[4:0], dl[5:0], cc[3:0], trim[5:0], clk_cmp, pda
+```
+
+## Results
+
+Every figure below comes from the schematic: the four leaf cells as transistors with junction areas, the level above with its estimated wire loads, the controller's RTL acting through d_cosim (or its synthesised kit gates where stated). The DAC is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Each figure names the command that made it.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| convert_tt, convert | conversion error, forced code | 2 LSB | 0 | | | `signoff sim signoff/funcal.toml conv --corner tt` |
+| dc_error | six DC levels after calibration, from their line | 2 LSB | 0 | | | `signoff sim signoff/funcal.toml dc --corner tt` |
+| cal_code | calibration code against the trim equation | 1 step | 0.55 (8 against 8.55) | | | same run |
+| cal_complete | BUSY falls with CALOK high | 1 | 1 | | | same run |
+| offset | offset after calibration, reported | | -1 LSB | | | same run |
+| gain_error | gain error after calibration, reported | | 0 LSB | | | same run |
+| sampling_settle | sampling error at the sampling instant | 0.5 LSB | 0.00004 | 0.0065 | 0.0012 | `signoff sim signoff/funcal.toml sample --corner NAME` |
+
+The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+
+## Set-up and use
+
+The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+
+    python3 -m pip install pytest numpy && make build
+    make conv CORNER=tt TEMP=27 VIN=0.4
+
+`make build` netlists the xschem cells, compiles the controller for d_cosim and synthesises it to sky130_fd_sc_hd gates; nothing built is committed. `make conv` prints the code of one transistor-level conversion (`CORNER` is tt, ss or ff, `TEMP` overrides the corner's temperature). `make cal CORNER=ff` runs the calibration on transistors and prints the trim, the Cc code, the code that the trim equation predicts and the residual step at node P.
+
+The project's own tests (measurement code and the controller's Icarus benches) run with
+
+    make test
+
+and the whole sign-off with `make signoff`, which is what CI runs through `.ci/run`.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| `xschem/` | leaf cells: `funcal_sample`, `funcal_dac`, `funcal_comp`, `funcal_bias` |
+| `spice/` | the level above: `funcal_analog` (cells, switch drivers, wire loads) and `funcal` (with the controller's gates) |
+| `rtl/` | the controller `funcal_ctrl` and its d_cosim wrapper |
+| `benches/` | ngspice decks, the `dc` command and the measurement code |
+| `flow/` | synthesis of the controller to kit gates |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code and the controller, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | the review findings and the design notes |

@@ -1,0 +1,36 @@
+# Design notes
+
+Each design failure met while building Funcal, with its cause and its fix. Figures name the run that made them.
+
+## Sampling through the P reset switch at ss_cold
+A 0.8 V input step kicks P up to about 1.21 V through the sampling array, and the minimum reset switch (about 29 kohm at ss_cold) took about 300 ns to pull P back to VCM. The bottom of the 16 C bit was 37 LSB off at 100 ns and 0.54 LSB off at 400 ns after the switch closed. The reset switch stays a minimum standard-Vt device, because an lvt one leaks ten times more at 125 C (188 pA against 19 pA at ff, measured on a lone switch). The sampling gate grew from 1/2 um to 1.5/3 um instead, and the sample bench also prints `top_err_lsb`, the distance of P from VCM at the sampling instant. Run: `signoff sim signoff/funcal.toml sample --corner ss_cold`, giving 0.0065 LSB worst.
+
+## Standard-Vt switches to VS
+With standard-Vt devices in place of the lvt ones in the VS switches, the sample bench read 123 LSB at the 1.0 V step and 12 LSB at 0.8 V at ss_cold, but 0.011 LSB at 1.2 V, where the PMOS alone conducts. This is the failure that the review of the plan predicted for the sampling gate; the lvt switches are kept in both places.
+
+## MIM value against the symbol's formula
+The kit's cap_mim_m3_1 model has no perimeter term and grows W and L by 0.15 um, unlike the formula that the xschem symbol prints. The quarter units of Cc therefore weigh 0.247 C at tt, 0.262 C at the high capacitor corner and 0.232 C at the low one, so the Cc step moves by about 7 % across the capacitor corners. The calibration measures in steps, so only the range of Cc matters; the bench's prediction uses the step measured at the same corner.
+
+## d_cosim vector order
+ngspice's Icarus bridge passes at most 32 bits a port, so the controller's 39-bit output leaves its d_cosim wrapper as two ports. The d_cosim instance lists each vector from its top bit down. The first deck listed the bits from bit 0 up, and every output stayed at 0 while the clock ran; the instance in `benches/funcal_rtl.inc` now lists them from the top bit.
+
+## Bias start-up too slow at ss_cold
+The first start-up circuit sensed the NMOS gate node and stopped its kick before the PMOS side of the beta multiplier conducted, so the bias took 4.5 us to start at ss_cold. The kick is now stopped by a PMOS mirror leg working against a long NMOS, so it stays on until the PMOS side carries current. Start-up to 2 percent of the tail current is now 0.26 us at tt, 0.33 us at ss_cold and 0.22 us at ff_hot (hand runs of the bias bench; `signoff sim signoff/funcal.toml bias --corner tt` gives 0.26 us).
+
+## Power-down leakage of the bias
+The first bias drew 174 nA in power-down at ff_hot: an L = 0.15 um inverter on PD leaked 145 nA and an lvt mirror 24 nA. Static logic in the bias now uses L = 0.5 um and the mirrors and tail are standard-Vt, and power-down current is 0.2 nA at ff_hot.
+
+## Ringing in the start-up measurement
+The replica tail current in the bias bench wobbled by 0.7 % with trapezoidal integration, which rings on a drain capacitance driven by a source, and the 2 percent settling time came out late. The bias bench uses gear integration.
+
+## Preamplifier gain and headroom
+The L = 0.5 um input pair's output resistance (255 kohm) held the gain at 7.7, under the 10 that the noise budget needs. Grounded-gate lvt cascodes raised it to 13.8 at tt, 12.5 at ss_cold and 11.0 at ff_hot. With the pair's body tied to its source, its Vsg was only 0.11 V above threshold at ff_hot; the body is now tied to VDD.
+
+## Trim disturbance and hysteresis in the comparator
+Bleed sinks on VBN were disturbed by 13 mV by a large input step and recovered over about a microsecond, and their ratio drifted across corners because their L differed from the reference's. A local one-unit bleed diode, ratioed by width at the same L, replaced them. An SR latch of NOR gates straight on the StrongARM outputs loaded them by state and showed as hysteresis; isolating inverters and a NAND SR latch fixed it. Latch kickback on the trim's switched nodes made the offset non-monotonic at code 32; a smaller latch input pair (2/0.15 um) and 40 fF MIM capacitors on the preamplifier outputs fixed it. Threshold decks use a 0.02 ns maximum step, because a 1 ns step gave false 3 mV thresholds at ff_hot.
+
+## Open: comparator recovery after a full-scale step
+A decision taken 95 ns after P steps by 0.6 V is wrong at tt and ss_cold (correct at ff_hot), because the preamplifier recovers slowly from overload with its 40 fF output capacitors. In the converter P moves at the rising edge and the comparator evaluates from the falling edge, 178.5 ns later, where the decision is correct at every corner (0.6 ns at tt, 1.3 ns at ss_cold after the clock). The margin is therefore about half a clock period; a faster clock would need more preamplifier current or smaller output capacitors.
+
+## Open: trim step against temperature
+The trim step is 0.48 mV at tt, 0.39 mV at ss_cold and 0.59 mV at ff_hot, so the range is only +/-12.4 mV at ss_cold and the residual after trim (half a step) is 0.29 mV at ff_hot, at the 0.3 mV budget. The input pair's offset sigma is 2.8 mV (Pelgrom estimate, and four seeded tt_mm samples of 5.08, 1.79, -0.16 and -1.26 mV), so the range covers about 4.4 sigma at ss_cold. The model's mismatch run, which will tell the share of samples with both edges found, is not built yet.
