@@ -1,6 +1,6 @@
 funcal power-down current, controller as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
-.param tclk={1/2.8e6} t_from={20*tclk} t_to={30*tclk}
+.param tclk={1/2.8e6} t_from={10*tclk} t_to={20*tclk}
 .include pins.inc
 .include ../spice/funcal_analog.spice
 .include ../spice/funcal.spice
@@ -10,8 +10,8 @@ xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
 
 * power-down after reset, with the clock still running
 vinput vin_s 0 {603.5*1.2/1024}
-vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})
-vpd pd_s 0 pwl(0 0 {6*tclk} 0 {6*tclk+1n} {vdd})
+vrst rst_s 0 pwl(0 0 0.2u 0 0.202u {vdd})
+vpd pd_s 0 pwl(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
 vcal cal_s 0 0
 vtm0 tm0_s 0 0
 vtm1 tm1_s 0 0
@@ -20,6 +20,8 @@ vtc1 tc1_s 0 0
 vtc2 tc2_s 0 0
 vtc3 tc3_s 0 0
 
+* the controller's gates make the matrix large, and klu solves it about twice as fast as the default
+.option klu
 .tran 1n {t_to}
 .meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
 .meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}

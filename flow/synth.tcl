@@ -13,6 +13,12 @@ yosys synth -top funcal_ctrl -flatten
 yosys dfflibmap -liberty $liberty -dont_use *lpflow*
 yosys abc -liberty $liberty -dont_use *lpflow*
 yosys opt_clean
+
+# the gated clock fans out to over a hundred flops and no clock tree is built here,
+# so every clock net gets the kit's strongest clock buffer
+yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/CLK
+yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_16 X:A
+
 yosys setundef -zero
 yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys splitnets -ports

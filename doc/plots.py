@@ -1,0 +1,59 @@
+"""Draws the datasheet's plots from the waveforms of a sign-off run; the PNG files in doc/plots are made by it."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import dc  # noqa: E402
+import measure  # noqa: E402
+
+CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
+
+
+def dc_levels(run, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner, vdd in CORNERS.items():
+        columns = measure.read_wrdata(run / "spec/dc" / corner / "dc.txt")
+        codes = dc.level_codes(columns, vdd, 1.2)
+        axis.plot(dc.LEVELS, [code - level for code, level in zip(codes, dc.LEVELS)], "o-", label=corner)
+    axis.set_xlabel("input (mid-code of)")
+    axis.set_ylabel("code - ideal (LSB)")
+    axis.set_ylim(-2.5, 2.5)
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_title("six DC levels after calibration (schematic)")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(out / "dc_levels.png")
+
+
+def wake(run, out):
+    columns = measure.read_wrdata(run / "spec/wake/ss_cold/wake.txt")
+    time = measure.column(columns, "time")
+    found = measure.conversions(columns, 1.62)
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    axis.plot([t * 1e6 for t in time], [v / 1.62 * 1023 for v in measure.column(columns, "v(pd)")], color="grey", label="PD (scaled)")
+    axis.plot([one["time"] * 1e6 for one in found], [one["code"] for one in found], "o", label="code at VALID")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("code")
+    axis.set_title("wake-up at ss_cold, 1.62 V, -40 C (schematic)")
+    axis.legend(loc="lower left", bbox_to_anchor=(0.0, 0.1))
+    figure.tight_layout()
+    figure.savefig(out / "wake_ss_cold.png")
+
+
+def main():
+    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/funcal"
+    out = ROOT / "doc/plots"
+    out.mkdir(exist_ok=True)
+    dc_levels(run, out)
+    wake(run, out)
+
+
+if __name__ == "__main__":
+    main()

@@ -15,17 +15,23 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-Every figure below comes from the schematic: the four leaf cells as transistors with junction areas, the level above with its estimated wire loads, the controller's RTL acting through d_cosim (or its synthesised kit gates where stated). The DAC is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet. Each figure names the command that made it.
+Every figure below comes from the schematic: the four leaf cells as transistors with junction areas, the level above with its estimated wire loads, and the controller's RTL acting through d_cosim. The DAC is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| convert_tt, convert | conversion error, forced code | 2 LSB | 0 | | | `signoff sim signoff/funcal.toml conv --corner tt` |
-| dc_error | six DC levels after calibration, from their line | 2 LSB | 0 | | | `signoff sim signoff/funcal.toml dc --corner tt` |
-| cal_code | calibration code against the trim equation | 1 step | 0.55 (8 against 8.55) | | | same run |
-| cal_complete | BUSY falls with CALOK high | 1 | 1 | | | same run |
-| offset | offset after calibration, reported | | -1 LSB | | | same run |
-| gain_error | gain error after calibration, reported | | 0 LSB | | | same run |
-| sampling_settle | sampling error at the sampling instant | 0.5 LSB | 0.00004 | 0.0065 | 0.0012 | `signoff sim signoff/funcal.toml sample --corner NAME` |
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| convert_tt, convert | conversion error at codes 341 and 682, forced code 8 | 2 LSB | 0 | 0 | 1 |
+| dc_error | six DC levels after calibration, worst distance from their line | 2 LSB | 0.75 | 0 | 0 |
+| cal_code | calibration code against the trim equation (code found, predicted) | 1 step | 0.55 (8, 8.55) | 0.02 (8, 8.02) | 0.08 (9, 9.08) |
+| cal_complete | BUSY falls with CALOK high after calibration | 1 | 1 | 1 | 1 |
+| offset | offset after calibration, reported | none | -0.53 LSB | 0 | 0 |
+| gain_error | gain error at full scale after calibration, reported | none | -0.28 LSB | 0 | 0 |
+| wake_up | first valid code after power-down release | 7 us | | 5.71 us | |
+| bias_startup | bias tail current within 2 percent after PD release | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
+| sampling_settle | sampling error at the sampling instant, worst of four steps | 0.5 LSB | 0.00004 | 0.0065 | 0.0012 |
+| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | 19.3 uA | | |
+| pd_current (stretch) | power-down current, controller as gates | 1 uA | | | 2.21 uA, missed |
+
+All of these come from one whole run, `signoff run signoff/funcal.toml`, on the schematic, except the two current rows, which come from `signoff sim signoff/funcal.toml power --corner tt` and `signoff sim signoff/funcal.toml pd --corner ff_hot` after their benches were shortened to one frame period. The calibration code was 8 at tt and ss_cold and 9 at ff_hot, with Cp1 at 1.02, 0.88 and 1.21 units and trim codes 30, 31 and 31. The planted fault `bias_off_after_pd` (the start-up switch enabled by the inverted power-down) was caught: the `wake_up` row read 10.1 us, the whole window after the release, because no code came back.
 
 The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 

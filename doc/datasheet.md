@@ -44,13 +44,25 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Figures are from the schematic with estimated wire loads (see the README for the command of each). The DAC is not drawn yet, and the model figures (INL, SNDR) are not built yet; both stand in `signoff/pending`.
+Figures are from the schematic with estimated wire loads, from one whole run of `signoff run signoff/funcal.toml` (the README lists them row by row). The DAC is not drawn yet, and the model figures (INL, SNDR) are not built yet; both stand in `signoff/pending`.
 
-| Quantity | Limit | Typical | Worst seen |
-|---|---|---|---|
-| Conversion error, forced code | 2 LSB | 0 LSB (tt) | |
-| Error from the line after calibration, six DC levels | 2 LSB | 0 LSB (tt) | |
-| Calibration code against the trim equation | 1 step | 0.55 step (tt) | |
-| First valid code after power-down release | 7 us | | 5.71 us (ss_cold) |
-| Bias start-up, 2 percent | 1.5 us | 0.26 us (tt) | |
-| Sampling error at the sampling instant | 0.5 LSB | 0.00004 LSB (tt) | 0.0065 LSB (ss_cold) |
+| Quantity | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Conversion error at codes 341 and 682, forced code | 2 LSB | 0 LSB | 0 LSB | 1 LSB |
+| Error from the line after calibration, six DC levels | 2 LSB | 0.75 LSB | 0 LSB | 0 LSB |
+| Calibration code against the trim equation | 1 step | 0.55 step | 0.02 step | 0.08 step |
+| First valid code after power-down release | 7 us | | 5.71 us | |
+| Bias start-up, 2 percent | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
+| Sampling error at the sampling instant | 0.5 LSB | 0.00004 LSB | 0.0065 LSB | 0.0012 LSB |
+| Supply current with reference charge, 200 kS/s | 100 uA | 19.3 uA | | |
+| Power-down current (stretch) | 1 uA | | | 2.21 uA |
+
+![Six DC levels after calibration](plots/dc_levels.png)
+
+The six DC levels after the calibration on transistors, as codes less the ideal code. At ss_cold the points lie under those of ff_hot, at zero.
+
+![Wake-up](plots/wake_ss_cold.png)
+
+Codes at each VALID around a 20 us power-down at ss_cold, with PD released just after a rising CLK edge. The first code after the release comes 5.71 us later and equals the code before power-down.
+
+The plots are drawn by `doc/plots.py` from the waveforms of that run.
