@@ -34,3 +34,9 @@ A decision taken 95 ns after P steps by 0.6 V is wrong at tt and ss_cold (correc
 
 ## Open: trim step against temperature
 The trim step is 0.48 mV at tt, 0.39 mV at ss_cold and 0.59 mV at ff_hot, so the range is only +/-12.4 mV at ss_cold and the residual after trim (half a step) is 0.29 mV at ff_hot, at the 0.3 mV budget. The input pair's offset sigma is 2.8 mV (Pelgrom estimate, and four seeded tt_mm samples of 5.08, 1.79, -0.16 and -1.26 mV), so the range covers about 4.4 sigma at ss_cold. The model's mismatch run, which will tell the share of samples with both edges found, is not built yet.
+
+## Gate-level benches past their time-out
+The power and power-down benches, with the controller as 683 kit cells, ran 12 to 16 us of transient and had not finished after 30 minutes in the first whole run, with every other bench running beside them. Both now release reset at 0.2 us and measure over one frame period (14 cycles) of free-running conversions or of power-down, and they use ngspice's KLU solver, which took a 5 us stretch of the power bench in 11.4 minutes where the default solver had not finished after 12. With a 60-minute limit, the power bench took 24 minutes and the power-down bench 16 minutes beside each other (`signoff sim signoff/funcal.toml power --corner tt`, 19.3 uA; `signoff sim signoff/funcal.toml pd --corner ff_hot`, 2.21 uA).
+
+## Power-down current above the stretch row
+The power-down bench reads 2.21 uA at ff_hot against the stretch limit of 1 uA. Nearly all of it is leakage of the powered controller's gates; the analog part draws 0.2 nA in its bias. This was expected by the plan, and meeting it needs the controller's supply switched off with only the code latches, the PD synchroniser and the drivers' defaults kept on.
