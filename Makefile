@@ -28,7 +28,7 @@ cosim: build/cosim/funcal_ctrl
 
 build/cosim/funcal_ctrl: $(RTL)
 	mkdir -p build/cosim
-	iverilog -g2012 -P funcal_ctrl_cosim.REPEATS=1 -o $@ $(RTL)
+	iverilog -g2012 -P funcal_ctrl_cosim.REPEATS=1 -s funcal_ctrl_cosim -o $@ $(RTL)
 
 synth: build/synth/funcal_ctrl_gates.spice
 

@@ -57,9 +57,20 @@ def wake(folder, vdd, vref):
     print(f"first_valid_us = {delay * 1e6:.3f}")
 
 
+def power(folder, vdd, vref):
+    columns = measure.read_wrdata(folder / "power.txt")
+    found = measure.conversions(columns, vdd)
+    if not found:
+        raise measure.MeasureError("the gate-level controller strobed no conversion")
+    worst, _ = measure.conversion_error(found, vref)
+    print(f"frame_code = {found[-1]['code']}")
+    if worst > 2:
+        raise measure.MeasureError(f"the gate-level frame converted {worst:.1f} LSB from ideal, so its current is not that of a working frame")
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    actions = {"conv": conv, "one": one, "wake": wake}
+    actions = {"conv": conv, "one": one, "wake": wake, "power": power}
     if mode not in actions:
         print(f"usage: codes.py {'|'.join(actions)}", file=sys.stderr)
         return 2

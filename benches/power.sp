@@ -23,10 +23,17 @@ vtc3 tc3_s 0 0
 * one frame period of free-running conversions; vcm may sink, so its magnitude counts
 * the controller's gates make the matrix large, and klu solves it about twice as fast as the default
 .option klu
-.tran 1n {t_to}
 .meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
 .meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}
 .meas tran i_cm avg i(vcmsrc) from={t_from} to={t_to}
 .meas tran idd_ua param='(-i_vdd-i_ref+abs(i_cm))*1e6'
 .meas tran iref_ua param='-i_ref*1e6'
+
+* the post step checks that the gates really converted in this frame
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 7.15u
+wrdata power.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+.endc
 .end
