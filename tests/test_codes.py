@@ -43,3 +43,20 @@ def test_conv_without_waveform_fails(tmp_path):
 
 def test_unknown_mode_fails(tmp_path):
     assert run_codes("bogus", tmp_path).returncode != 0
+
+
+def power_wave(folder, code):
+    names, rows = strobe_wave([(6e-6, code)], [(0, 603.5 * 1.2 / 1024)])
+    write_wave(folder / "power.txt", names, rows)
+
+
+def test_power_frame_that_converts_passes(tmp_path):
+    power_wave(tmp_path, 604)
+    done = run_codes("power", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "frame_code = 604" in done.stdout
+
+
+def test_power_frame_with_a_wrong_code_fails(tmp_path):
+    power_wave(tmp_path, 1023)
+    assert run_codes("power", tmp_path).returncode != 0

@@ -40,3 +40,12 @@ The power and power-down benches, with the controller as 683 kit cells, ran 12 t
 
 ## Power-down current above the stretch row
 The power-down bench reads 2.21 uA at ff_hot against the stretch limit of 1 uA. Nearly all of it is leakage of the powered controller's gates; the analog part draws 0.2 nA in its bias. This was expected by the plan, and meeting it needs the controller's supply switched off with only the code latches, the PD synchroniser and the drivers' defaults kept on.
+
+## ngspice's Icarus bridge and wide ports
+ivlng passes at most 32 bits a port: a 33-bit output lost bit 0 and a 39-bit one read all zeros. The controller's d_cosim wrapper therefore has one 11-bit input and its 39-bit output split into two ports whose bits follow each other.
+
+## Gate-level controller in ngspice
+The synthesised controller (687 kit cells, 129 flops) first had one and2_0 driving 117 flop clock pins; clkbufmap now puts the kit's clkbuf_16 on every clock net, after the flops' CLK pins are marked as clock sinks. Synthesis had also picked lpflow isolation cells for ordinary logic, which are now excluded. A transistor run of the gate netlist counted wrongly in its second frame at a 0.5 ns maximum time step and correctly at 0.1 ns (at a 50 MHz clock), so the power bench's post step checks that the frame it measures converts within 2 LSB of the ideal code, and fails otherwise. The operating point of the gate netlist takes gmin stepping through the 129 flops, which is part of the power benches' run time.
+
+## Open: controller timing before a clock tree
+OpenSTA on the synthesised netlist at tt, with no clock tree, meets setup, but hold from the ungated clock into the gated one is met by only 0.12 ns, because the gated clock arrives 0.53 ns late. The reset net is one flop driving 132 pins with a 4 ns slew. The stock ORFS flow with clock-tree synthesis and hold repair, which is not built yet, is where both are closed.
