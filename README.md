@@ -28,10 +28,10 @@ Every figure below comes from the schematic: the four leaf cells as transistors 
 | wake_up | first valid code after power-down release | 7 us | | 5.71 us | |
 | bias_startup | bias tail current within 2 percent after PD release | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
 | sampling_settle | sampling error at the sampling instant, worst of four steps | 0.5 LSB | 0.00004 | 0.0065 | 0.0012 |
-| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | 19.3 uA | | |
+| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | open: 19.3 uA over a frame that converted 676 for 603 | | |
 | pd_current (stretch) | power-down current, controller as gates | 1 uA | | | 2.21 uA, missed |
 
-All of these come from one whole run, `signoff run signoff/funcal.toml`, on the schematic, except the two current rows, which come from `signoff sim signoff/funcal.toml power --corner tt` and `signoff sim signoff/funcal.toml pd --corner ff_hot` after their benches were shortened to one frame period. The calibration code was 8 at tt and ss_cold and 9 at ff_hot, with Cp1 at 1.02, 0.88 and 1.21 units and trim codes 30, 31 and 31. The planted fault `bias_off_after_pd` (the start-up switch enabled by the inverted power-down) was caught: the `wake_up` row read 10.1 us, the whole window after the release, because no code came back.
+All of these come from one whole run of `.ci/run` on a clean clone (`signoff run signoff/funcal.toml`), on the schematic. The supply-current row is open: in that run the gate-level controller did not run its frame correctly (see the design notes), so its current is not trusted. The calibration code was 8 at tt and ss_cold and 9 at ff_hot, with Cp1 at 1.02, 0.88 and 1.21 units and trim codes 30, 31 and 31. The planted fault `bias_off_after_pd` (the start-up switch enabled by the inverted power-down) was caught: the `wake_up` row read 10.1 us, the whole window after the release, because no code came back.
 
 The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 

@@ -54,7 +54,7 @@ Figures are from the schematic with estimated wire loads, from one whole run of 
 | First valid code after power-down release | 7 us | | 5.71 us | |
 | Bias start-up, 2 percent | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
 | Sampling error at the sampling instant | 0.5 LSB | 0.00004 LSB | 0.0065 LSB | 0.0012 LSB |
-| Supply current with reference charge, 200 kS/s | 100 uA | 19.3 uA | | |
+| Supply current with reference charge, 200 kS/s | 100 uA | open (19.3 uA over a faulty gate-level frame) | | |
 | Power-down current (stretch) | 1 uA | | | 2.21 uA |
 
 ![Six DC levels after calibration](plots/dc_levels.png)
