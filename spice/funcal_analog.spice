@@ -3,12 +3,14 @@
 + cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd vss
 
 * sampling and reset drivers
+* drive 2 on smp, which reaches every vs switch; the reset switches are single minimum gates
 xsmp smp vss vss vdd vdd smp_a sky130_fd_sc_hd__buf_2
 xsmpb smp vss vss vdd vdd smpb_a sky130_fd_sc_hd__inv_2
 xrstp rstp vss vss vdd vdd rstp_a sky130_fd_sc_hd__buf_1
 xrstx rstx vss vss vdd vdd rstx_a sky130_fd_sc_hd__buf_1
 
 * msb bottom-plate drivers, both sides off while sampling
+* drive 2 for bit 9, whose switches are 2 to 4 times the others
 xmp0 dm0 smpb_a vss vss vdd vdd mp0 sky130_fd_sc_hd__nand2_1
 xmp1 dm1 smpb_a vss vss vdd vdd mp1 sky130_fd_sc_hd__nand2_1
 xmp2 dm2 smpb_a vss vss vdd vdd mp2 sky130_fd_sc_hd__nand2_1
@@ -21,6 +23,7 @@ xmn3 dm3 smp_a vss vss vdd vdd mn3 sky130_fd_sc_hd__nor2_1
 xmn4 dm4 smp_a vss vss vdd vdd mn4 sky130_fd_sc_hd__nor2_2
 
 * lsb bottom-plate drivers
+* each drives the two gates of one plate; drive 2 for bit 4
 xl0 dl0 vss vss vdd vdd lb0 sky130_fd_sc_hd__inv_1
 xl1 dl1 vss vss vdd vdd lb1 sky130_fd_sc_hd__inv_1
 xl2 dl2 vss vss vdd vdd lb2 sky130_fd_sc_hd__inv_1
@@ -29,6 +32,7 @@ xl4 dl4 vss vss vdd vdd lb4 sky130_fd_sc_hd__inv_2
 xl5 dl5 vss vss vdd vdd lb5 sky130_fd_sc_hd__inv_1
 
 * calibration capacitor, trim, comparator clock and power-down
+* drive 2 on the comparator clock for a sharp latch edge; the rest move once a calibration step
 xcc0 cc0 vss vss vdd vdd cc0_a sky130_fd_sc_hd__buf_1
 xcc1 cc1 vss vss vdd vdd cc1_a sky130_fd_sc_hd__buf_1
 xcc2 cc2 vss vss vdd vdd cc2_a sky130_fd_sc_hd__buf_1
