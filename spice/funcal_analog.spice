@@ -10,7 +10,7 @@ xrstp rstp vss vss vdd vdd rstp_a sky130_fd_sc_hd__buf_1
 xrstx rstx vss vss vdd vdd rstx_a sky130_fd_sc_hd__buf_1
 
 * msb bottom-plate drivers, both sides off while sampling
-* drive 2 for bit 9, whose switches are 2 to 4 times the others
+* drive 2 for bit 9, whose switches are twice the next bit's
 xmp0 dm0 smpb_a vss vss vdd vdd mp0 sky130_fd_sc_hd__nand2_1
 xmp1 dm1 smpb_a vss vss vdd vdd mp1 sky130_fd_sc_hd__nand2_1
 xmp2 dm2 smpb_a vss vss vdd vdd mp2 sky130_fd_sc_hd__nand2_1
