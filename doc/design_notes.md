@@ -39,7 +39,7 @@ The trim step is 0.48 mV at tt, 0.39 mV at ss_cold and 0.59 mV at ff_hot, so the
 The power and power-down benches, with the controller as 683 kit cells, ran 12 to 16 us of transient and had not finished after 30 minutes in the first whole run, with every other bench running beside them. Both now release reset at 0.2 us and measure over one frame period (14 cycles) of free-running conversions or of power-down, and they use ngspice's KLU solver, which took a 5 us stretch of the power bench in 11.4 minutes where the default solver had not finished after 12. With a 60-minute limit, the power bench took 24 minutes and the power-down bench 16 minutes beside each other (`signoff sim signoff/funcal.toml power --corner tt`, 19.3 uA; `signoff sim signoff/funcal.toml pd --corner ff_hot`, 2.21 uA).
 
 ## Open: the gate-level frame in the power bench
-In the first `.ci/run` on a clean clone, the power bench's check of its own frame failed: the gate-level controller converted 676 for an input at code 603.5. Its rstp pin fell at 1.43, 2.32, 3.93, 6.07 and 6.79 us, with a 1 ns pulse at 2.32 us, and VALID came only 1.6 us after the last sampling instant instead of 3.75 us, so the frame sequence itself broke. The same RTL through d_cosim converts correctly in every other bench, and the gate netlist passes the controller's Icarus benches with the kit's Verilog models. Two causes remain open: the transient's 1 ns maximum step, at which a shorter gate-level check had also miscounted while a 0.1 ns step ran correctly, or a real race, since hold from the ungated into the gated clock is met by only 0.12 ns before a clock tree is built. The supply-current row stays in `signoff/pending` until a frame converts correctly; the 19.3 uA seen is not a working frame's current.
+In the first `.ci/run` on a clean clone, the power bench's check of its own frame failed: the gate-level controller converted 676 for an input at code 603.5. Its rstp pin fell at 1.43, 2.32, 3.93, 6.07 and 6.79 us, with a 1 ns pulse at 2.32 us, and VALID came only 1.6 us after the last sampling instant instead of 3.75 us, so the frame sequence itself broke. The same RTL through d_cosim converts correctly in every other bench, and the gate netlist passes the controller's Icarus benches with the kit's Verilog models. Two causes remain open: the transient's 1 ns maximum step, at which a shorter gate-level check had also miscounted while a 0.1 ns step ran correctly, or a real race, since hold from the ungated into the gated clock is met by only 0.12 ns before a clock tree is built. The supply-current row stays in `signoff/pending` until a frame converts correctly; the 19.3 uA seen is not a working frame's current. A rerun of the same deck with a 0.1 ns maximum step was ended after 60 minutes of CPU time without finishing, so a fine step alone is too slow for CI. A fix will need either a clock tree and hold repair on the netlist, or a shorter gate-level run that starts from the operating point with `uic`.
 
 ## Power-down current above the stretch row
 The power-down bench reads 2.21 uA at ff_hot against the stretch limit of 1 uA. Nearly all of it is leakage of the powered controller's gates; the analog part draws 0.2 nA in its bias. This was expected by the plan, and meeting it needs the controller's supply switched off with only the code latches, the PD synchroniser and the drivers' defaults kept on.
