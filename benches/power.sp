@@ -1,6 +1,6 @@
 funcal supply current at 200 ks/s, controller as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
-.param tclk={1/2.8e6} t_from={6*tclk} t_to={20*tclk}
+.param tclk={1/2.8e6}
 .include pins.inc
 .include ../spice/funcal_analog.spice
 .include ../spice/funcal.spice
@@ -20,20 +20,23 @@ vtc1 tc1_s 0 0
 vtc2 tc2_s 0 0
 vtc3 tc3_s 0 0
 
-* one frame period of free-running conversions; vcm may sink, so its magnitude counts
 * the controller's gates make the matrix large, and klu solves it about twice as fast as the default
 .option klu
-.meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
-.meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}
-.meas tran i_cm avg i(vcmsrc) from={t_from} to={t_to}
-.meas tran idd_ua param='(-i_vdd-i_ref+abs(i_cm))*1e6'
-.meas tran iref_ua param='-i_ref*1e6'
 
+* one frame period of free-running conversions, cycles 6 to 20; vcm may sink, so its magnitude counts
+* the measures run here, because dot measures ran twice around this control block and the second pass failed
 * the post step checks that the gates really converted in this frame
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 7.15u
+meas tran i_vdd avg i(vsupply) from=2.142857u to=7.142857u
+meas tran i_ref avg i(vrefsrc) from=2.142857u to=7.142857u
+meas tran i_cm avg i(vcmsrc) from=2.142857u to=7.142857u
+let idd = (-i_vdd - i_ref + abs(i_cm)) * 1e6
+let iref = -i_ref * 1e6
+echo "idd_ua = $&idd"
+echo "iref_ua = $&iref"
 wrdata power.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -52,3 +52,6 @@ The synthesised controller (687 kit cells, 129 flops) first had one and2_0 drivi
 
 ## Open: controller timing before a clock tree
 OpenSTA on the synthesised netlist at tt, with no clock tree, meets setup, but hold from the ungated clock into the gated one is met by only 0.12 ns, because the gated clock arrives 0.53 ns late. The reset net is one flop driving 132 pins with a 4 ns slew. The stock ORFS flow with clock-tree synthesis and hold repair, which is not built yet, is where both are closed.
+
+## Power bench measures evaluated twice
+With the transient in a control block, ngspice evaluated the power bench's dot measures twice, and the second pass of the `idd_ua` parameter measure failed after its first value had been substituted, so the log held both 19.26 and "failed". The measures now run as control-block commands after the transient, and a shortened run of the same deck printed each figure once. The whole bench has not been rerun since this change.
