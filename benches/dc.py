@@ -5,7 +5,6 @@ and works in $SIGNOFF_DIR.
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -21,8 +20,6 @@ TCLK = 1 / 2.8e6
 LEVEL_START = 25e-6
 LEVEL_SPAN = 6e-6
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-ANALOG_PINS = ("vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3 "
-               "trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd vss")
 
 
 class BenchError(Exception):

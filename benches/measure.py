@@ -1,6 +1,5 @@
 """Turn ngspice waveforms of the macro's pins into codes, errors and times."""
 
-import math
 from pathlib import Path
 
 
@@ -138,21 +137,3 @@ def dc_figures(ideal, codes, full_scale=1024):
     offset, slope = line_fit(ideal, codes)
     worst = max(abs(y - (offset + slope * x)) for x, y in zip(ideal, codes))
     return {"err_lsb": worst, "offset_lsb": offset, "gain_err_lsb": (slope - 1) * full_scale}
-
-
-def settle_time(time, values, start, tolerance):
-    """Time after start from which values stay within tolerance of their last sample."""
-    final = values[-1]
-    last_out = None
-    for when, value in zip(time, values):
-        if when >= start and abs(value - final) > tolerance * abs(final):
-            last_out = when
-    if last_out is None:
-        return 0.0
-    return last_out - start
-
-
-def finite(value, name):
-    if value is None or isinstance(value, float) and math.isnan(value):
-        raise MeasureError(f"{name} was not measured")
-    return value
