@@ -5,46 +5,66 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=VIN}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=VS}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=SMP}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VSS}
-T {inverter} 0 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -40 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+N -440 -240 -120 -240 {lab=SMP}
+N -120 -320 -120 -240 {lab=SMP}
+N -120 -240 -120 -160 {lab=SMP}
+N -80 -290 -80 -240 {lab=SMPN}
+N -80 -240 -80 -190 {lab=SMPN}
+N -80 -240 400 -240 {lab=SMPN}
+N 400 -240 760 -240 {lab=SMPN}
+N 720 -40 760 -40 {lab=SMPN}
+N 760 -240 760 -40 {lab=SMPN}
+N -440 -420 -80 -420 {lab=VDD}
+N -80 -420 -80 -350 {lab=VDD}
+N -80 -420 20 -420 {lab=VDD}
+N -80 -320 20 -320 {lab=VDD}
+N 20 -420 20 -320 {lab=VDD}
+N 600 -40 680 -40 {lab=VDD}
+N -440 -100 320 -100 {lab=VIN}
+N 320 -100 320 -70 {lab=VIN}
+N 320 -100 680 -100 {lab=VIN}
+N 680 -100 680 -70 {lab=VIN}
+N 320 -10 320 60 {lab=VS}
+N 320 60 680 60 {lab=VS}
+N 680 -10 680 60 {lab=VS}
+N 680 60 960 60 {lab=VS}
+N -80 -160 20 -160 {lab=VSS}
+N -80 -130 -80 -120 {lab=VSS}
+N 320 -40 400 -40 {lab=VSS}
+C {ipin.sym} -440 -100 0 0 {name=p1 lab=VIN}
+C {iopin.sym} 960 60 0 0 {name=p2 lab=VS}
+C {ipin.sym} -440 -240 0 0 {name=p3 lab=SMP}
+C {iopin.sym} -440 -420 0 1 {name=p4 lab=VDD}
+C {iopin.sym} -440 200 0 1 {name=p5 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -320 0 0 {name=M1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -20 -40 0 0 {name=l1 lab=SMP}
-C {lab_pin.sym} 20 -10 2 0 {name=l2 lab=SMPN}
-C {lab_pin.sym} 20 -70 2 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 -40 2 0 {name=l4 lab=VDD}
-T {drives one small gate; 2x for pmos mobility} 60 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -100 -160 0 0 {name=M2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} -20 100 0 0 {name=l5 lab=SMP}
-C {lab_pin.sym} 20 70 2 0 {name=l6 lab=SMPN}
-C {lab_pin.sym} 20 130 2 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 100 2 0 {name=l8 lab=VSS}
-T {minimum} 60 80 0 0 0.2 0.2 {}
-T {transmission gate} 600 -140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -40 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 20 -160 2 0 {name=l1 lab=VSS}
+C {lab_pin.sym} -80 -120 0 0 {name=l2 lab=VSS}
+C {lab_wire.sym} 400 -240 0 0 {name=l3 lab=SMPN}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -40 0 0 {name=M3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 -40 0 0 {name=l9 lab=SMP}
-C {lab_pin.sym} 620 -70 2 0 {name=l10 lab=VIN}
-C {lab_pin.sym} 620 -10 2 0 {name=l11 lab=VS}
-C {lab_pin.sym} 620 -40 2 0 {name=l12 lab=VSS}
-T {lvt; with the vs switches, worst tau 16 ns at 0.85 v, ss -40 c} 660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=M4 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -40 0 1 {name=M4 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 580 100 0 0 {name=l13 lab=SMPN}
-C {lab_pin.sym} 620 130 2 0 {name=l14 lab=VS}
-C {lab_pin.sym} 620 70 2 0 {name=l15 lab=VIN}
-C {lab_pin.sym} 620 100 2 0 {name=l16 lab=VDD}
-T {lvt, 2x the nmos for the weaker pmos} 660 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 -40 0 0 {name=l4 lab=SMP}
+C {lab_pin.sym} 400 -40 2 0 {name=l5 lab=VSS}
+C {lab_pin.sym} 600 -40 0 0 {name=l6 lab=VDD}
+T {inverter} -200 -380 0 0 0.3 0.3 {}
+T {drives one small gate; 2x
+for pmos mobility} 40 -350 0 0 0.2 0.2 {}
+T {minimum} 40 -140 0 0 0.2 0.2 {}
+T {transmission gate} 380 -160 0 0 0.3 0.3 {}
+T {lvt; with the vs switches,
+worst tau 16 ns at 0.85 v,
+ss -40 c} 120 0 0 0 0.2 0.2 {}
+T {lvt, 2x the nmos for
+the weaker pmos} 780 -20 0 0 0.2 0.2 {}
