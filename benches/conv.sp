@@ -25,6 +25,6 @@ vtc3 tc3_s 0 {vdd*floor(tcode/8)}
 set wr_singlescale
 set wr_vecnames
 tran 1n 32u
-wrdata conv.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata conv.txt v(vin_s) v(xdut.rstp) v(xdut.xanalog.x) v(xdut.xanalog.p) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -59,7 +59,7 @@ def binary_source(name, node, value, vdd, bits):
 
 # calibration and conversions, with the controller in d_cosim
 
-def calibration_deck(env, with_levels):
+def calibration_deck(env, with_levels, bridge, unit):
     vref = float(env["vref"])
     end = LEVEL_START + len(LEVELS) * LEVEL_SPAN + 4e-6 if with_levels else LEVEL_START
     rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_ctrl"', '"funcal_ctrl"')
@@ -81,10 +81,12 @@ def calibration_deck(env, with_levels):
              "vcal cal_s 0 pwl(0 0 3u 0 3.002u {vdd})",
              *[f"v{pin} {pin}_s 0 0" for pin in ("tm0", "tm1", "tc0", "tc1", "tc2", "tc3")],
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}",
-             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(valid) v(busy) v(calok) "
+             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(xdut.rstx) v(xdut.xanalog.x) v(xdut.xanalog.bl4) v(xdut.xanalog.bl5) "
+             "v(valid) v(busy) v(calok) "
              + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
              + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
              + " ".join(f"v(xdut.trim{bit})" for bit in range(6)),
+             f"print {device_capacitance(bridge)} {device_capacitance(unit)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -105,16 +107,9 @@ def calibration_result(columns, vdd):
     return {"end": ends[0], "calok": calok, "cc": cc, "trim": trim}
 
 
-def level_codes(columns, vdd, vref):
-    found = measure.conversions(columns, vdd)
-    codes = []
-    for index, level in enumerate(LEVELS):
-        start = LEVEL_START + index * LEVEL_SPAN + 0.5e-6
-        inside = [one for one in found if start <= one["sampled_at"] < start - 0.5e-6 + LEVEL_SPAN]
-        if not inside:
-            raise BenchError(f"no conversion sampled within the level of code {level}")
-        codes.append(inside[-1]["code"])
-    return codes
+def level_codes(columns, vdd):
+    windows = [(LEVEL_START + index * LEVEL_SPAN, LEVEL_START + (index + 1) * LEVEL_SPAN) for index in range(len(LEVELS))]
+    return measure.codes_in_windows(measure.conversions(columns, vdd), windows)
 
 
 # capacitances at node x, with the analog core's pins held by sources
@@ -150,24 +145,6 @@ def code_pins(code):
     return {f"cc{bit}": code >> bit & 1 for bit in range(4)}
 
 
-def x_capacitance_ratio(env, folder):
-    """The total capacitance at x over the lsb array's 32 units, at cc = 0 and cc = 15, from the step that x takes."""
-    steps = [(0.2e-6, code_pins(0)), (1.0e-6, {"rstx": 0}), (1.5e-6, lsb_all(1)),
-             (3.0e-6, {"rstx": 1, **lsb_all(0)}), (3.2e-6, code_pins(15)), (4.0e-6, {"rstx": 0}), (4.5e-6, lsb_all(1)),
-             (6.0e-6, {"rstx": 1})]
-    run_ngspice(folder, "cx", forced_deck(env, steps, ["v(xanalog.x)", "v(xanalog.bl4)"], "cx"))
-    columns = measure.read_wrdata(folder / "cx.txt")
-    time, x, bottom = measure.column(columns, "time"), measure.column(columns, "v(xanalog.x)"), measure.column(columns, "v(xanalog.bl4)")
-    ratios = []
-    for before, after in ((1.45e-6, 2.5e-6), (4.45e-6, 5.5e-6)):
-        step_x = measure.value_at(time, x, after) - measure.value_at(time, x, before)
-        step_bottom = measure.value_at(time, bottom, after) - measure.value_at(time, bottom, before)
-        if step_x <= 0 or step_bottom <= 0:
-            raise BenchError(f"x or the lsb bottoms did not rise ({step_x:.4g} V, {step_bottom:.4g} V)")
-        ratios.append(step_bottom / step_x)
-    return ratios
-
-
 def residual_at_p(env, folder, code):
     """The step at p when the whole lsb array goes up and the msb unit of bit 5 goes down, at one cc code."""
     steps = [(0.2e-6, {**code_pins(code), "dm0": 1}), (1.0e-6, {"rstx": 0}), (1.5e-6, {"rstp": 0}),
@@ -178,50 +155,80 @@ def residual_at_p(env, folder, code):
     return measure.value_at(time, p, 2.9e-6) - measure.value_at(time, p, 1.95e-6)
 
 
-def mim_sizes(netlist):
-    """W and L of the unit (bit 5, on node bm0) and of the bridge (from p to x) in the dac's netlist."""
+def mim_names(netlist):
+    """Instance names of the bridge (p to x) and of the unit of bit 5 (p to bm0) in the dac's netlist."""
     text = re.sub(r"\n\+", " ", Path(netlist).read_text())
     body = re.search(r"(?ims)^\.subckt\s+funcal_dac\s+(.*?)^\.ends", text)
     if not body:
         raise BenchError("the netlist has no .subckt funcal_dac")
-    unit = bridge = None
+    bridge = unit = None
     for line in body[1].splitlines():
         words = line.split()
         if len(words) < 4 or "cap_mim_m3_1" not in line.lower():
             continue
         nodes = {words[1].lower(), words[2].lower()}
-        size = {key.lower(): float(value) for key, value in re.findall(r"\b([WwLl])\s*=\s*([\d.eE+-]+)", line)}
-        if nodes == {"p", "bm0"}:
-            unit = (size["w"], size["l"])
-        elif nodes == {"p", "x"}:
-            bridge = (size["w"], size["l"])
+        if nodes == {"p", "x"}:
+            bridge = words[0].lower()
+        elif nodes == {"p", "bm0"}:
+            unit = words[0].lower()
     if not unit or not bridge:
         raise BenchError("no unit capacitor on bm0 or no bridge from p to x in funcal_dac")
-    return unit, bridge
+    return bridge, unit
 
 
-def mim_values(env, folder, unit, bridge):
-    """The kit's value of each size at this corner, from a small-signal run."""
-    lines = [f'* funcal mim values', f'.include "{env["header"]}"',
-             "vunit u 0 dc 0 ac 1", f"xunit u 0 sky130_fd_pr__cap_mim_m3_1 W={unit[0]} L={unit[1]}",
-             "vbridge b 0 dc 0 ac 1", f"xbridge b 0 sky130_fd_pr__cap_mim_m3_1 W={bridge[0]} L={bridge[1]}",
-             ".control", "ac lin 1 1meg 1meg", "let cu = mag(i(vunit))/(2*pi*1meg)", "let cb = mag(i(vbridge))/(2*pi*1meg)",
-             "print cu cb", ".endc", ".end"]
-    text = run_ngspice(folder, "mim", "\n".join(lines) + "\n")
-    found = dict(re.findall(r"(?m)^\s*(cu|cb)\s*=\s*([\d.eE+-]+)", text))
-    if set(found) != {"cu", "cb"}:
-        raise BenchError("the mim run printed no values")
-    return float(found["cu"]), float(found["cb"])
+def device_capacitance(instance):
+    return f"@c.xdut.xanalog.xdac.{instance}.c1[capacitance]"
 
 
-def predicted_code(ratio_zero, ratio_full, unit, bridge):
-    """Code at which 32 C + Cp1 + Cc = 31 Cb, with the capacitance at x (Cb included) from the two steps."""
-    total_zero, total_full = 32 * unit * ratio_zero, 32 * unit * ratio_full
-    step = (total_full - total_zero) / 15
-    if step <= 0:
-        raise BenchError("cc = 15 did not add capacitance at x")
-    cp1 = total_zero - 32 * unit - bridge
-    return (32 * bridge - total_zero) / step, cp1 / unit, step / unit
+def printed_capacitance(text, instance):
+    found = re.search(r"(?m)^\s*" + re.escape(device_capacitance(instance)) + r"\s*=\s*([\d.eE+-]+)", text)
+    if not found:
+        raise BenchError(f"the run printed no capacitance for {instance}")
+    return float(found[1])
+
+
+def x_ratios(columns, vdd):
+    """Each rise of the whole lsb array in calibration, with x released: the cc code and the bottoms' step over x's step.
+
+    That ratio is the total capacitance at x over the lsb array's, so it needs no unit value."""
+    time = measure.column(columns, "time")
+    x, bottom, termination = (measure.column(columns, name) for name in
+                              ("v(xdut.xanalog.x)", "v(xdut.xanalog.bl4)", "v(xdut.xanalog.bl5)"))
+    busy, reset = measure.column(columns, "v(busy)"), measure.column(columns, "v(xdut.rstx)")
+    vref = max(bottom)
+    points = []
+    for rise in measure.edges(time, termination, vref / 2, rising=True):
+        held = measure.value_at(time, reset, rise - 20e-9) > vdd / 2
+        if held or measure.value_at(time, busy, rise) < vdd / 2 or rise + 200e-9 > time[-1]:
+            continue
+        before, after = rise - 20e-9, rise + 150e-9
+        step_x = measure.value_at(time, x, after) - measure.value_at(time, x, before)
+        step_bottom = measure.value_at(time, bottom, after) - measure.value_at(time, bottom, before)
+        if step_x <= 0 or step_bottom < vref / 2:
+            raise BenchError(f"the lsb array rose at {rise * 1e6:.3f} us but x moved {step_x:.4g} V and its bottoms {step_bottom:.4g} V")
+        code = measure.code_at(columns, rise, vdd / 2, width=4, prefix="v(xdut.cc")
+        points.append((code, step_bottom / step_x))
+    return points
+
+
+def predicted_code(points, bridge, unit):
+    """Code at which the lsb array weighs exactly the unit of bit 5, from x's steps at the codes that the search tried.
+
+    With r(code) the capacitance at x over the lsb array's, the weight through the bridge is bridge / r, so the
+    trim holds where r equals bridge / unit. Cp1 and the step are given in units, for an array of 32 units."""
+    codes = sorted({code for code, _ in points})
+    if len(codes) < 2:
+        raise BenchError(f"the search tried {len(codes)} cc code, two are needed for a line")
+    count = len(points)
+    mean_code = sum(code for code, _ in points) / count
+    mean_ratio = sum(ratio for _, ratio in points) / count
+    slope = (sum((code - mean_code) * (ratio - mean_ratio) for code, ratio in points)
+             / sum((code - mean_code) ** 2 for code, _ in points))
+    if slope <= 0:
+        raise BenchError("a higher cc code did not add capacitance at x")
+    ratio_zero = mean_ratio - slope * mean_code
+    prediction = (bridge / unit - ratio_zero) / slope
+    return prediction, 32 * ratio_zero - 32 - bridge / unit, 32 * slope
 
 
 def main():
@@ -231,13 +238,14 @@ def main():
     try:
         env = environment()
         folder = Path(env["dir"])
-        vdd, vref = float(env["vdd"]), float(env["vref"])
+        vdd = float(env["vdd"])
         link = folder / "funcal_ctrl"
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
 
-        run_ngspice(folder, "dc", calibration_deck(env, not args.calibrate_only))
+        bridge, unit = mim_names(env["netlist"])
+        log = run_ngspice(folder, "dc", calibration_deck(env, not args.calibrate_only, bridge, unit))
         columns = measure.read_wrdata(folder / "dc.txt")
         result = calibration_result(columns, vdd)
         print(f"cal_done = {int(result['calok'])}")
@@ -245,10 +253,11 @@ def main():
         print(f"trim_code = {result['trim']}")
         print(f"cal_end_us = {result['end'] * 1e6:.3f}")
 
-        ratios = x_capacitance_ratio(env, folder)
-        unit, bridge = mim_values(env, folder, *mim_sizes(env["netlist"]))
-        prediction, cp1, step = predicted_code(*ratios, unit, bridge)
-        print(f"unit_ff = {unit * 1e15:.3f}")
+        # the prediction takes this run's own capacitances, since another deck would draw other mismatch
+        cap_bridge, cap_unit = printed_capacitance(log, bridge), printed_capacitance(log, unit)
+        prediction, cp1, step = predicted_code(x_ratios(columns, vdd), cap_bridge, cap_unit)
+        print(f"cap_bridge_ff = {cap_bridge * 1e15:.4f}")
+        print(f"cap_unit_ff = {cap_unit * 1e15:.4f}")
         print(f"cp1_units = {cp1:.3f}")
         print(f"cc_step_units = {step:.4f}")
         print(f"cal_pred = {prediction:.3f}")
@@ -258,7 +267,7 @@ def main():
             print(f"residual_p_mv = {residual_at_p(env, folder, result['cc']) * 1e3:.4f}")
             return 0
 
-        codes = level_codes(columns, vdd, vref)
+        codes = level_codes(columns, vdd)
         for level, code in zip(LEVELS, codes):
             print(f"code_{level} = {code}")
         figures = measure.dc_figures(LEVELS, codes)

@@ -63,6 +63,17 @@ def value_at(time, values, when):
     return values[low] + share * (values[high] - values[low])
 
 
+def lowest(time, values, start, end=None):
+    """The least value between start and end, inclusive."""
+    if not time:
+        raise MeasureError("the waveform holds no samples")
+    end = time[-1] if end is None else end
+    inside = [value for when, value in zip(time, values) if start <= when <= end]
+    if not inside:
+        raise MeasureError(f"no sample between {start:.4g} s and {end:.4g} s")
+    return min(inside)
+
+
 def code_at(columns, when, threshold, width=10, prefix="v(dout"):
     """The binary code on the pins dout0 (LSB) to dout<width-1> at one time."""
     time = column(columns, "time")
@@ -93,6 +104,17 @@ def conversions(columns, vdd, input_name="v(vin_s)", sample_name="v(xdut.rstp)")
         found.append({"time": rise, "code": code_at(columns, middle, threshold),
                       "sampled_at": instant, "vin": value_at(time, column(columns, input_name), instant)})
     return found
+
+
+def codes_in_windows(found, windows, settle=0.5e-6):
+    """The last code sampled within each (start, end) window, at least settle after its start."""
+    codes = []
+    for start, end in windows:
+        inside = [one for one in found if start + settle <= one["sampled_at"] < end]
+        if not inside:
+            raise MeasureError(f"no conversion sampled between {start * 1e6:.3g} us and {end * 1e6:.3g} us")
+        codes.append(inside[-1]["code"])
+    return codes
 
 
 def ideal_code(vin, vref, bits=10):

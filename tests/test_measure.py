@@ -143,3 +143,26 @@ def test_dc_error_finds_the_worst_bump(bumps):
 def test_line_fit_refuses_bad_input(ideal, codes):
     with pytest.raises(measure.MeasureError):
         measure.line_fit(ideal, codes)
+
+
+def test_lowest_finds_a_dip_inside_the_window():
+    time = [index * 1e-9 for index in range(100)]
+    values = [0.0] * 100
+    values[40] = -0.5
+    values[10] = -0.9
+    assert measure.lowest(time, values, 20e-9) == pytest.approx(-0.5)
+    assert measure.lowest(time, values, 0, 30e-9) == pytest.approx(-0.9)
+    assert measure.lowest([0, 1, 2], [0.2, 0.5, 0.3], 0) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("first, second", [(-0.3, -0.1), (-0.1, -0.3)])
+def test_lowest_picks_the_lower_of_two_dips_in_either_order(first, second):
+    time = [0, 1, 2, 3, 4]
+    assert measure.lowest(time, [0, first, 0, second, 0], 0) == pytest.approx(-0.3)
+
+
+def test_lowest_of_an_empty_window_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.lowest([0, 1, 2], [0, 0, 0], 5)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest([], [], 0)
