@@ -5,47 +5,20 @@ and works in $SIGNOFF_DIR.
 """
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import trim  # noqa: E402
+from deck import KIT_CELLS, BenchError, environment, run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 LEVELS = [37, 219, 401, 603, 805, 987]
 TCLK = 1 / 2.8e6
 LEVEL_START = 25e-6
 LEVEL_SPAN = 6e-6
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment():
-    names = ("DIR", "HEADER", "NETLIST", "VDD", "VREF", "VCM")
-    missing = [name for name in names if not os.environ.get(f"SIGNOFF_{name}")]
-    if missing:
-        raise BenchError(f"not set: {', '.join('SIGNOFF_' + name for name in missing)}")
-    return {name.lower(): os.environ[f"SIGNOFF_{name}"] for name in names}
-
-
-def run_ngspice(folder, name, body):
-    deck = folder / f"{name}.sp"
-    deck.write_text(body)
-    log = folder / f"{name}.log"
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted|could not find", line)]
-    if done.returncode != 0 or trouble:
-        raise BenchError(f"ngspice failed on {deck}: {trouble[0] if trouble else f'exit code {done.returncode}'}")
-    return text
+CORE = "xdut.xanalog.xdac"
 
 
 def common_lines(env):
@@ -86,7 +59,7 @@ def calibration_deck(env, with_levels, bridge, unit):
              + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
              + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
              + " ".join(f"v(xdut.trim{bit})" for bit in range(6)),
-             f"print {device_capacitance(bridge)} {device_capacitance(unit)}",
+             f"print {trim.device_capacitance(CORE, bridge)} {trim.device_capacitance(CORE, unit)}",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -103,8 +76,8 @@ def calibration_result(columns, vdd):
     settled = ends[0] + TCLK
     calok = measure.value_at(time, measure.column(columns, "v(calok)"), settled) > vdd / 2
     cc = measure.code_at(columns, settled, vdd / 2, width=4, prefix="v(xdut.cc")
-    trim = measure.code_at(columns, settled, vdd / 2, width=6, prefix="v(xdut.trim")
-    return {"end": ends[0], "calok": calok, "cc": cc, "trim": trim}
+    trim_code = measure.code_at(columns, settled, vdd / 2, width=6, prefix="v(xdut.trim")
+    return {"end": ends[0], "calok": calok, "cc": cc, "trim": trim_code}
 
 
 def level_codes(columns, vdd):
@@ -155,38 +128,6 @@ def residual_at_p(env, folder, code):
     return measure.value_at(time, p, 2.9e-6) - measure.value_at(time, p, 1.95e-6)
 
 
-def mim_names(netlist):
-    """Instance names of the bridge (p to x) and of the unit of bit 5 (p to bm0) in the dac's netlist."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    body = re.search(r"(?ims)^\.subckt\s+funcal_dac\s+(.*?)^\.ends", text)
-    if not body:
-        raise BenchError("the netlist has no .subckt funcal_dac")
-    bridge = unit = None
-    for line in body[1].splitlines():
-        words = line.split()
-        if len(words) < 4 or "cap_mim_m3_1" not in line.lower():
-            continue
-        nodes = {words[1].lower(), words[2].lower()}
-        if nodes == {"p", "x"}:
-            bridge = words[0].lower()
-        elif nodes == {"p", "bm0"}:
-            unit = words[0].lower()
-    if not unit or not bridge:
-        raise BenchError("no unit capacitor on bm0 or no bridge from p to x in funcal_dac")
-    return bridge, unit
-
-
-def device_capacitance(instance):
-    return f"@c.xdut.xanalog.xdac.{instance}.c1[capacitance]"
-
-
-def printed_capacitance(text, instance):
-    found = re.search(r"(?m)^\s*" + re.escape(device_capacitance(instance)) + r"\s*=\s*([\d.eE+-]+)", text)
-    if not found:
-        raise BenchError(f"the run printed no capacitance for {instance}")
-    return float(found[1])
-
-
 def x_ratios(columns, vdd):
     """Each rise of the whole lsb array in calibration, with x released: the cc code and the bottoms' step over x's step.
 
@@ -211,26 +152,6 @@ def x_ratios(columns, vdd):
     return points
 
 
-def predicted_code(points, bridge, unit):
-    """Code at which the lsb array weighs exactly the unit of bit 5, from x's steps at the codes that the search tried.
-
-    With r(code) the capacitance at x over the lsb array's, the weight through the bridge is bridge / r, so the
-    trim holds where r equals bridge / unit. Cp1 and the step are given in units, for an array of 32 units."""
-    codes = sorted({code for code, _ in points})
-    if len(codes) < 2:
-        raise BenchError(f"the search tried {len(codes)} cc code, two are needed for a line")
-    count = len(points)
-    mean_code = sum(code for code, _ in points) / count
-    mean_ratio = sum(ratio for _, ratio in points) / count
-    slope = (sum((code - mean_code) * (ratio - mean_ratio) for code, ratio in points)
-             / sum((code - mean_code) ** 2 for code, _ in points))
-    if slope <= 0:
-        raise BenchError("a higher cc code did not add capacitance at x")
-    ratio_zero = mean_ratio - slope * mean_code
-    prediction = (bridge / unit - ratio_zero) / slope
-    return prediction, 32 * ratio_zero - 32 - bridge / unit, 32 * slope
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--calibrate-only", action="store_true")
@@ -244,7 +165,7 @@ def main():
             link.unlink()
         link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
 
-        bridge, unit = mim_names(env["netlist"])
+        bridge, unit, bridge_wiring, unit_wiring = trim.weight_devices(env["netlist"])
         log = run_ngspice(folder, "dc", calibration_deck(env, not args.calibrate_only, bridge, unit))
         columns = measure.read_wrdata(folder / "dc.txt")
         result = calibration_result(columns, vdd)
@@ -254,8 +175,9 @@ def main():
         print(f"cal_end_us = {result['end'] * 1e6:.3f}")
 
         # the prediction takes this run's own capacitances, since another deck would draw other mismatch
-        cap_bridge, cap_unit = printed_capacitance(log, bridge), printed_capacitance(log, unit)
-        prediction, cp1, step = predicted_code(x_ratios(columns, vdd), cap_bridge, cap_unit)
+        cap_bridge = trim.printed_capacitance(log, trim.device_capacitance(CORE, bridge)) + bridge_wiring
+        cap_unit = trim.printed_capacitance(log, trim.device_capacitance(CORE, unit)) + unit_wiring
+        prediction, cp1, step = trim.predicted_code(x_ratios(columns, vdd), cap_bridge, cap_unit)
         print(f"cap_bridge_ff = {cap_bridge * 1e15:.4f}")
         print(f"cap_unit_ff = {cap_unit * 1e15:.4f}")
         print(f"cp1_units = {cp1:.3f}")

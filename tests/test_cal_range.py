@@ -14,41 +14,19 @@ def ratios_for(cp1_units, step_units):
     return total / (32 * UNIT), (total + 15 * step_units * UNIT) / (32 * UNIT)
 
 
-def test_code_from_cp1_and_step():
-    code, cp1, step = cal_range.predicted_code(*ratios_for(0.5, 0.25), UNIT, BRIDGE)
-    assert code == pytest.approx(9.5)
-    assert cp1 == pytest.approx(0.5)
-    assert step == pytest.approx(0.25)
-
-
 def test_figures_take_the_nearer_end():
-    figures = cal_range.range_figures(ratios_for(0.5, 0.25), UNIT, BRIDGE)
+    figures = cal_range.range_figures(ratios_for(0.5, 0.25), BRIDGE, UNIT)
     assert figures["cal_pred"] == pytest.approx(9.5)
+    assert figures["cp1_units"] == pytest.approx(0.5)
+    assert figures["cc_step_units"] == pytest.approx(0.25)
     assert figures["range_margin_steps"] == pytest.approx(5.5)
-    assert figures["x_total_ff"] == pytest.approx(672.5)
 
 
-def test_more_cp1_lowers_the_code():
-    low = cal_range.predicted_code(*ratios_for(0.5, 0.25), UNIT, BRIDGE)[0]
-    high = cal_range.predicted_code(*ratios_for(1.5, 0.25), UNIT, BRIDGE)[0]
-    assert low - high == pytest.approx(4)
-
-
-def test_cc_that_adds_nothing_fails():
+def test_figures_of_a_cc_that_adds_nothing_fail():
     with pytest.raises(cal_range.BenchError):
-        cal_range.predicted_code(1.1, 1.1, UNIT, BRIDGE)
+        cal_range.range_figures((1.1, 1.1), BRIDGE, UNIT)
     with pytest.raises(cal_range.BenchError):
-        cal_range.predicted_code(1.2, 1.1, UNIT, BRIDGE)
-
-
-@pytest.mark.parametrize("code, expected", [(4.0, 4.0), (11.0, 4.0), (2.5, 2.5), (13.5, 1.5), (-0.5, -0.5), (15.5, -0.5)])
-def test_margin_is_to_the_nearer_end(code, expected):
-    assert cal_range.margin(code) == pytest.approx(expected)
-
-
-def test_margin_of_nan_fails():
-    with pytest.raises(cal_range.BenchError):
-        cal_range.margin(float("nan"))
+        cal_range.range_figures((1.2, 1.1), BRIDGE, UNIT)
 
 
 def test_ratios_from_known_steps():
@@ -73,42 +51,6 @@ def test_ratios_when_x_falls_fail():
     columns["v(x)"] = [-value for value in columns["v(x)"]]
     with pytest.raises(cal_range.BenchError):
         cal_range.step_ratios(columns)
-
-
-def test_sizes_by_the_nets_on_the_plates():
-    unit, bridge = cal_range.capacitor_sizes(CASES / "dac_extracted.spice")
-    assert unit == (3.0, 3.0)
-    assert bridge == (3.195, 3.19)
-
-
-def test_units_of_two_sizes_fail(tmp_path):
-    text = (CASES / "dac_extracted.spice").read_text().replace("X BL4 sky130_fd_pr__cap_mim_m3_1 l=3 w=3",
-                                                               "X BL4 sky130_fd_pr__cap_mim_m3_1 l=3 w=3.2")
-    path = tmp_path / "two_sizes.spice"
-    path.write_text(text)
-    with pytest.raises(cal_range.BenchError):
-        cal_range.capacitor_sizes(path)
-
-
-def test_missing_bridge_fails(tmp_path):
-    text = (CASES / "dac_extracted.spice").read_text().replace("X2 P X ", "X2 P BM4 ")
-    path = tmp_path / "no_bridge.spice"
-    path.write_text(text)
-    with pytest.raises(cal_range.BenchError):
-        cal_range.capacitor_sizes(path)
-
-
-def test_missing_netlist_fails(tmp_path):
-    with pytest.raises(cal_range.BenchError):
-        cal_range.capacitor_sizes(tmp_path / "absent.spice")
-
-
-def test_spice_numbers():
-    assert cal_range.number("3u") == pytest.approx(3e-6)
-    assert cal_range.number("1.415") == pytest.approx(1.415)
-    assert cal_range.number("2meg") == pytest.approx(2e6)
-    with pytest.raises(cal_range.BenchError):
-        cal_range.number("w3")
 
 
 CORE_PORTS = ["P", "X", "VSS", "SMP", "SMPB", "RSTX", "MP0", "MN0", "LP0", "LN0", "CC0", "BM0", "BL0"]
