@@ -3,6 +3,7 @@ funcal whole-circuit conversions, forced calibration code
 .param tclk={1/2.8e6}
 .param vin_a={341.5*1.2/1024} vin_b={682.5*1.2/1024} t_switch=21u
 .include pins.inc
+.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3

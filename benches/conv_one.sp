@@ -2,6 +2,7 @@ funcal one transistor-level conversion
 .param vdd=1.8 vref=1.2 vcm=0.6 tcode=8 vin=0.4
 .param tclk={1/2.8e6}
 .include pins.inc
+.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3

@@ -45,7 +45,7 @@ def calibration_deck(env, with_levels, bridge, unit):
         if index + 1 < len(LEVELS):
             points.append(f"{start + LEVEL_SPAN} {(level + 0.5) * vref / 1024}")
     lines = ["* funcal calibration and dc levels", *common_lines(env), rtl,
-             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
+             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), (ROOT / "benches/fine_steps.inc").read_text(),
              "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
              "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl",
              f"vinput vin_s 0 pwl({' '.join(points)})",
@@ -54,8 +54,8 @@ def calibration_deck(env, with_levels, bridge, unit):
              "vcal cal_s 0 pwl(0 0 3u 0 3.002u {vdd})",
              *[f"v{pin} {pin}_s 0 0" for pin in ("tm0", "tm1", "tc0", "tc1", "tc2", "tc3")],
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}",
-             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(xdut.rstx) v(xdut.xanalog.x) v(xdut.xanalog.bl4) v(xdut.xanalog.bl5) "
-             "v(valid) v(busy) v(calok) "
+             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(xdut.rstx) v(xdut.xanalog.p) v(xdut.xanalog.x) v(xdut.xanalog.bl4) v(xdut.xanalog.bl5) "
+             "v(xdut.cmp) v(valid) v(busy) v(calok) "
              + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
              + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
              + " ".join(f"v(xdut.trim{bit})" for bit in range(6)),
@@ -187,6 +187,10 @@ def main():
 
         if args.calibrate_only:
             print(f"residual_p_mv = {residual_at_p(env, folder, result['cc']) * 1e3:.4f}")
+            # the neighbours show where the residual changes sign
+            for code in range(max(0, result["cc"] - 2), min(trim.CODES, result["cc"] + 3)):
+                if code != result["cc"]:
+                    print(f"residual_{code}_mv = {residual_at_p(env, folder, code) * 1e3:.4f}")
             return 0
 
         codes = level_codes(columns, vdd)

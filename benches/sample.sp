@@ -57,28 +57,9 @@ xdac P X VS VREF VCM VDD VSS SMP SMPB HI1 HI1
 + LO1 LO1 LO1 HI1
 + BM0 BM1 BM2 BM3 BM4 BG BL0 BL1 BL2 BL3 BL4 BL5 BC0 BC1 BC2 BC3 funcal_dac
 
-* bottom-plate wiring, about 1.5 fF of metal3 to substrate per plate
-cbm4 BM4 VSS 24f
-cbm3 BM3 VSS 12f
-cbm2 BM2 VSS 6f
-cbm1 BM1 VSS 3f
-cbm0 BM0 VSS 1.5f
-cbg BG VSS 1.5f
-cbl4 BL4 VSS 24f
-cbl3 BL3 VSS 12f
-cbl2 BL2 VSS 6f
-cbl1 BL1 VSS 3f
-cbl0 BL0 VSS 1.5f
-cbl5 BL5 VSS 1.5f
-cbc3 BC3 VSS 12f
-cbc2 BC2 VSS 6f
-cbc1 BC1 VSS 3f
-cbc0 BC0 VSS 1.5f
-
-* vs bus along the switch row, top-plate wiring and comparator input, estimates
-cvs VS VSS 10f
-cp P VSS 30f
-cx X VSS 10f
+* loads outside the drawn dac: the vs route from the sampling gate, p's route and the comparator's input pair
+cvs VS VSS 5f
+cp P VSS 10f
 
 .options reltol=1e-4
 .tran 0.5n 4000n

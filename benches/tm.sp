@@ -3,6 +3,7 @@ funcal test modes: six dc levels in one mode, then readback
 .param tclk={1/2.8e6}
 .param tm0_level={vdd*(tmode-2*floor(tmode/2))} tm1_level={vdd*floor(tmode/2)}
 .include pins.inc
+.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3

@@ -3,6 +3,7 @@ funcal wake-up from power-down
 .param tclk={1/2.8e6}
 .param t_pd={43.5*tclk} t_release={t_pd+57*tclk+5n}
 .include pins.inc
+.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3

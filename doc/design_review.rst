@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, and a review of the first cut, read as netlists and as waveforms of its benches, added cases F1, F2 and F4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,18 @@ The plan was reviewed before design work against the specification, by reading a
      - Serious
      - The ``dc`` bench prints ``cal_done``, which is 1 only when BUSY falls with CALOK high, and the project's own row ``cal_complete`` requires it at every corner.
      - The ``cal_complete`` row of ``signoff/funcal.toml``.
+   * - F1
+     - In the power bench's transistor transient the synthesised controller did not run its frame: rstp fell at 1.43 us, rose at 2.15 us and fell again at 3.93 us, and the frame converted 676 for an input at code 603, so the supply current had no figure. Hold from the ungated clock's registers into the gated ones was met by 0.12 ns before a clock tree, the reset net was one flop into 132 pins with a 4 ns slew released on the active edge, and the clock gate was an AND gate.
+     - Serious
+     - The ungated and the gated registers meet only across opposite clock edges, each reset is released on the edge that its registers do not use through a strong buffer, and the clock gates are the kit's integrated clock-gating cells. The power bench keeps only the vectors that it measures and prints the analog, reference and controller shares apart.
+     - OpenSTA on the synthesised netlist at tt in ``make build`` (setup, hold, recovery and removal slack at least 0, with no clock tree), and the ``supply_current`` row at tt, whose post step fails the run unless its frame converts within 2 LSB of the input.
+   * - F2
+     - At the start of the guard cycle the LSB plates returned to VSS while the minimum reset switch held X, so X reached -0.5 V for about 20 ns at ss_cold and -0.3 V at ff_hot and the switch's drain junction conducted into the substrate every frame.
+     - Minor
+     - X floats while the LSB and Cc plates return, so charge conservation brings it back to about 0 V, and its reset closes half a cycle later. The same order holds in the calibration's comparisons and at power-down entry.
+     - The ``conv`` bench prints the lowest voltage of X over its frames, held at every corner by the project's own row ``x_floor``, and controller tests of the order in conversion, calibration and power-down entry.
+   * - F4
+     - The leaf schematics were grids of devices joined only by labels, so none could be read as a circuit.
+     - Style
+     - ``funcal_dac`` and ``funcal_sample`` are redrawn with wires in their topology, with the netlists unchanged device for device. The comparator and the bias are still drawn as grids.
+     - Reading the schematics in xschem. The netlists of the two cells were compared before and after, device for device.

@@ -1,4 +1,4 @@
-* funcal analog core: sampling switch, split dac, comparator, bias, switch drivers and estimated wire loads
+* funcal analog core: sampling switch, split dac, comparator, bias, switch drivers and the wire loads between them
 .subckt funcal_analog vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5
 + cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd vss
 
@@ -55,29 +55,10 @@ xcomp p vcm clk_a pda_a t0 t1 t2 t3 t4 t5 vbp vbn cmp_a vdd vss funcal_comp
 xbias pda_a vbp vbn vdd vss funcal_bias
 xcmp cmp_a vss vss vdd vdd cmp sky130_fd_sc_hd__buf_1
 
-* estimated wire loads, to be replaced by the extracted dac
-* metal3 bottom plate of a 3 um unit to substrate, with its strap: 1.5 fF a unit
-cwbm0 bm0 vss 1.5f
-cwbm1 bm1 vss 3f
-cwbm2 bm2 vss 6f
-cwbm3 bm3 vss 12f
-cwbm4 bm4 vss 24f
-cwbg bg vss 1.5f
-cwbl0 bl0 vss 1.5f
-cwbl1 bl1 vss 3f
-cwbl2 bl2 vss 6f
-cwbl3 bl3 vss 12f
-cwbl4 bl4 vss 24f
-cwbl5 bl5 vss 1.5f
-cwbc0 bc0 vss 0.5f
-cwbc1 bc1 vss 1f
-cwbc2 bc2 vss 2f
-cwbc3 bc3 vss 4f
-* cp1: bridge bottom plate on x plus the x route over the lsb array
-cwx x vss 12f
-* cp2: shielded p route over the msb array
-cwp p vss 6f
-* vs bus to the 32 sampling units, and the input route
-cwvs vs vss 15f
+* estimated wire loads outside the drawn dac, which brings its own from extraction
+* p from the dac's pin to the comparator's input pair
+cwp p vss 3f
+* vs from the sampling gate to the dac's pin, and the input route
+cwvs vs vss 5f
 cwvin vin vss 5f
 .ends

@@ -37,28 +37,40 @@ The rows still open, with the figure seen and the reason, are listed in `signoff
 
 ## Set-up and use
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with read_slang, OpenSTA, Magic and Netgen, KLayout's Python module (in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
 
     python3 -m pip install pytest numpy && make build
-    make conv CORNER=tt TEMP=27 VIN=0.4
+    make conv CORNER=ss TEMP=125 VIN=0.4
 
-`make build` netlists the xschem cells, compiles the controller for d_cosim and synthesises it to sky130_fd_sc_hd gates; nothing built is committed. `make conv` prints the code of one transistor-level conversion (`CORNER` is tt, ss or ff, `TEMP` overrides the corner's temperature). `make cal CORNER=ff` runs the calibration on transistors and prints the trim, the Cc code, the code that the trim equation predicts and the residual step at node P.
+`make build` netlists the xschem cells, compiles the controller for d_cosim, synthesises it to sky130_fd_sc_hd gates, times those gates in OpenSTA at tt with no clock tree (setup, hold, recovery and removal slack must be at least 0, or the build stops), and draws the DAC core in Magic; nothing built is committed. Every transistor command below simulates the DAC extracted from that layout.
 
-The project's own tests (measurement code and the controller's Icarus benches) run with
+| Command | What it does |
+|---|---|
+| `make conv CORNER=ss TEMP=125 VIN=0.4` | one conversion on transistors, printing the code (`CORNER` is tt, ss or ff; `TEMP` overrides the corner's temperature) |
+| `make cal CORNER=ff` | the calibration on transistors, printing the trim, the Cc code, the code that the trim equation predicts, and the residual step at P at that code and its neighbours |
+| `make tm MODE=force CODE=13` | the six DC levels in a test mode (`MODE` is normal, force, readback or compare), then readback of the Cc code (DOUT[3:0]) and the trim (DOUT[9:4]) |
+| `make layout` | the DAC core's GDS in `build/layout/` and its picture in `doc/plots/` |
+| `make crossings` | each block's shortest bench at the crossings of process, supply and temperature, recorded in `doc/crossings.md` |
+| `make cal-mismatch` | the transistor calibration at five fixed-seed mismatch samples at tt and ss_cold, recorded in `doc/cal_mismatch.md` |
+
+An unknown `CORNER` or `MODE`, a `CODE` outside 0 to 15 or a value that is not a number stops with a one-line error before anything is built.
+
+The project's own tests (measurement code, the sweeps' tables and the controller's Icarus benches) run with
 
     make test
 
-and the whole sign-off with `make signoff`, which is what CI runs through `.ci/run`.
+and the whole sign-off with `make signoff`, which CI runs through `.ci/run` (`signoff/funcal.toml` and `signoff/funcal_dac.toml` side by side, then `make test`).
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells: `funcal_sample`, `funcal_dac`, `funcal_comp`, `funcal_bias` |
-| `spice/` | the level above: `funcal_analog` (cells, switch drivers, wire loads) and `funcal` (with the controller's gates) |
+| `spice/` | the level above: `funcal_analog` (cells, switch drivers, wire loads outside the DAC) and `funcal` (with the controller's gates) |
 | `rtl/` | the controller `funcal_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the `dc` command and the measurement code |
-| `flow/` | synthesis of the controller to kit gates |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks, the `dc` and calibration-range commands, the sweeps and the measurement code |
+| `layout/` | the Magic script of the DAC core and its picture |
+| `flow/` | synthesis of the controller to kit gates and its timing check |
+| `signoff/` | the sign-off configurations (the macro, and the DAC core as drawn), the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the controller, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | the review findings and the design notes |
+| `doc/` | the datasheet, the review findings, the design notes and the sweep records |

@@ -55,3 +55,15 @@ OpenSTA on the synthesised netlist at tt, with no clock tree, meets setup, but h
 
 ## Power bench measures evaluated twice
 With the transient in a control block, ngspice evaluated the power bench's dot measures twice, and the second pass of the `idd_ua` parameter measure failed after its first value had been substituted, so the log held both 19.26 and "failed". The measures now run as control-block commands after the transient, and a shortened run of the same deck printed each figure once. The whole bench has not been rerun since this change.
+
+## Prediction from a separate deck
+The dc bench first found Cp1 and the Cc step in a deck of its own, with the core's pins forced. The kit draws each device's mismatch in the order of the netlist, so at a mismatch seed that deck would have drawn other capacitors than the calibration's, and its prediction would have carried a false error of up to about 0.3 step. The dc bench now takes the prediction from its calibration run itself: at every comparison of the Cc searches it reads the step of the LSB bottoms over the step that X takes, which is the capacitance at X over the LSB array's, and it prints the bridge's and the bit-5 unit's capacitance of that run. On the schematic at tt the two methods agree within 0.02 step (8.53 against 8.55; `signoff sim signoff/funcal.toml cal --corner tt`).
+
+## Layout rules met while drawing the DAC
+The first DAC layout failed the kit's rules in five ways, each fixed in `layout/funcal_dac.tcl` and checked with `signoff run signoff/funcal_dac.toml --only drc`. The implants of the last PMOS and of the substrate-tap strip, 0.18 um apart, merged with a 0.02 um neck (psdm.2); the n-well now ends 0.4 um past the last p-diffusion and the tap strip starts 0.5 um beyond it. Local interconnect did not cover the contacts on two opposite sides, and the gate contacts sat too close to diffusion (li.5, licon.9, psdm.5a, over 200 errors); local interconnect now extends 0.08 um past every contact and the gate contacts moved 0.05 um out. Metal3 buses stopped at the centre of their last via (m3.1, m3.4) and now run past the via pads. Saving a `.mag` copy under `build/layout/` renamed the top cell, so DRC found no `funcal_dac`; the script writes GDS only. Tcl procedures named `down`, `reset`, `grid` and `switch` hid Magic's or Tcl's own commands and were renamed.
+
+## Extracted DAC against its estimated wire loads
+Magic gives each unit about 1.1 fF from its top plate to its own bottom plate, of which about 0.57 fF is metal4 over metal3 inside the MIM, where the capm top plate shields it in silicon. The coupling is the same in every unit, so the binary weights hold, and the trim equation in `benches/trim.py` adds the wiring between P and X to the bridge and the wiring between P and BM0 to the unit. P carries 48.6 fF of wiring (35.1 fF to its own bottom plates, 12.2 fF to VSS with the shield, 1.28 fF to X) and X carries 56.7 fF (35.4 fF to the LSB bottoms, 14.5 fF to VSS, 5.35 fF to the Cc bottoms). The Cc step is 0.21 unit at tt instead of 0.25, because a Cc bit that is off still adds its quarter units in series with the floating bottom plate's parasitic. The residual at P (polarity A, forced pins, tt) is 0.403, 0.255, 0.124, -0.144 and -0.372 mV at codes 5 to 9, so the step from 7 to 8 is twice the others. The estimated loads in `spice/funcal_analog.spice` and in the sample bench are replaced by the extraction, and only the routes outside the DAC keep an estimate.
+
+## Comparator decisions under a coarse time step
+On the extracted DAC at tt the calibration ended at Cc code 6 against a prediction of 7.28, outside the one step that the calibration-code row allows, and the two polarities' searches ended about 1.7 steps off centre (polarity A near 8.5, polarity B near 3). The step at P was symmetric between the polarities within 0.02 mV (forced pins, codes 5, 7 and 8), so the DAC was not the cause. With the pins forced through one polarity-A or polarity-B comparison at codes 1 to 13, the comparator's decision at the transient's 1 ns maximum step was not monotonic in the voltage at P (high at +0.55, low at -0.01 to -0.78 and high again at -1.10 mV). Its latch regenerates within a few ns of each falling CLK edge, and at a 1 ns step its outcome on a sub-mV input came from the integration error. Breakpoints every 40 ps over the first 4 ns after every falling CLK edge (`benches/fine_steps.inc`) made the decisions monotonic in P and equal for both polarities (threshold between -1.10 and -0.82 mV at trim code 30, and the same four decisions at codes 3 and 5 as a run at a 0.02 ns maximum step), and the calibration then ended at code 7 against a prediction of 7.15 (`signoff sim signoff/funcal.toml cal --corner tt`), in about the same run time. Every deck with the comparator includes the breakpoints. The comparator itself did not change.
