@@ -6,15 +6,64 @@ PYTHON ?= python3
 CORNER ?= tt
 TEMP ?=
 VIN ?= 0.4
+MODE ?= force
+CODE ?= 13
 corner_name = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
 at_temp = $(if $(TEMP),--at temp=$(TEMP))
+mode_number = $(if $(filter normal,$(MODE)),0,$(if $(filter force,$(MODE)),1,$(if $(filter readback,$(MODE)),2,3)))
+number = $(shell $(PYTHON) -c 'import sys; float(sys.argv[1])' '$(1)' 2>/dev/null && echo yes)
+
+# design commands stop on a bad argument before anything is built
+ifneq ($(filter conv cal tm,$(MAKECMDGOALS)),)
+ifeq ($(filter tt ss ff,$(CORNER)),)
+$(error unknown CORNER '$(CORNER)': use tt, ss or ff)
+endif
+ifneq ($(TEMP),)
+ifneq ($(call number,$(TEMP)),yes)
+$(error TEMP '$(TEMP)' is not a number)
+endif
+endif
+endif
+ifneq ($(filter conv,$(MAKECMDGOALS)),)
+ifneq ($(call number,$(VIN)),yes)
+$(error VIN '$(VIN)' is not a number)
+endif
+endif
+ifneq ($(filter tm,$(MAKECMDGOALS)),)
+ifeq ($(filter normal force readback compare,$(MODE)),)
+$(error unknown MODE '$(MODE)': use normal, force, readback or compare)
+endif
+ifeq ($(filter 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,$(CODE)),)
+$(error CODE '$(CODE)' is not a calibration code from 0 to 15)
+endif
+endif
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/funcal_ctrl.sv rtl/funcal_ctrl_cosim.sv
 
-.PHONY: build netlists cosim synth conv cal signoff test clean
+.PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch signoff test clean layout
 
-build: netlists cosim synth
+build: netlists cosim synth sta layout
+
+# the drawn dac core; magic reads its script from the command line, so stdin is closed to end it on an error
+layout: build/layout/funcal_dac.gds doc/plots/funcal_dac_layout.png
+
+build/layout/funcal_dac.gds: layout/funcal_dac.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/funcal_dac.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+doc/plots/funcal_dac_layout.png: build/layout/funcal_dac.gds layout/plot.py
+	$${PYTHON_EXE:?needs the Python that has the klayout module} layout/plot.py $< $@
+
+# setup, hold, recovery and removal of the gates at tt, with no clock tree, before any transient
+.PHONY: sta
+
+sta: build/synth/funcal_ctrl_timing.txt
+
+build/synth/funcal_ctrl_timing.txt: build/synth/funcal_ctrl_gates.spice flow/sta.tcl
+	sta -no_init -no_splash -exit flow/sta.tcl
 
 netlists: $(NETLISTS)
 
@@ -43,8 +92,19 @@ conv: build
 cal: build
 	signoff sim $(CONFIG) cal --corner $(corner_name) $(at_temp)
 
+tm: build
+	signoff sim $(CONFIG) tm --corner $(corner_name) $(at_temp) --at tmode=$(mode_number) --at tcode=$(CODE)
+
+# records kept in doc/, failures too
+crossings: build
+	$(PYTHON) benches/sweep.py crossings
+
+cal-mismatch: build
+	$(PYTHON) benches/sweep.py cal-mismatch
+
 signoff: build
 	signoff run $(CONFIG)
+	signoff run signoff/funcal_dac.toml
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -113,7 +113,7 @@ def memory(folder, vdd, vref):
 
 def power(folder, vdd, vref):
     columns = measure.read_wrdata(folder / "power.txt")
-    found = measure.conversions(columns, vdd)
+    found = measure.conversions(columns, vdd, sample_name="v(rstp)")
     if not found:
         raise measure.MeasureError("the gate-level controller strobed no conversion")
     worst, _ = measure.conversion_error(found, vref)

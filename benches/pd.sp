@@ -3,10 +3,16 @@ funcal power-down current, controller as gates
 .param tclk={1/2.8e6} t_from={10*tclk} t_to={20*tclk}
 .include pins.inc
 .include ../spice/funcal_analog.spice
-.include ../spice/funcal.spice
 .include ../build/synth/funcal_ctrl_gates.spice
-xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal
+
+* analog core and controller as in the macro, each from its own supply
+xctrl clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok
++ smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3
++ trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd_ctrl 0 funcal_ctrl_gates
+xanalog vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5
++ cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd 0 funcal_analog
+vctrlsupply vdd_ctrl 0 {vdd}
 
 * power-down after reset, with the clock still running
 vinput vin_s 0 {603.5*1.2/1024}
@@ -21,10 +27,17 @@ vtc2 tc2_s 0 0
 vtc3 tc3_s 0 0
 
 * the controller's gates make the matrix large, and klu solves it about twice as fast as the default
-.option klu
+* trtol=1 keeps the step within its truncation-error estimate across clock edges; at the default of 7
+* a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
+.option klu trtol=1
+.save i(vsupply) i(vctrlsupply) i(vrefsrc) i(vcmsrc)
 .tran 1n {t_to}
-.meas tran i_vdd avg i(vsupply) from={t_from} to={t_to}
+.meas tran i_analog avg i(vsupply) from={t_from} to={t_to}
+.meas tran i_ctrl avg i(vctrlsupply) from={t_from} to={t_to}
 .meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}
 .meas tran i_cm avg i(vcmsrc) from={t_from} to={t_to}
-.meas tran ipd_ua param='(-i_vdd-i_ref+abs(i_cm))*1e6'
+.meas tran ipd_ua param='(-i_analog-i_ctrl-i_ref+abs(i_cm))*1e6'
+.meas tran ipd_analog_ua param='-i_analog*1e6'
+.meas tran ipd_ref_ua param='(-i_ref+abs(i_cm))*1e6'
+.meas tran ipd_ctrl_ua param='-i_ctrl*1e6'
 .end

@@ -1,4 +1,4 @@
-"""Draws the datasheet's plots from the waveforms of a sign-off run; the PNG files in doc/plots are made by it."""
+"""Draws the datasheet's plots from the waveforms of sign-off runs; the PNG files in doc/plots are made by it."""
 
 import sys
 from pathlib import Path
@@ -16,24 +16,32 @@ import measure  # noqa: E402
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 
 
-def dc_levels(run, out):
+def run_file(runs, part):
+    """The first of the run folders that holds this part of a sign-off run."""
+    for run in runs:
+        if (run / part).is_file():
+            return run / part
+    raise SystemExit(f"no run folder holds {part}")
+
+
+def dc_levels(runs, out):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for corner, vdd in CORNERS.items():
-        columns = measure.read_wrdata(run / "spec/dc" / corner / "dc.txt")
-        codes = dc.level_codes(columns, vdd, 1.2)
+        columns = measure.read_wrdata(run_file(runs, f"spec/dc/{corner}/dc.txt"))
+        codes = dc.level_codes(columns, vdd)
         axis.plot(dc.LEVELS, [code - level for code, level in zip(codes, dc.LEVELS)], "o-", label=corner)
     axis.set_xlabel("input (mid-code of)")
     axis.set_ylabel("code - ideal (LSB)")
     axis.set_ylim(-2.5, 2.5)
     axis.axhline(0, color="grey", linewidth=0.5)
-    axis.set_title("six DC levels after calibration (schematic)")
+    axis.set_title("six DC levels after calibration (extracted DAC)")
     axis.legend()
     figure.tight_layout()
     figure.savefig(out / "dc_levels.png")
 
 
-def wake(run, out):
-    columns = measure.read_wrdata(run / "spec/wake/ss_cold/wake.txt")
+def wake(runs, out):
+    columns = measure.read_wrdata(run_file(runs, "spec/wake/ss_cold/wake.txt"))
     time = measure.column(columns, "time")
     found = measure.conversions(columns, 1.62)
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
@@ -41,18 +49,18 @@ def wake(run, out):
     axis.plot([one["time"] * 1e6 for one in found], [one["code"] for one in found], "o", label="code at VALID")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("code")
-    axis.set_title("wake-up at ss_cold, 1.62 V, -40 C (schematic)")
+    axis.set_title("wake-up at ss_cold, 1.62 V, -40 C (extracted DAC)")
     axis.legend(loc="lower left", bbox_to_anchor=(0.0, 0.1))
     figure.tight_layout()
     figure.savefig(out / "wake_ss_cold.png")
 
 
 def main():
-    run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/funcal"
+    runs = [Path(argument) for argument in sys.argv[1:]] or [ROOT / "build/signoff/funcal"]
     out = ROOT / "doc/plots"
     out.mkdir(exist_ok=True)
-    dc_levels(run, out)
-    wake(run, out)
+    dc_levels(runs, out)
+    wake(runs, out)
 
 
 if __name__ == "__main__":

@@ -94,10 +94,12 @@ def main():
     arguments = parser.parse_args()
     count, cells = convert(arguments.verilog, arguments.spice, arguments.kit)
     flops = sum(n for cell, n in cells.items() if "__df" in cell)
-    latches = sum(n for cell, n in cells.items() if "__dl" in cell)
+    clock_gates = sum(n for cell, n in cells.items() if "__dlclkp" in cell)
+    latches = sum(n for cell, n in cells.items() if "__dl" in cell) - clock_gates
     print(f"cells = {count}")
     print(f"flops = {flops}")
     print(f"latches = {latches}")
+    print(f"clock_gates = {clock_gates}")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 file mkdir $root/build/synth
 
 yosys read_liberty -lib $liberty
-yosys read_slang $root/rtl/funcal_ctrl.sv --top funcal_ctrl -G REPEATS=15
+yosys read_slang $root/rtl/funcal_ctrl.sv --top funcal_ctrl -G REPEATS=15 -D SYNTHESIS
 yosys hierarchy -check -top funcal_ctrl
 yosys synth -top funcal_ctrl -flatten
 
@@ -16,7 +16,7 @@ yosys opt_clean
 
 # the gated clock fans out to over a hundred flops and no clock tree is built here,
 # so every clock net gets the kit's strongest clock buffer
-yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/CLK
+yosys setattr -set clkbuf_sink 1 =sky130_fd_sc_hd__df*/CLK =sky130_fd_sc_hd__df*/CLK_N
 yosys clkbufmap -buf sky130_fd_sc_hd__clkbuf_16 X:A
 
 yosys setundef -zero

@@ -27,10 +27,12 @@ module funcal_ctrl #(
 
   localparam int COUNT_WIDTH = $clog2(REPEATS + 1);
 
-  localparam logic [1:0] POWER_RUN = 2'd0;
-  localparam logic [1:0] POWER_PARK = 2'd1;
-  localparam logic [1:0] POWER_SLEEP = 2'd2;
-  localparam logic [1:0] POWER_WAKE = 2'd3;
+  localparam logic [2:0] POWER_RUN = 3'd0;
+  localparam logic [2:0] POWER_ENTER = 3'd1;
+  localparam logic [2:0] POWER_PARK = 3'd2;
+  localparam logic [2:0] POWER_SLEEP = 3'd3;
+  localparam logic [2:0] POWER_WAIT = 3'd4;
+  localparam logic [2:0] POWER_WAKE = 3'd5;
 
   localparam logic [1:0] PHASE_CONVERT = 2'd0;
   localparam logic [1:0] PHASE_TRIM = 2'd1;
@@ -44,78 +46,108 @@ module funcal_ctrl #(
 
   localparam logic [3:0] LAST_CYCLE = 4'd13;
 
+  // the ungated and the gated registers meet only across opposite edges, and each reset is released
+  // on the edge that its registers do not use, so the netlist is free of races without a clock tree;
+  // for this the gated registers read the power state and never pd_s
+
   // reset synchroniser
   logic [1:0] reset_sync;
   logic       reset_n;
+  logic       reset_late_n;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else reset_sync <= {reset_sync[0], 1'b1};
 
-  assign reset_n = reset_sync[1];
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_late_n <= 1'b0;
+    else reset_late_n <= reset_n;
 
-  // always-clocked: pd synchroniser, power state, cal request
+`ifdef SYNTHESIS
+  // the reset reaches over a hundred pins, so it gets a strong buffer in place of the flop's own output
+  sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_sync[1]), .X(reset_n));
+`else
+  assign reset_n = reset_sync[1];
+`endif
+
+  // pd synchroniser
   logic [1:0] pd_sync;
   logic       pd_s;
-  logic [1:0] power;
-  logic [2:0] cal_sync;
-  logic       cal_rise;
-  logic       cal_pending;
-  logic       frame_boundary;
-  logic       cal_take;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) pd_sync <= 2'b00;
+    else pd_sync <= {pd_sync[0], pd};
 
   assign pd_s = pd_sync[1];
   assign pda = pd_s;
+
+  // power state, falling edge
+  logic [2:0] power;
+
+  always_ff @(negedge clk or negedge reset_late_n)
+    if (!reset_late_n) power <= POWER_RUN;
+    else
+      case (power)
+        POWER_RUN:   if (pd_s) power <= POWER_ENTER;
+        POWER_ENTER: power <= POWER_PARK;
+        POWER_PARK:  power <= POWER_SLEEP;
+        POWER_SLEEP: if (!pd_s) power <= POWER_WAIT;
+        POWER_WAIT:  power <= pd_s ? POWER_SLEEP : POWER_WAKE;
+        default:     power <= pd_s ? POWER_ENTER : POWER_RUN;
+      endcase
+
+  // cal request, falling edge
+  logic [2:0] cal_sync;
+  logic       cal_rise;
+  logic       cal_pending;
+  logic       frame_ended;
+  logic       frame_boundary;
+  logic       cal_take;
+
   assign cal_rise = cal_sync[1] & ~cal_sync[2];
 
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      pd_sync <= 2'b00;
-      power   <= POWER_RUN;
-    end else begin
-      pd_sync <= {pd_sync[0], pd};
-      case (power)
-        POWER_RUN:   if (pd_s) power <= POWER_PARK;
-        POWER_PARK:  power <= POWER_SLEEP;
-        POWER_SLEEP: if (!pd_s) power <= POWER_WAKE;
-        default:     power <= pd_s ? POWER_PARK : POWER_RUN;
-      endcase
-    end
-
   // a request that arrives in power-down waits here for the first frame boundary
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
+  always_ff @(negedge clk or negedge reset_late_n)
+    if (!reset_late_n) begin
       cal_sync    <= 3'b000;
       cal_pending <= 1'b0;
     end else begin
       cal_sync <= {cal_sync[1:0], cal};
-      if (cal_rise && !busy && !cal_take) cal_pending <= 1'b1;
-      else if (frame_boundary) cal_pending <= 1'b0;
+      if (cal_rise && !busy) cal_pending <= 1'b1;
+      else if (frame_ended) cal_pending <= 1'b0;
     end
 
   // clock gates
   logic gate_enable;
-  logic gate_enable_latched;
   logic gclk;
+  logic comparing;
   logic compare_enable;
+
+  assign gate_enable = power != POWER_SLEEP && power != POWER_WAIT;
+  assign compare_enable = comparing && !pd_s;
+
+`ifdef SYNTHESIS
+  logic clk_n;
+
+  sky130_fd_sc_hd__dlclkp_4 gate_cell (.CLK(clk), .GATE(gate_enable), .GCLK(gclk));
+  sky130_fd_sc_hd__clkinv_1 compare_inverter (.A(clk), .Y(clk_n));
+  sky130_fd_sc_hd__dlclkp_1 compare_cell (.CLK(clk_n), .GATE(compare_enable), .GCLK(clk_cmp));
+`else
+  logic gate_enable_latched;
   logic compare_enable_latched;
 
-  assign gate_enable = power != POWER_SLEEP;
-
   always_latch
-    if (!reset_n) gate_enable_latched <= 1'b1;
-    else if (!clk) gate_enable_latched <= gate_enable;
+    if (!clk) gate_enable_latched <= gate_enable;
 
   assign gclk = clk & gate_enable_latched;
 
-  // the comparator clock is ~clk, so its enable latch is open while clk is high
-  assign compare_enable = power == POWER_RUN && !pd_s;
-
+  // the cell has no clear; the model clears in reset so that clk_cmp is known before the first high phase
   always_latch
     if (!reset_n) compare_enable_latched <= 1'b0;
     else if (clk) compare_enable_latched <= compare_enable;
 
   assign clk_cmp = ~clk & compare_enable_latched;
+`endif
 
   // gated state
   logic [1:0]             tm_meta;
@@ -143,15 +175,14 @@ module funcal_ctrl #(
   logic                   aborted;
   logic                   rstp_early;
   logic                   rstx_early;
-  logic                   rstp_late;
-  logic                   rstx_late;
+  logic                   rstp_released;
+  logic                   rstx_released;
 
   // rising-edge part and falling-edge part of each reset switch
-  assign rstp = rstp_early & rstp_late;
-  assign rstx = rstx_early & rstx_late;
+  assign rstp = rstp_early & !rstp_released;
+  assign rstx = rstx_early & !rstx_released;
 
-  assign frame_boundary = phase == PHASE_CONVERT && cycle == LAST_CYCLE
-                          && power == POWER_RUN && !pd_s;
+  assign frame_boundary = phase == PHASE_CONVERT && cycle == LAST_CYCLE && power == POWER_RUN;
   assign cal_take = frame_boundary && cal_pending && tm_s == TM_NORMAL;
 
   // decisions
@@ -188,6 +219,8 @@ module funcal_ctrl #(
   assign cc_mean = cc_sum[4:1];
 
   // falling-edge part of the reset switches
+  // x is reset only half a cycle after the lsb and cc plates have returned, and released before any
+  // of them rises, because x held at vss while they fall is pulled below ground
   logic rstp_low;
   logic rstx_low;
 
@@ -195,34 +228,48 @@ module funcal_ctrl #(
     case (phase)
       PHASE_CONVERT: begin
         rstp_low = cycle == 4'd0 || cycle >= 4'd12;
-        rstx_low = rstp_low;
+        rstx_low = cycle == 4'd0 || cycle == LAST_CYCLE;
       end
       PHASE_TRIM: begin
         rstp_low = step == 2'd1;
-        rstx_low = step == 2'd1;
+        // x floats from the last trim decision, where the cc search sets cc
+        rstx_low = step == 2'd1 && !(last_repeat && bit_index == 3'd0);
       end
       PHASE_CC: begin
         rstp_low = step != 2'd1;
-        rstx_low = step == 2'd2;
+        // polarity b raises the lsb array one cycle after the return, which leaves no half cycle to reset x
+        rstx_low = step == 2'd0 && !polarity;
+      end
+      default: begin
+        rstp_low = 1'b1;
+        rstx_low = 1'b0;
+      end
+    endcase
+    case (power)
+      POWER_RUN: if (pd_s) begin
+        rstp_low = 1'b1;
+        rstx_low = 1'b0;
+      end
+      POWER_ENTER: begin
+        rstp_low = 1'b1;
+        rstx_low = 1'b0;
       end
       default: begin
         rstp_low = 1'b1;
         rstx_low = 1'b1;
       end
     endcase
-    if (pd_s || power != POWER_RUN) begin
-      rstp_low = 1'b1;
-      rstx_low = 1'b1;
-    end
   end
 
-  always_ff @(negedge gclk or negedge reset_n)
-    if (!reset_n) begin
-      rstp_late <= 1'b1;
-      rstx_late <= 1'b1;
+  // kept inverted, so that they reset to zero like the other falling-edge registers and need no
+  // inverted clock of their own
+  always_ff @(negedge clk or negedge reset_late_n)
+    if (!reset_late_n) begin
+      rstp_released <= 1'b0;
+      rstx_released <= 1'b0;
     end else begin
-      rstp_late <= rstp_low;
-      rstx_late <= rstx_low;
+      rstp_released <= !rstp_low;
+      rstx_released <= !rstx_low;
     end
 
   always_ff @(posedge gclk or negedge reset_n)
@@ -249,6 +296,8 @@ module funcal_ctrl #(
       trim         <= 6'd32;
       rstp_early   <= 1'b1;
       rstx_early   <= 1'b1;
+      comparing    <= 1'b0;
+      frame_ended  <= 1'b0;
       bit_index    <= 3'd0;
       polarity     <= 1'b0;
       step         <= 2'd0;
@@ -262,11 +311,13 @@ module funcal_ctrl #(
       b_seen       <= 2'b00;
       aborted      <= 1'b0;
     end else begin
-      tm_meta    <= tm;
-      tm_s       <= tm_meta;
-      tcode_meta <= tcode;
-      tcode_s    <= tcode_meta;
-      valid      <= 1'b0;
+      tm_meta     <= tm;
+      tm_s        <= tm_meta;
+      tcode_meta  <= tcode;
+      tcode_s     <= tcode_meta;
+      valid       <= 1'b0;
+      comparing   <= power == POWER_RUN;
+      frame_ended <= frame_boundary;
       if (tm_s != TM_FORCE) force_count <= 2'd0;
 
       if (power == POWER_WAKE) begin
@@ -280,7 +331,7 @@ module funcal_ctrl #(
         rstp_early <= 1'b1;
         rstx_early <= 1'b1;
       end else if (power == POWER_PARK) begin
-        // plates to vss one cycle after the resets rose
+        // plates to vss one cycle after p was reset
         phase      <= PHASE_CONVERT;
         busy       <= 1'b0;
         smp        <= 1'b0;
@@ -290,8 +341,8 @@ module funcal_ctrl #(
         trim       <= trim_code;
         rstp_early <= 1'b1;
         rstx_early <= 1'b1;
-      end else if (pd_s) begin
-        // power-down entry: resets first, plates held, search abandoned
+      end else if (power != POWER_RUN) begin
+        // power-down entry: p reset first, plates held, search abandoned
         phase      <= PHASE_CONVERT;
         busy       <= 1'b0;
         rstp_early <= 1'b1;

@@ -33,6 +33,16 @@ module funcal_analog_model (
   real vx_max = 0.0;
   integer plate_errors = 0;
 
+  // lsb and cc plates move only while x floats, and x is reset only after a settling time
+  real    x_float_ns = 150.0;
+  integer x_held_moves = 0;
+  integer x_early_resets = 0;
+  integer x_resets = 0;
+  realtime plate_time = -1.0e9;
+  logic   rstx_before = 1'b0;
+  logic [5:0] dl_before = 6'd0;
+  logic [3:0] cc_before = 4'd8;
+
   // index 0..4 msb 16..1, 5 gain unit, 6..10 lsb 16..1, 11 termination
   real weight[0:11];
   real bottom_old[0:11];
@@ -101,6 +111,18 @@ module funcal_analog_model (
       if (vx > vx_max) vx_max = vx;
     end
     if (smp === 1'b1 && (dm !== 5'd0 || dl !== 6'd0)) plate_errors++;
+
+    if (dl !== dl_before || cc !== cc_before) begin
+      if (rstx_before === 1'b1 || rstx === 1'b1) x_held_moves++;
+      plate_time = $realtime;
+    end
+    if (rstx === 1'b1 && rstx_before !== 1'b1) begin
+      x_resets++;
+      if ($realtime - plate_time < x_float_ns) x_early_resets++;
+    end
+    rstx_before = rstx;
+    dl_before = dl;
+    cc_before = cc;
   endtask
 
   // all changes of one clock edge are taken together

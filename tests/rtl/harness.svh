@@ -149,6 +149,20 @@ task automatic check_nodes;
         $sformatf("x left the rails: %0.3f to %0.3f V", analog.vx_min, analog.vx_max));
 endtask
 
+task automatic clear_x_order;
+  analog.x_held_moves = 0;
+  analog.x_early_resets = 0;
+  analog.x_resets = 0;
+endtask
+
+// x may not be held while lsb or cc plates move, nor reset sooner than half a period after they moved
+task automatic check_x_order(input integer min_resets);
+  check(analog.x_held_moves == 0, $sformatf("%0d lsb or cc plate moves while x was held", analog.x_held_moves));
+  check(analog.x_early_resets == 0,
+        $sformatf("%0d x resets less than %0.0f ns after a plate move", analog.x_early_resets, analog.x_float_ns));
+  check(analog.x_resets >= min_resets, $sformatf("x reset %0d times, at least %0d expected", analog.x_resets, min_resets));
+endtask
+
 task automatic finish_bench;
   begin_case("node_ranges");
   check_nodes();

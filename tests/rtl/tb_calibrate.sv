@@ -11,11 +11,15 @@ module tb_calibrate;
   integer length;
   integer code;
   integer expected;
+  integer busy_x_resets = 0;
+
+  always @(posedge rstx) if (busy) busy_x_resets++;
 
   initial begin
     // majority voting is exercised with noise only when there are repeats
     analog.noise = REPEATS > 1 ? 0.1e-3 : 0.0;
     start();
+    clear_x_order();
 
     for (int i = 0; i < 6; i++) begin
       begin_case($sformatf("calibration_cp1_%0.1f_offset_%0.1fmV", parasitics[i], offsets[i] * 1e3));
@@ -34,6 +38,14 @@ module tb_calibrate;
                ideal_trim(offsets[i]), length);
       end_case();
     end
+
+    // x is reset after every trim decision but the last and once in each comparison of
+    // polarity a, never in polarity b
+    begin_case("x_reset_after_plates_return");
+    check_x_order(6 * 10 * REPEATS);
+    check(busy_x_resets == 6 * (10 * REPEATS - 1),
+          $sformatf("%0d x resets while busy, %0d expected", busy_x_resets, 6 * (10 * REPEATS - 1)));
+    end_case();
 
     begin_case("conversion_after_calibration");
     expected = 603;

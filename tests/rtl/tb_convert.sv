@@ -31,8 +31,9 @@ module tb_convert;
     @(posedge valid);
     valid_time[0] = $realtime;
     #20 check(valid && !rstp && !rstx, "cycle 12 rising: valid, resets low");
-    @(negedge clk) #5 check(rstp && rstx, "resets rise at the falling edge of cycle 12");
-    @(posedge clk) #5 check(!valid && dm == 0 && dl == 0 && !smp, "guard: plates low, valid low");
+    @(negedge clk) #5 check(rstp && !rstx, "rstp rises at the falling edge of cycle 12, x floats");
+    @(posedge clk) #5 check(!valid && dm == 0 && dl == 0 && !smp && !rstx, "guard: plates low, x floats");
+    @(negedge clk) #5 check(rstp && rstx, "rstx rises at the falling edge of the guard cycle");
     @(posedge clk) #5 check(smp && rstp && rstx && dm == 0 && dl == 0, "cycle 0: sampling, resets high");
     @(posedge clk) #5 check(smp && rstp && rstx, "cycle 1: sampling, resets high");
     @(negedge clk) #5 check(!rstp && !rstx && smp, "resets fall at the falling edge of cycle 1");
@@ -45,6 +46,12 @@ module tb_convert;
     check(absolute(valid_time[1] - valid_time[0] - 14 * PERIOD) < 1.0, "valid period is 14 cycles");
     check(absolute(valid_time[2] - valid_time[1] - 14 * PERIOD) < 1.0, "valid period is 14 cycles");
     check(!busy && !calok && cc == 8 && trim == 32 && !pda, "idle outputs after reset");
+    end_case();
+
+    begin_case("x_reset_after_plates_return");
+    clear_x_order();
+    for (int i = 6; i < 10; i++) convert((codes[i] + 0.5) * analog.vref / 1024.0, code);
+    check_x_order(6);
     end_case();
 
     finish_bench();

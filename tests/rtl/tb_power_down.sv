@@ -45,6 +45,7 @@ module tb_power_down;
 
   initial begin
     start();
+    clear_x_order();
     analog.cp1 = 1.0;
     analog.offset = 3.3e-3;
     calibrate(length);
@@ -125,6 +126,11 @@ module tb_power_down;
     cycles(2);
     check(calok && absolute(cc - ideal_cc(analog.cp1)) <= 1.0 && absolute(trim - ideal_trim(analog.offset)) <= 1.0,
           $sformatf("held calibration gave cc %0d, trim %0d", cc, trim));
+    end_case();
+
+    // covers entry in every phase that the cases above reach
+    begin_case("x_reset_after_plates_return_at_entry");
+    check_x_order(10);
     end_case();
 
     finish_bench();
