@@ -431,6 +431,9 @@ def cal_record(trim_command, steps, dc_command, results, expected, faults=()):
     for result in missed:
         seed = f" (seed {result['seed']})" if result["mismatch"] else ""
         lines.append(f"The {result['label']} run{seed} missed {'; '.join(result['missed'])}.")
+    if missed:
+        lines.append("The cause of each miss, read from its run's waveforms, is given in the design notes under "
+                     "\"Calibration over mismatch\".")
     if absent > 0:
         lines.append(f"{absent} of the {expected} mismatch runs left no folder.")
     lines += [f"Signoff reported: {fault}" for fault in faults]

@@ -16,7 +16,7 @@ The plan was reviewed before design work against the specification, by reading a
      - The input pair's random offset (about 3.4 mV sigma) is several times the calibration window of about 1.2 mV, so both Cc searches pin at their ends and the result is 8 whatever Cp1 is.
      - Serious
      - A 6-bit offset trim in the preamplifier, found by a binary search with P reset and released, before the Cc searches.
-     - The ``dc`` bench runs the whole calibration on transistors at every corner (no mismatch). The model's mismatch run and the transistor calibration at three mismatch samples are not built yet.
+     - The ``dc`` bench runs the whole calibration on transistors at every corner (no mismatch). The transistor calibration at five fixed-seed mismatch samples at tt and at ss_cold (``make cal-mismatch``) is recorded, with the offsets that the trim codes imply; the model's mismatch run is not built yet.
    * - R2
      - PD during a search freezes a trial code into the latches; CAL in power-down runs on a stopped comparator and writes an end code over a good one.
      - Serious
@@ -31,7 +31,7 @@ The plan was reviewed before design work against the specification, by reading a
      - At ss and -40 C the standard-Vt transmission gate is nearly off between about 0.7 and 1.05 V, and a bench that only steps to 1.2 V passes.
      - Serious
      - lvt devices in the sampling gate and in the VS switches.
-     - The ``sample`` bench steps from 0 V to 0.6, 0.8, 1.0 and 1.2 V at every corner. The crossings run is not built yet.
+     - The ``sample`` bench steps from 0 V to 0.6, 0.8, 1.0 and 1.2 V at every corner, and ``make crossings`` runs it at the six crossings of process, supply and temperature.
    * - R5
      - R = 4 repeats gives a code sigma of 0.56 step, and R = 15 on transistors would take over 10 minutes a corner.
      - Serious

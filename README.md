@@ -15,25 +15,30 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-Every figure below comes from the schematic: the four leaf cells as transistors with junction areas, the level above with its estimated wire loads, and the controller's RTL acting through d_cosim. The DAC is not drawn yet, so no figure comes from an extracted layout, and the model is not built yet.
+Every figure below comes from transistors with the DAC extracted from its layout (Magic, capacitance only) and the other three leaf cells as schematics with junction areas. Only the routes between the cells carry estimated wire loads. The controller acts through d_cosim, except in the power benches, where its synthesised gates are kit transistors. Each figure names its run, one bench at one corner; `.ci/run` holds every row to its limit.
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| convert_tt, convert | conversion error at codes 341 and 682, forced code 8 | 2 LSB | 0 | 0 | 1 |
-| dc_error | six DC levels after calibration, worst distance from their line | 2 LSB | 0.75 | 0 | 0 |
-| cal_code | calibration code against the trim equation (code found, predicted) | 1 step | 0.55 (8, 8.55) | 0.02 (8, 8.02) | 0.08 (9, 9.08) |
-| cal_complete | BUSY falls with CALOK high after calibration | 1 | 1 | 1 | 1 |
-| offset | offset after calibration, reported | none | -0.53 LSB | 0 | 0 |
-| gain_error | gain error at full scale after calibration, reported | none | -0.28 LSB | 0 | 0 |
-| wake_up | first valid code after power-down release | 7 us | | 5.71 us | |
-| bias_startup | bias tail current within 2 percent after PD release | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
-| sampling_settle | sampling error at the sampling instant, worst of four steps | 0.5 LSB | 0.00004 | 0.0065 | 0.0012 |
-| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | open: 19.3 uA over a frame that converted 676 for 603 | | |
-| pd_current (stretch) | power-down current, controller as gates | 1 uA | | | 2.21 uA, missed |
+| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|---|
+| convert_tt, convert | conversion error at codes 341 and 682, forced code 8 | 2 LSB | 1 | 0 | 1 | `signoff sim signoff/funcal.toml conv --corner NAME` |
+| x_floor | lowest voltage of X over the frames | at least -0.2 V | -0.083 V | -0.096 V | -0.066 V | the same runs |
+| dc_error | six DC levels after calibration, worst distance from their line | 2 LSB | 0.75 | 0 | 0.75 | `signoff sim signoff/funcal.toml dc --corner NAME` |
+| cal_code | calibration code against the trim equation (code found, predicted) | 1 step | 0.15 (7, 7.15) | 0.02 (7, 7.02) | 0.42 (7, 7.42) | the same runs |
+| cal_complete | BUSY falls with CALOK high after calibration | 1 | 1 | 1 | 1 | the same runs |
+| offset | offset after calibration, reported | none | -0.53 LSB | 0 | -0.53 LSB | the same runs |
+| gain_error | gain error at full scale after calibration, reported | none | -0.28 LSB | 0 | -0.28 LSB | the same runs |
+| wake_up | first valid code after power-down release | 7 us | | 5.71 us | | `signoff sim signoff/funcal.toml wake --corner ss_cold` |
+| bias_startup | bias tail current within 2 percent after PD release | 1.5 us | 0.26 us | 0.33 us | 0.21 us | `signoff sim signoff/funcal.toml bias --corner tt,ss_cold,ff_hot` |
+| sampling_settle | sampling error at the sampling instant, worst of four steps | 0.5 LSB | 0.00004 | 0.010 | 0.0012 | `signoff sim signoff/funcal.toml sample --corner tt,ss_cold,ff_hot` |
+| outside_range, after_outside_range | inputs at -50 mV and VREF + 50 mV, and the conversion after each | 0 codes, 2 LSB | | 0 codes, 0 LSB | 0 codes, 1 LSB | `signoff sim signoff/funcal.toml range --corner NAME` |
+| code_memory | codes 13 and 2 forced, kept through power-down, read back | 0 misread | 0 | 0 | 0 | `signoff sim signoff/funcal.toml memory --corner NAME` |
+| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | 20.3 uA | | | `signoff sim signoff/funcal.toml power --corner tt` |
+| pd_current (stretch) | power-down current, controller as gates | 1 uA | | | 2.44 uA, missed | `signoff sim signoff/funcal.toml pd --corner ff_hot` |
 
-All of these come from one whole run of `.ci/run` on a clean clone (`signoff run signoff/funcal.toml`), on the schematic. The supply-current row is open: in that run the gate-level controller did not run its frame correctly (see the design notes), so its current is not trusted. The calibration code was 8 at tt and ss_cold and 9 at ff_hot, with Cp1 at 1.02, 0.88 and 1.21 units and trim codes 30, 31 and 31. The planted fault `bias_off_after_pd` (the start-up switch enabled by the inverted power-down) was caught: the `wake_up` row read 10.1 us, the whole window after the release, because no code came back.
+The supply current of 20.3 uA is 13.65 uA in the analog core, 0.21 uA of reference charge and 6.43 uA in the controller's gates, over a frame that converted 604 for an input at code 603.5. The DAC core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction, and the calibration-range row), with the trim equation's code at 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range. The sign-off plants two faults in copies of the project: the bias start-up switch enabled by the inverted power-down, which the wake_up row must catch, and one LSB unit drawn on its neighbour bit's bus, which LVS must catch.
 
-The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+At the six crossings of process, supply and temperature every block's shortest bench met its row (`make crossings`, `doc/crossings.md`). Over five fixed-seed mismatch samples at each of tt and ss_cold the transistor calibration completed in nine and landed within a step of its prediction in eight (`make cal-mismatch`, `doc/cal_mismatch.md`); the two misses, a P reset switch that barely conducts at ss_cold in one draw and a code 1.11 steps under its prediction at tt, are open.
+
+The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints. The model and its rows (INL, SNDR, model agreement) and the controller's sign-off benches and flow are not built yet.
 
 ## Set-up and use
 

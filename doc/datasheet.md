@@ -19,7 +19,7 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 
 ## Conversion
 
-A conversion takes 14 cycles of CLK. The input is sampled on the top plate of the MSB array while P is held at VCM, and the sampling instant is the falling edge of cycle 1. Bit 9 is tried in cycle 2 and bit 0 in cycle 11. The comparator evaluates while CLK is low and the controller takes each decision at the next rising edge. DOUT changes and VALID is high in cycle 12. P and X are reset at the falling edge of cycle 12, before the bottom plates return to VSS in cycle 13, so P never leaves VCM +/- 0.6 V. The code is the input in LSB of VREF / 1024, rounded down.
+A conversion takes 14 cycles of CLK. The input is sampled on the top plate of the MSB array while P is held at VCM, and the sampling instant is the falling edge of cycle 1. Bit 9 is tried in cycle 2 and bit 0 in cycle 11. The comparator evaluates while CLK is low and the controller takes each decision at the next rising edge. DOUT changes and VALID is high in cycle 12. P is reset at the falling edge of cycle 12, before the bottom plates return to VSS in cycle 13, so it is held near VCM while they fall. X floats while its plates return, which brings it back to about 0 V, and is reset at the falling edge of cycle 13. The code is the input in LSB of VREF / 1024, rounded down.
 
 ## Calibration
 
@@ -29,7 +29,7 @@ When all three searches have found their edge, the latches take the trim and the
 
 ## Power-down
 
-PD high turns the bias and the preamplifier off, stops the comparator clock, resets P and X and then puts the bottom plates at VSS, and gates the clock of every register but the PD synchroniser. The code latches keep their values. After PD falls, the first frame starts on the fourth rising edge of CLK, and the first VALID comes about 5.7 us after the release.
+PD high turns the bias and the preamplifier off, stops the comparator clock, resets P, puts the bottom plates at VSS with X floating and then resets X, and gates the clock of every register but the PD synchroniser. The code latches keep their values. After PD falls, the first frame starts on the fourth rising edge of CLK, and the first VALID comes about 5.7 us after the release.
 
 ## Test modes
 
@@ -44,25 +44,41 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Figures are from the schematic with estimated wire loads, from one whole run of `signoff run signoff/funcal.toml` (the README lists them row by row). The DAC is not drawn yet, and the model figures (INL, SNDR) are not built yet; both stand in `signoff/pending`.
+Every figure is from transistors with the DAC extracted from its layout and the other leaf cells as schematics, each from one run of one bench (`signoff sim signoff/funcal.toml BENCH --corner NAME`; the README names each run). The model figures (INL, SNDR and the model's agreement with the transistors) are not built yet and stand in `signoff/pending`.
 
 | Quantity | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Conversion error at codes 341 and 682, forced code | 2 LSB | 0 LSB | 0 LSB | 1 LSB |
-| Error from the line after calibration, six DC levels | 2 LSB | 0.75 LSB | 0 LSB | 0 LSB |
-| Calibration code against the trim equation | 1 step | 0.55 step | 0.02 step | 0.08 step |
+| Conversion error at codes 341 and 682, forced code 8 | 2 LSB | 1 LSB | 0 LSB | 1 LSB |
+| Error from the line after calibration, six DC levels | 2 LSB | 0.75 LSB | 0 LSB | 0.75 LSB |
+| Calibration code against the trim equation | 1 step | 0.15 step | 0.02 step | 0.42 step |
+| Offset after calibration (not trimmed) | | -0.53 LSB | 0 LSB | -0.53 LSB |
+| Gain error at full scale after calibration (not trimmed) | | -0.28 LSB | 0 LSB | -0.28 LSB |
 | First valid code after power-down release | 7 us | | 5.71 us | |
 | Bias start-up, 2 percent | 1.5 us | 0.26 us | 0.33 us | 0.21 us |
-| Sampling error at the sampling instant | 0.5 LSB | 0.00004 LSB | 0.0065 LSB | 0.0012 LSB |
-| Supply current with reference charge, 200 kS/s | 100 uA | open (19.3 uA over a faulty gate-level frame) | | |
-| Power-down current (stretch) | 1 uA | | | 2.21 uA |
+| Sampling error at the sampling instant | 0.5 LSB | 0.00004 LSB | 0.010 LSB | 0.0012 LSB |
+| Inputs 50 mV beyond either end | 0 and 1023 | | 0 and 1023 | 0 and 1023 |
+| Lowest voltage of X | at least -0.2 V | -0.083 V | -0.096 V | -0.066 V |
+| Supply current with reference charge, 200 kS/s | 100 uA | 20.3 uA | | |
+| Power-down current (stretch) | 1 uA | | | 2.44 uA |
+
+The supply current at tt divides into 13.65 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.21 uA of reference charge and 6.43 uA in the controller's gates. In power-down at ff_hot, 1.74 uA leaks in the controller and 0.70 uA in the switch drivers.
+
+The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). Five fixed-seed mismatch samples at each of tt and ss_cold are recorded in `doc/cal_mismatch.md`, and each block's shortest bench at the crossings of process, supply and temperature in `doc/crossings.md`.
+
+## DAC core
+
+![DAC core layout](plots/funcal_dac_layout.png)
+
+The core is 115.4 x 45.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction puts 48.6 fF of wiring on P and 56.7 fF on X. The Cc code that the trim equation gives from the extracted Cp1 is 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range (`signoff run signoff/funcal_dac.toml`).
+
+## Plots
 
 ![Six DC levels after calibration](plots/dc_levels.png)
 
-The six DC levels after the calibration on transistors, as codes less the ideal code. At ss_cold the points lie under those of ff_hot, at zero.
+The six DC levels after the calibration on transistors, as codes less the ideal code.
 
 ![Wake-up](plots/wake_ss_cold.png)
 
 Codes at each VALID around a 20 us power-down at ss_cold, with PD released just after a rising CLK edge. The first code after the release comes 5.71 us later and equals the code before power-down.
 
-The plots are drawn by `doc/plots.py` from the waveforms of that run.
+The two plots are drawn by `doc/plots.py` from the waveforms of the dc runs at each corner and the wake run at ss_cold named above, and the layout's picture by `layout/plot.py` in `make layout`.

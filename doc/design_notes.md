@@ -33,16 +33,19 @@ Bleed sinks on VBN were disturbed by 13 mV by a large input step and recovered o
 A decision taken 95 ns after P steps by 0.6 V is wrong at tt and ss_cold (correct at ff_hot), because the preamplifier recovers slowly from overload with its 40 fF output capacitors. In the converter P moves at the rising edge and the comparator evaluates from the falling edge, 178.5 ns later, where the decision is correct at every corner (0.6 ns at tt, 1.3 ns at ss_cold after the clock). The margin is therefore about half a clock period; a faster clock would need more preamplifier current or smaller output capacitors.
 
 ## Open: trim step against temperature
-The trim step is 0.48 mV at tt, 0.39 mV at ss_cold and 0.59 mV at ff_hot, so the range is only +/-12.4 mV at ss_cold and the residual after trim (half a step) is 0.29 mV at ff_hot, at the 0.3 mV budget. The input pair's offset sigma is 2.8 mV (Pelgrom estimate, and four seeded tt_mm samples of 5.08, 1.79, -0.16 and -1.26 mV), so the range covers about 4.4 sigma at ss_cold. The model's mismatch run, which will tell the share of samples with both edges found, is not built yet.
+The trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, so the range is only +/-12.41 mV at ss_cold (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). At ff_hot the step just above mid-scale is 0.611 mV, so half a step (0.31 mV) is just over the 0.3 mV residual budget. The input pair's offset sigma is 2.8 mV (Pelgrom estimate, and four seeded tt_mm samples of 5.08, 1.79, -0.16 and -1.26 mV), so the range covers about 4.4 sigma at ss_cold. The model's mismatch run, which will tell the share of samples with both edges found, is not built yet.
 
 ## Gate-level benches past their time-out
 The power and power-down benches, with the controller as 683 kit cells, ran 12 to 16 us of transient and had not finished after 30 minutes in the first whole run, with every other bench running beside them. Both now release reset at 0.2 us and measure over one frame period (14 cycles) of free-running conversions or of power-down, and they use ngspice's KLU solver, which took a 5 us stretch of the power bench in 11.4 minutes where the default solver had not finished after 12. With a 60-minute limit, the power bench took 24 minutes and the power-down bench 16 minutes beside each other (`signoff sim signoff/funcal.toml power --corner tt`, 19.3 uA; `signoff sim signoff/funcal.toml pd --corner ff_hot`, 2.21 uA).
 
-## Open: the gate-level frame in the power bench
-In the first `.ci/run` on a clean clone, the power bench's check of its own frame failed: the gate-level controller converted 676 for an input at code 603.5. Its rstp pin fell at 1.43, 2.32, 3.93, 6.07 and 6.79 us, with a 1 ns pulse at 2.32 us, and VALID came only 1.6 us after the last sampling instant instead of 3.75 us, so the frame sequence itself broke. The same RTL through d_cosim converts correctly in every other bench, and the gate netlist passes the controller's Icarus benches with the kit's Verilog models. Two causes remain open: the transient's 1 ns maximum step, at which a shorter gate-level check had also miscounted while a 0.1 ns step ran correctly, or a real race, since hold from the ungated into the gated clock is met by only 0.12 ns before a clock tree is built. The supply-current row stays in `signoff/pending` until a frame converts correctly; the 19.3 uA seen is not a working frame's current. A rerun of the same deck with a 0.1 ns maximum step was ended after 60 minutes of CPU time without finishing, so a fine step alone is too slow for CI. A fix will need either a clock tree and hold repair on the netlist, or a shorter gate-level run that starts from the operating point with `uic`.
+## The gate-level frame in the power bench
+In the first `.ci/run` the power bench's gate-level controller converted 676 for an input at code 603.5: rstp fell at 1.43, 2.32, 3.93, 6.07 and 6.79 us, so the frame sequence itself broke. The netlist had three races. Registers on the ungated clock (reset, PD and CAL synchronisers and the power state) fed registers on the gated clock at the same rising edge with 0.12 ns of hold, the reset was released on the active edge through one flop driving 132 pins with a 3.97 ns slew (the Liberty's limit is 1.5 ns), and the clock gate was an AND gate. The ungated and the gated registers now meet only across opposite edges (the power state, the CAL request and the falling-edge halves of rstp and rstx run on the falling edge), each reset is released on the edge that its registers do not use, the reset net is driven by a buf_8, and both clock gates are the kit's integrated clock-gating cells (dlclkp). Falling-edge flops that reset high had each been given an inverted clock and a clkbuf_16 by synthesis, so those two are stored inverted. OpenSTA on the synthesised netlist at tt, with the gated clock propagated through its gate and no clock tree, now gives 77.7 ns of setup, 0.29 ns of hold, 177.7 ns of recovery and 178.6 ns of removal slack, and every crossing between the two clock domains has at least 178 ns of hold (`make sta`, run by `make build`).
+
+## Kit flops flipping in a transient
+With the race-free netlist the frame ran in sequence but converted 599 for 603.5. In a deck that saved more nodes, one flop that resets the falling-edge registers went from 1 to 0 at the clock edge that it does not use, with D at 1 and reset inactive, inside one 0.38 ns time step that the clock edge crossed in two points, followed by ringing of 1 mV from step to step. STA shows no race there, so this is the integration and not the circuit. The gear method still gave one wrong toggle. The power and power-down benches set `trtol=1`, which tightens the step control across edges, and the frame then converted 604 with no spurious edge on any watched node (`signoff sim signoff/funcal.toml power --corner tt`, 20.3 uA). The bench takes about 28 minutes beside other runs.
 
 ## Power-down current above the stretch row
-The power-down bench reads 2.21 uA at ff_hot against the stretch limit of 1 uA. Nearly all of it is leakage of the powered controller's gates; the analog part draws 0.2 nA in its bias. This was expected by the plan, and meeting it needs the controller's supply switched off with only the code latches, the PD synchroniser and the drivers' defaults kept on.
+The power-down bench reads 2.44 uA at ff_hot against the stretch limit of 1 uA: 1.74 uA in the controller's gates and 0.70 uA in the analog core, nearly all of it leakage of the kit gates that drive the switches (`signoff sim signoff/funcal.toml pd --corner ff_hot`). The bias itself draws 0.2 nA. This was expected by the plan, and meeting it needs the controller's supply switched off with only the code latches, the PD synchroniser and the drivers' defaults kept on.
 
 ## ngspice's Icarus bridge and wide ports
 ivlng passes at most 32 bits a port: a 33-bit output lost bit 0 and a 39-bit one read all zeros. The controller's d_cosim wrapper therefore has one 11-bit input and its 39-bit output split into two ports whose bits follow each other.
@@ -50,11 +53,8 @@ ivlng passes at most 32 bits a port: a 33-bit output lost bit 0 and a 39-bit one
 ## Gate-level controller in ngspice
 The synthesised controller (687 kit cells, 129 flops) first had one and2_0 driving 117 flop clock pins; clkbufmap now puts the kit's clkbuf_16 on every clock net, after the flops' CLK pins are marked as clock sinks. Synthesis had also picked lpflow isolation cells for ordinary logic, which are now excluded. A transistor run of the gate netlist counted wrongly in its second frame at a 0.5 ns maximum time step and correctly at 0.1 ns (at a 50 MHz clock), so the power bench's post step checks that the frame it measures converts within 2 LSB of the ideal code, and fails otherwise. The operating point of the gate netlist takes gmin stepping through the 129 flops, which is part of the power benches' run time.
 
-## Open: controller timing before a clock tree
-OpenSTA on the synthesised netlist at tt, with no clock tree, meets setup, but hold from the ungated clock into the gated one is met by only 0.12 ns, because the gated clock arrives 0.53 ns late. The reset net is one flop driving 132 pins with a 4 ns slew. The stock ORFS flow with clock-tree synthesis and hold repair, which is not built yet, is where both are closed.
-
 ## Power bench measures evaluated twice
-With the transient in a control block, ngspice evaluated the power bench's dot measures twice, and the second pass of the `idd_ua` parameter measure failed after its first value had been substituted, so the log held both 19.26 and "failed". The measures now run as control-block commands after the transient, and a shortened run of the same deck printed each figure once. The whole bench has not been rerun since this change.
+With the transient in a control block, ngspice evaluated the power bench's dot measures twice, and the second pass of the `idd_ua` parameter measure failed after its first value had been substituted, so the log held both 19.26 and "failed". The measures now run as control-block commands after the transient, and a shortened run of the same deck printed each figure once.
 
 ## Prediction from a separate deck
 The dc bench first found Cp1 and the Cc step in a deck of its own, with the core's pins forced. The kit draws each device's mismatch in the order of the netlist, so at a mismatch seed that deck would have drawn other capacitors than the calibration's, and its prediction would have carried a false error of up to about 0.3 step. The dc bench now takes the prediction from its calibration run itself: at every comparison of the Cc searches it reads the step of the LSB bottoms over the step that X takes, which is the capacitance at X over the LSB array's, and it prints the bridge's and the bit-5 unit's capacitance of that run. On the schematic at tt the two methods agree within 0.02 step (8.53 against 8.55; `signoff sim signoff/funcal.toml cal --corner tt`).
@@ -67,3 +67,19 @@ Magic gives each unit about 1.1 fF from its top plate to its own bottom plate, o
 
 ## Comparator decisions under a coarse time step
 On the extracted DAC at tt the calibration ended at Cc code 6 against a prediction of 7.28, outside the one step that the calibration-code row allows, and the two polarities' searches ended about 1.7 steps off centre (polarity A near 8.5, polarity B near 3). The step at P was symmetric between the polarities within 0.02 mV (forced pins, codes 5, 7 and 8), so the DAC was not the cause. With the pins forced through one polarity-A or polarity-B comparison at codes 1 to 13, the comparator's decision at the transient's 1 ns maximum step was not monotonic in the voltage at P (high at +0.55, low at -0.01 to -0.78 and high again at -1.10 mV). Its latch regenerates within a few ns of each falling CLK edge, and at a 1 ns step its outcome on a sub-mV input came from the integration error. Breakpoints every 40 ps over the first 4 ns after every falling CLK edge (`benches/fine_steps.inc`) made the decisions monotonic in P and equal for both polarities (threshold between -1.10 and -0.82 mV at trim code 30, and the same four decisions at codes 3 and 5 as a run at a 0.02 ns maximum step), and the calibration then ended at code 7 against a prediction of 7.15 (`signoff sim signoff/funcal.toml cal --corner tt`), in about the same run time. Every deck with the comparator includes the breakpoints. The comparator itself did not change.
+
+## X held while its plates fell
+At the start of the guard cycle the LSB plates returned to VSS while the minimum reset switch held X, so X was pulled to -0.5 V at ss_cold and -0.3 V at ff_hot. X now floats while the LSB and Cc plates return, which brings it back to about 0 V by charge conservation, and its reset closes at the falling edge of the guard cycle. In the calibration's polarity A, X is reset half a cycle after the plates return and released before P; in polarity B the LSB array rises one cycle after the return, so X is not reset between the two, which the result at P does not depend on. At power-down entry P is reset first, the plates return with X floating, and X is reset half a cycle later. The lowest voltage of X over the conv bench's frames is now -0.083 V at tt, -0.096 V at ss_cold and -0.066 V at ff_hot (`signoff sim signoff/funcal.toml conv --corner NAME`), and it falls 6.5 cycles after sampling, where bit 4's plate falls as bit 3's rises, not in the guard cycle.
+
+## Two lines through the Cc codes
+The Cc steps are not equal: from code 7 to code 8 the residual at P moves about twice as far as between its neighbours, because bit 3's eight quarter units float with a larger parasitic when off. The dc bench fits its line through the codes that the search tried (about 4 to 10) and predicted 7.15 at tt, while the DAC's own calibration-range bench fits through codes 0 and 15 and predicts 7.84, and the residual at P changes sign at 7.46 (`make cal CORNER=tt`). Both benches are within their rows, but the difference is part of the one step that the calibration-code row allows.
+
+## P near ground in the guard cycle
+P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper. The conv bench prints `p_min_v`, and no row holds it yet.
+
+## Open: calibration over mismatch
+The transistor calibration at five fixed-seed mismatch samples at each of tt and ss_cold (`make cal-mismatch`, recorded in `doc/cal_mismatch.md`) completed in 9 of the 10 samples, and the Cc code landed within one step of its prediction in 8. Two samples missed.
+
+At ss_cold, seed 1, the calibration ended with CALOK low and the six levels then converted up to 42 LSB wrong. P was not back at VCM at the sampling instant: 0.80 V for an input of 0.707 V and 1.04 V for 1.157 V, where the nominal run and seed 2 hold 0.600 V. The P reset switch is a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it has almost no overdrive, and in this draw it barely conducts while the sampling array kicks P up by up to 1 V. The fix is a switch with more overdrive (an lvt device, whose leakage acts only while P is away from VCM in the early bits, or a larger one), which changes the DAC's schematic and layout; it is not made yet.
+
+At tt, seed 3, the calibration completed at code 6 against a prediction of 7.11, 1.11 steps away. The Cc searches keep the highest code on one side of their edge, so they land at or below the prediction's floor (finding F3 of the design review), and the step from code 7 to 8 is twice the others. The case was not traced further.
