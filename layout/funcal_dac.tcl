@@ -329,8 +329,8 @@ proc place_switch {kind width length drain gate source {gap 1.0}} {
 }
 
 # reset switch, whose drain climbs to the top plates' metal4
-proc reset_switch {x0 top gate source} {
-    lassign [device nfet $x0 0.42 0.15] yc drainBottom
+proc reset_switch {kind x0 top gate source} {
+    lassign [device $kind $x0 0.42 0.15] yc drainBottom
     set x [expr {$x0 + 0.21}]
     rect m1 [expr {$x - 0.18}] $drainBottom [expr {$x + 0.18}] [expr {$::stackY + 0.2}]
     drop_to_m3 $x $::stackY
@@ -363,7 +363,7 @@ draw_tracks
 set cursor 1.2
 tie VSS 0.5
 set leftStrip [expr {$cursor - 0.5}]
-reset_switch $pReset [expr {$jogY + 0.6}] RSTP VCM
+reset_switch nfetlvt $pReset [expr {$jogY + 0.6}] RSTP VCM
 
 foreach bit {4 3 2 1 0} width {1 0.5 0.42 0.42 0.42} {
     place_switch nfet $width 0.15 BM$bit MN$bit VSS
@@ -401,7 +401,7 @@ foreach bit {4 3 2 1 0 5} width {1 0.5 0.42 0.42 0.42 0.42} {
     place_switch nfet $width 0.15 BL$bit LN$bit VSS
 }
 tie VSS
-reset_switch [expr {$ccSpine + 0.09}] [expr {$jogY + 0.6}] RSTX VSS
+reset_switch nfet [expr {$ccSpine + 0.09}] [expr {$jogY + 0.6}] RSTX VSS
 rect m4 $xSpine $jogY [expr {$ccSpine + 0.6}] [expr {$jogY + 0.6}]
 rect m4 $ccSpine $jogY [expr {$ccSpine + 0.6}] [expr {$ccY + 4.81 + 0.6}]
 foreach bit {3 2 1 0} {

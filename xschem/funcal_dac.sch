@@ -511,7 +511,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5640 960 0 0 {name=MC0 W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -40 0 0 {name=MRP W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -40 0 0 {name=MRP W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -658,8 +658,10 @@ T {minimum lvt} 6190 238 0 0 0.2 0.2 {}
 T {minimum} 6430 238 0 0 0.2 0.2 {}
 T {p reset} -380 -100 0 0 0.3 0.3 {}
 T {minimum: its injection lands
-on p; standard vt for
-leakage at 125 c} -270 -5 0 0 0.2 0.2 {}
+on p; lvt, since its source
+sits at vcm and a standard
+device barely conducts at
+ss -40 c} -270 -5 0 0 0.2 0.2 {}
 T {bridge} 6740 160 0 0 0.3 0.3 {}
 T {9/8 of the unit by the kit
 formula; bottom plate on x

@@ -23,22 +23,22 @@ Each figure is read from its run's own log and judged against the specification'
 
 | Crossing | Bench | Row | Figure | Limit | Result | Run |
 |---|---|---|---|---|---|---|
-| ss_cold_hv | sample | sampling_settle | 3.48e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_cold_hv -j 1 --out build/crossings/sample.ss_cold_hv` |
+| ss_cold_hv | sample | sampling_settle | 3.68e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_cold_hv -j 1 --out build/crossings/sample.ss_cold_hv` |
 | ss_cold_hv | bias | bias_startup | 0.2874 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ss_cold_hv -j 1 --out build/crossings/bias.ss_cold_hv` |
-| ss_cold_hv | conv | convert | 1 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ss_cold_hv -j 1 --out build/crossings/conv.ss_cold_hv` |
-| ff_hot_lv | sample | sampling_settle | 0.001811 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_hot_lv -j 1 --out build/crossings/sample.ff_hot_lv` |
+| ss_cold_hv | conv | convert | 0 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ss_cold_hv -j 1 --out build/crossings/conv.ss_cold_hv` |
+| ff_hot_lv | sample | sampling_settle | 0.001813 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_hot_lv -j 1 --out build/crossings/sample.ff_hot_lv` |
 | ff_hot_lv | bias | bias_startup | 0.201 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ff_hot_lv -j 1 --out build/crossings/bias.ff_hot_lv` |
 | ff_hot_lv | conv | convert | 1 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ff_hot_lv -j 1 --out build/crossings/conv.ff_hot_lv` |
-| ss_hot | sample | sampling_settle | 8.66e-04 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_hot -j 1 --out build/crossings/sample.ss_hot` |
+| ss_hot | sample | sampling_settle | 8.67e-04 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_hot -j 1 --out build/crossings/sample.ss_hot` |
 | ss_hot | bias | bias_startup | 0.2545 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ss_hot -j 1 --out build/crossings/bias.ss_hot` |
 | ss_hot | conv | convert | 0 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ss_hot -j 1 --out build/crossings/conv.ss_hot` |
-| ff_cold | sample | sampling_settle | 3.36e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_cold -j 1 --out build/crossings/sample.ff_cold` |
+| ff_cold | sample | sampling_settle | 2.06e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_cold -j 1 --out build/crossings/sample.ff_cold` |
 | ff_cold | bias | bias_startup | 0.2291 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ff_cold -j 1 --out build/crossings/bias.ff_cold` |
 | ff_cold | conv | convert | 1 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ff_cold -j 1 --out build/crossings/conv.ff_cold` |
-| ss_cold_rc_low | sample | sampling_settle | 5.82e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_cold_rc_low -j 1 --out build/crossings/sample.ss_cold_rc_low` |
+| ss_cold_rc_low | sample | sampling_settle | 5.34e-05 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ss_cold_rc_low -j 1 --out build/crossings/sample.ss_cold_rc_low` |
 | ss_cold_rc_low | bias | bias_startup | 0.2583 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ss_cold_rc_low -j 1 --out build/crossings/bias.ss_cold_rc_low` |
 | ss_cold_rc_low | conv | convert | 0 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ss_cold_rc_low -j 1 --out build/crossings/conv.ss_cold_rc_low` |
-| ff_hot_rc_high | sample | sampling_settle | 0.001226 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_hot_rc_high -j 1 --out build/crossings/sample.ff_hot_rc_high` |
+| ff_hot_rc_high | sample | sampling_settle | 0.001228 LSB | at most 0.5 LSB | met | `signoff sim benches/crossings.toml sample --corner ff_hot_rc_high -j 1 --out build/crossings/sample.ff_hot_rc_high` |
 | ff_hot_rc_high | bias | bias_startup | 0.2606 us | at most 1.5 us | met | `signoff sim benches/crossings.toml bias --corner ff_hot_rc_high -j 1 --out build/crossings/bias.ff_hot_rc_high` |
 | ff_hot_rc_high | conv | convert | 1 LSB | at most 2 LSB | met | `signoff sim benches/crossings.toml conv --corner ff_hot_rc_high -j 1 --out build/crossings/conv.ff_hot_rc_high` |
 

@@ -3,7 +3,7 @@
 Each design failure met while building Funcal, with its cause and its fix. Figures name the run that made them.
 
 ## Sampling through the P reset switch at ss_cold
-A 0.8 V input step kicks P up to about 1.21 V through the sampling array, and the minimum reset switch (about 29 kohm at ss_cold) took about 300 ns to pull P back to VCM. The bottom of the 16 C bit was 37 LSB off at 100 ns and 0.54 LSB off at 400 ns after the switch closed. The reset switch stays a minimum standard-Vt device, because an lvt one leaks ten times more at 125 C (188 pA against 19 pA at ff, measured on a lone switch). The sampling gate grew from 1/2 um to 1.5/3 um instead, and the sample bench also prints `top_err_lsb`, the distance of P from VCM at the sampling instant. Run: `signoff sim signoff/funcal.toml sample --corner ss_cold`, giving 0.0065 LSB worst.
+A 0.8 V input step kicks P up to about 1.21 V through the sampling array, and the minimum reset switch (about 29 kohm at ss_cold) took about 300 ns to pull P back to VCM. The bottom of the 16 C bit was 37 LSB off at 100 ns and 0.54 LSB off at 400 ns after the switch closed. The reset switch was kept a minimum standard-Vt device at first, because an lvt one leaks ten times more at 125 C (188 pA against 19 pA at ff, measured on a lone switch), and the sampling gate grew from 1/2 um to 1.5/3 um instead. The switch later became lvt (see the P reset switch over mismatch). The sample bench also prints `top_err_lsb`, the distance of P from VCM at the sampling instant. Run: `signoff sim signoff/funcal.toml sample --corner ss_cold`, giving 0.0065 LSB worst.
 
 ## Standard-Vt switches to VS
 With standard-Vt devices in place of the lvt ones in the VS switches, the sample bench read 123 LSB at the 1.0 V step and 12 LSB at 0.8 V at ss_cold, but 0.011 LSB at 1.2 V, where the PMOS alone conducts. This is the failure that the review of the plan predicted for the sampling gate; the lvt switches are kept in both places.
@@ -77,9 +77,8 @@ The Cc steps are not equal: from code 7 to code 8 the residual at P moves about 
 ## P near ground in the guard cycle
 P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper. The conv bench prints `p_min_v`, and no row holds it yet.
 
-## Open: calibration over mismatch
-The transistor calibration at five fixed-seed mismatch samples at each of tt and ss_cold (`make cal-mismatch`, recorded in `doc/cal_mismatch.md`) completed in 9 of the 10 samples, and the Cc code landed within one step of its prediction in 8. Two samples missed.
+## P reset switch over mismatch at ss_cold
+The transistor calibration at five fixed-seed mismatch samples at ss_cold (`make cal-mismatch`) first failed at seed 1: it ended with CALOK low and the six levels then converted up to 42 LSB wrong, because P was not back at VCM at the sampling instant (0.80 V for an input of 0.707 V, 1.04 V for 1.157 V, where the nominal run held 0.600 V). The P reset switch was a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it had almost no overdrive, and in that draw it barely conducted while the sampling array kicked P up by up to 1 V. It is now an lvt device of the same size. Its extra leakage at 125 C flows only while P is away from VCM in the first bits of a frame, where a decision has hundreds of mV of margin, and it has gone when P converges. With it the ss_cold samples all complete (`doc/cal_mismatch.md`).
 
-At ss_cold, seed 1, the calibration ended with CALOK low and the six levels then converted up to 42 LSB wrong. P was not back at VCM at the sampling instant: 0.80 V for an input of 0.707 V and 1.04 V for 1.157 V, where the nominal run and seed 2 hold 0.600 V. The P reset switch is a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it has almost no overdrive, and in this draw it barely conducts while the sampling array kicks P up by up to 1 V. The fix is a switch with more overdrive (an lvt device, whose leakage acts only while P is away from VCM in the early bits, or a larger one), which changes the DAC's schematic and layout; it is not made yet.
-
-At tt, seed 3, the calibration completed at code 6 against a prediction of 7.11, 1.11 steps away. The Cc searches keep the highest code on one side of their edge, so they land at or below the prediction's floor (finding F3 of the design review), and the step from code 7 to 8 is twice the others. The case was not traced further.
+## Open: calibration code at the floor of its prediction
+The Cc searches keep the highest code on one side of their edge, so they land at or below the floor of the prediction (finding F3 of the design review), and the step from code 7 to 8 is twice the others. The mismatch record shows how often this takes a sample more than one step from its prediction; the model's mismatch run will decide whether the result must round to nearest.
