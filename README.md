@@ -36,7 +36,7 @@ Every figure below comes from transistors with the DAC extracted from its layout
 
 The supply current of 20.3 uA is 13.65 uA in the analog core, 0.21 uA of reference charge and 6.43 uA in the controller's gates, over a frame that converted 604 for an input at code 603.5. The DAC core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction, and the calibration-range row), with the trim equation's code at 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range. The sign-off plants two faults in copies of the project: the bias start-up switch enabled by the inverted power-down, which the wake_up row must catch, and one LSB unit drawn on its neighbour bit's bus, which LVS must catch.
 
-At the six crossings of process, supply and temperature every block's shortest bench met its row (`make crossings`, `doc/crossings.md`). Over five fixed-seed mismatch samples at each of tt and ss_cold the transistor calibration completed in nine and landed within a step of its prediction in eight (`make cal-mismatch`, `doc/cal_mismatch.md`); the two misses, a P reset switch that barely conducts at ss_cold in one draw and a code 1.11 steps under its prediction at tt, are open.
+At the six crossings of process, supply and temperature every block's shortest bench met its row (`make crossings`, `doc/crossings.md`). Over five fixed-seed mismatch samples at each of tt and ss_cold the transistor calibration completed in all ten and landed within 0.47 step of its prediction (`make cal-mismatch`, `doc/cal_mismatch.md`), after the P reset switch became an lvt device (see the design notes).
 
 The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints. The model and its rows (INL, SNDR, model agreement) and the controller's sign-off benches and flow are not built yet.
 

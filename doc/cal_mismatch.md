@@ -19,28 +19,26 @@ The offset is the comparator's threshold at trim code 32 less VCM, as the trim c
 
 | Corner | Run | Seed | CALOK | Trim code | Offset (mV) | Cc code | Predicted | Code error (steps) | Six-level error (LSB) | Rows missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | nominal | none | 1 | 30 | +0.96 | 7 | 7.15 | 0.15 | 0.75 | none |
+| tt | nominal | none | 1 | 30 | +0.96 | 7 | 7.15 | 0.15 | 0.54 | none |
 | ss_cold | nominal | none | 1 | 31 | +0.39 | 7 | 7.02 | 0.02 | 0.00 | none |
-| tt | mismatch | 1 | 1 | 28 | +1.92 | 7 | 6.83 | 0.17 | 0.00 | none |
-| tt | mismatch | 2 | 1 | 23 | +4.33 | 7 | 7.51 | 0.51 | 0.00 | none |
-| tt | mismatch | 3 | 1 | 37 | -2.41 | 6 | 7.11 | 1.11 | 0.37 | cal_code (cal_step_err = 1.107, at most 1 steps) |
-| tt | mismatch | 4 | 1 | 30 | +0.96 | 7 | 7.07 | 0.07 | 0.00 | none |
-| tt | mismatch | 5 | 1 | 38 | -2.89 | 7 | 7.28 | 0.28 | 0.00 | none |
-| ss_cold | mismatch | 1 | 0 | 32 | none | 8 | 6.51 | 1.49 | 42.41 | cal_complete (cal_done = 0, at least 1); cal_code (cal_step_err = 1.492, at most 1 steps); dc_error (err_lsb = 42.41, at most 2 LSB) |
-| ss_cold | mismatch | 2 | 1 | 21 | +4.33 | 7 | 7.15 | 0.15 | 0.00 | none |
-| ss_cold | mismatch | 3 | 1 | 41 | -3.54 | 7 | 6.80 | 0.20 | 0.00 | none |
-| ss_cold | mismatch | 4 | 1 | 29 | +1.18 | 6 | 6.70 | 0.70 | 0.54 | none |
-| ss_cold | mismatch | 5 | 1 | 42 | -3.94 | 7 | 7.14 | 0.14 | 0.00 | none |
+| tt | mismatch | 1 | 1 | 33 | -0.48 | 7 | 7.47 | 0.47 | 0.81 | none |
+| tt | mismatch | 2 | 1 | 17 | +7.22 | 7 | 7.46 | 0.46 | 0.54 | none |
+| tt | mismatch | 3 | 1 | 38 | -2.89 | 7 | 7.32 | 0.32 | 0.75 | none |
+| tt | mismatch | 4 | 1 | 34 | -0.96 | 7 | 7.35 | 0.35 | 0.00 | none |
+| tt | mismatch | 5 | 1 | 20 | +5.77 | 6 | 6.34 | 0.34 | 0.82 | none |
+| ss_cold | mismatch | 1 | 1 | 34 | -0.79 | 7 | 7.06 | 0.06 | 0.81 | none |
+| ss_cold | mismatch | 2 | 1 | 16 | +6.30 | 7 | 7.12 | 0.12 | 0.81 | none |
+| ss_cold | mismatch | 3 | 1 | 42 | -3.94 | 7 | 7.18 | 0.18 | 0.00 | none |
+| ss_cold | mismatch | 4 | 1 | 35 | -1.18 | 7 | 6.95 | 0.05 | 0.00 | none |
+| ss_cold | mismatch | 5 | 1 | 18 | +5.51 | 6 | 6.05 | 0.05 | 0.00 | none |
 
 ## Offsets against the trim range
 
 The nominal runs have no mismatch, so their offset is the systematic part that the converter adds around the comparator (P released from its reset), which the comp_trim bench, with P driven through 1 kohm, does not include.
 
-At tt the offsets of 5 calibrated samples fall from -2.89 to +4.33 mV against a trim range of +/-15.16 mV (31.5 steps of 0.481 mV either side), with trim codes from 23 to 38, so at least 23 codes remain at the nearer end.
-At ss_cold the offsets of 4 calibrated samples fall from -3.94 to +4.33 mV against a trim range of +/-12.41 mV (31.5 steps of 0.394 mV either side), with trim codes from 21 to 42, so at least 21 codes remain at the nearer end.
+At tt the offsets of 5 calibrated samples fall from -2.89 to +7.22 mV against a trim range of +/-15.16 mV (31.5 steps of 0.481 mV either side), with trim codes from 17 to 38, so at least 17 codes remain at the nearer end.
+At ss_cold the offsets of 5 calibrated samples fall from -3.94 to +6.30 mV against a trim range of +/-12.41 mV (31.5 steps of 0.394 mV either side), with trim codes from 16 to 42, so at least 16 codes remain at the nearer end.
 
 ## Failures
 
-The tt sample 3 run (seed 3) missed cal_code (cal_step_err = 1.107, at most 1 steps).
-The ss_cold sample 1 run (seed 1) missed cal_complete (cal_done = 0, at least 1); cal_code (cal_step_err = 1.492, at most 1 steps); dc_error (err_lsb = 42.41, at most 2 LSB).
-The cause of each miss, read from its run's waveforms, is given in the design notes under "Calibration over mismatch".
+Every run printed every figure and met the rows of the dc bench.
