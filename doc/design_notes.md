@@ -81,4 +81,4 @@ P is held by its reset switch from the falling edge of cycle 12, but the MSB pla
 The transistor calibration at five fixed-seed mismatch samples at ss_cold (`make cal-mismatch`) first failed at seed 1: it ended with CALOK low and the six levels then converted up to 42 LSB wrong, because P was not back at VCM at the sampling instant (0.80 V for an input of 0.707 V, 1.04 V for 1.157 V, where the nominal run held 0.600 V). The P reset switch was a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it had almost no overdrive, and in that draw it barely conducted while the sampling array kicked P up by up to 1 V. It is now an lvt device of the same size. Its extra leakage at 125 C flows only while P is away from VCM in the first bits of a frame, where a decision has hundreds of mV of margin, and it has gone when P converges. With it every sample at tt and ss_cold completes, with seed 1 at ss_cold landing on code 7 for a prediction of 7.06 (`make cal-mismatch`, `doc/cal_mismatch.md`).
 
 ## Open: calibration code at the floor of its prediction
-The Cc searches keep the highest code on one side of their edge, so they land at or below the floor of the prediction (finding F3 of the design review), and the step from code 7 to 8 is twice the others. In the mismatch record no sample lands more than one step away (the largest error is 0.47 step, at tt seed 2), but the ten transistor samples are too few for a share; the model's mismatch run will decide whether the result must round to nearest.
+The Cc searches keep the highest code on one side of their edge, so they land at or below the floor of the prediction (finding F3 of the design review), and the step from code 7 to 8 is twice the others. In the mismatch record no sample lands more than one step away (the largest error is 0.47 step, at tt seed 1), but the ten transistor samples are too few for a share; the model's mismatch run will decide whether the result must round to nearest.
