@@ -15,7 +15,7 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-Every figure below comes from transistors with the DAC extracted from its layout (Magic, capacitance only) and the other three leaf cells as schematics with junction areas. Only the routes between the cells carry estimated wire loads. The controller acts through d_cosim, except in the power benches, where its synthesised gates are kit transistors. Each figure names its run, one bench at one corner; `.ci/run` holds every row to its limit.
+Every figure below comes from transistors with the DAC extracted from its layout (Magic, capacitance only) and the other three leaf cells as schematics with junction areas. Only the routes between the cells carry estimated wire loads. The controller acts through d_cosim, except in the power benches, where its synthesised gates are kit transistors. Each figure names its run, one bench at one corner; `.ci/run` holds every row to its limit. These runs were made before the P reset switch became an lvt device; after the change the dc run at ff_hot gave the same codes, and the tt calibration in the mismatch record moved its six-level error from 0.75 to 0.54 LSB.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|

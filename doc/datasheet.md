@@ -44,7 +44,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure is from transistors with the DAC extracted from its layout and the other leaf cells as schematics, each from one run of one bench (`signoff sim signoff/funcal.toml BENCH --corner NAME`; the README names each run). The model figures (INL, SNDR and the model's agreement with the transistors) are not built yet and stand in `signoff/pending`.
+Every figure is from transistors with the DAC extracted from its layout and the other leaf cells as schematics, each from one run of one bench (`signoff sim signoff/funcal.toml BENCH --corner NAME`; the README names each run), made before the P reset switch became an lvt device. The model figures (INL, SNDR and the model's agreement with the transistors) are not built yet and stand in `signoff/pending`.
 
 | Quantity | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
