@@ -2,6 +2,7 @@ CELLS := funcal_sample funcal_dac funcal_comp funcal_bias
 CONFIG := signoff/funcal.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+FLOW_CORES ?= 4
 
 CORNER ?= tt
 TEMP ?=
@@ -41,9 +42,9 @@ endif
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/funcal_ctrl.sv rtl/funcal_ctrl_cosim.sv
 
-.PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch signoff test clean layout
+.PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch model linearity sndr signoff test clean layout
 
-build: netlists cosim synth sta layout
+build: netlists cosim synth sta layout flow
 
 # the drawn dac core; magic reads its script from the command line, so stdin is closed to end it on an error
 layout: build/layout/funcal_dac.gds doc/plots/funcal_dac_layout.png
@@ -57,6 +58,15 @@ build/layout/funcal_dac.gds: layout/funcal_dac.tcl
 doc/plots/funcal_dac_layout.png: build/layout/funcal_dac.gds layout/plot.py
 	$${PYTHON_EXE:?needs the Python that has the klayout module} layout/plot.py $< $@
 
+# pictures of the leaf cells for the datasheet; they need rsvg-convert (librsvg2-bin) and magick (imagemagick)
+.PHONY: schematic-plots
+
+schematic-plots: $(CELLS:%=doc/plots/%_schematic.png)
+
+doc/plots/%_schematic.png: xschem/%.sch doc/schematic_plot.py
+	mkdir -p $(HOME)/.xschem
+	$(PYTHON) doc/schematic_plot.py $< $@
+
 # setup, hold, recovery and removal of the gates at tt, with no clock tree, before any transient
 .PHONY: sta
 
@@ -64,6 +74,25 @@ sta: build/synth/funcal_ctrl_timing.txt
 
 build/synth/funcal_ctrl_timing.txt: build/synth/funcal_ctrl_gates.spice flow/sta.tcl
 	sta -no_init -no_splash -exit flow/sta.tcl
+
+# the kit's stock flow runs from a folder under build/, so nothing lands in the kit's tree.
+# every change starts it afresh, because the flow's own rules do not watch its settings
+.PHONY: flow flow-power
+
+FLOW_RESULTS := build/flow/results/sky130hd/funcal_ctrl/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/funcal_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl
+	rm -rf build/flow/logs build/flow/objects build/flow/reports build/flow/results
+	mkdir -p build/flow
+	cd build/flow && MAKEFLAGS= $(MAKE) -f $${FLOW_HOME:?needs the stock flow}/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(FLOW_CORES) finish >flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+	test -s $@
+
+# the clock tree's and the buffers' share of the routed controller's power, for the datasheet
+flow-power: flow
+	openroad -no_splash -threads 1 -exit flow/power.tcl
 
 netlists: $(NETLISTS)
 
@@ -101,6 +130,25 @@ crossings: build
 
 cal-mismatch: build
 	$(PYTHON) benches/sweep.py cal-mismatch
+
+# the model's records; each is written from whatever the runs gave, failures too, and make then fails with the run
+MODEL_CORNERS := tt,ss_cold,ff_hot
+
+model: build
+	$(PYTHON) model/funcal.py
+	rm -rf build/model
+	signoff sim $(CONFIG) dc --corner $(MODEL_CORNERS) -j 3 --out build/model; status=$$?; \
+	  $(PYTHON) benches/record.py model build/model --command "make model" && exit $$status
+
+linearity: build
+	rm -rf build/linearity
+	signoff sim $(CONFIG) linearity --corner $(MODEL_CORNERS) --samples 10 -j 4 --out build/linearity; status=$$?; \
+	  $(PYTHON) benches/record.py linearity build/linearity --command "make linearity" && exit $$status
+
+sndr: build
+	rm -rf build/sndr
+	signoff sim $(CONFIG) sndr --corner $(MODEL_CORNERS) -j 3 --out build/sndr; status=$$?; \
+	  $(PYTHON) benches/record.py sndr build/sndr --command "make sndr" && exit $$status
 
 signoff: build
 	signoff run $(CONFIG)

@@ -5,7 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path.cwd()
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ANALOG_PINS = ["smp", "rstp", "rstx", *(f"dm{bit}" for bit in range(5)), *(f"dl{bit}" for bit in range(6)),
+               *(f"cc{bit}" for bit in range(4)), *(f"trim{bit}" for bit in range(6)), "clk_cmp", "pda"]
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -55,3 +58,40 @@ def subckt_lines(path, name):
     ports = [word for word in body[1].split() if "=" not in word]
     lines = [line.strip() for line in body[2].splitlines() if line.strip() and not line.lstrip().startswith("*")]
     return ports, lines
+
+
+def common_lines(env):
+    return [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
+            f'.include "{ROOT / "spice/funcal_analog.spice"}"']
+
+
+def lsb_all(level):
+    return {f"dl{bit}": level for bit in range(6)}
+
+
+def code_pins(code):
+    return {f"cc{bit}": code >> bit & 1 for bit in range(4)}
+
+
+def forced_deck(env, steps, probes, name, start=None, analysis=None):
+    """funcal_analog with its control pins driven by piecewise-linear sources through its own buffers.
+
+    steps are (time, {pin: level}); by default a transient that writes the probes to NAME.txt."""
+    vdd = float(env["vdd"])
+    start = start or {"rstp": 1, "rstx": 1, "trim5": 1}
+    lines = [f"* funcal {name}", *common_lines(env),
+             f"vsupply vdd 0 {vdd}", f"vrefsrc vref_s 0 {env['vref']}", "rref vref_s vref 50",
+             f"vcmsrc vcm_s 0 {env['vcm']}", "rcm vcm_s vcm 50", f"vinsrc vin_s 0 dc {env['vcm']} ac 1",
+             "rsource vin_s vin 1k", f"xanalog vin vref vcm cmp {' '.join(ANALOG_PINS)} vdd 0 funcal_analog"]
+    for pin in ANALOG_PINS:
+        level, points = start.get(pin, 0), [f"0 {start.get(pin, 0) * vdd}"]
+        for when, changes in steps:
+            if pin in changes and changes[pin] != level:
+                points += [f"{when:.9g} {level * vdd}", f"{when + 2e-9:.9g} {changes[pin] * vdd}"]
+                level = changes[pin]
+        lines.append(f"v{pin} {pin} 0 pwl({' '.join(points)})")
+    if analysis is None:
+        end = steps[-1][0] + 1e-6
+        analysis = ["set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}", f"wrdata {name}.txt {' '.join(probes)}"]
+    lines += [".control", *analysis, ".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, and a review of the first cut, read as netlists and as waveforms of its benches, added cases F1, F2 and F4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, and a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -66,7 +66,7 @@ The plan was reviewed before design work against the specification, by reading a
      - The noise budget left out the attenuation at P and the low-capacitance corner.
      - Minor
      - The comparator's budget is 200 uV rms at P, and the total is made at ff_hot.
-     - The comparator's .noise estimate (design notes). The ``sndr`` model bench is not built yet.
+     - The ``sndr`` model bench at every corner, with the comparator's and the sampling network's noise from .noise of their blocks.
    * - R12
      - The reset switch's injection (about 0.5 mV) uses up the calibration window even without mismatch.
      - Minor
@@ -87,8 +87,13 @@ The plan was reviewed before design work against the specification, by reading a
      - Minor
      - X floats while the LSB and Cc plates return, so charge conservation brings it back to about 0 V, and its reset closes half a cycle later. The same order holds in the calibration's comparisons and at power-down entry.
      - The ``conv`` bench prints the lowest voltage of X over its frames, held at every corner by the project's own row ``x_floor``, and controller tests of the order in conversion, calibration and power-down entry.
+   * - F3
+     - Each polarity's Cc search keeps the highest code on one side of its edge, so without noise the result is the floor of the prediction (8 for 8.55, 9 for 9.08), which can spend the one step that the ``cal_code`` row allows before noise and mismatch.
+     - Serious
+     - The calibration ends with a rounding step: four sets of R comparisons at the rounded-up mean of the two codes and at the next code, in both polarities, move the result up by one where the heavy outcomes are more than 2 R. The model runs the same calibration.
+     - The ``linearity`` bench prints each sample's distance from the trim equation, held over the mismatch run by the project's rows ``cal_code_far`` (share over one step) and ``cal_code_spread``, and controller tests of the rounding.
    * - F4
      - The leaf schematics were grids of devices joined only by labels, so none could be read as a circuit.
      - Style
-     - ``funcal_dac`` and ``funcal_sample`` are redrawn with wires in their topology, with the netlists unchanged device for device. The comparator and the bias are still drawn as grids.
+     - Every leaf cell is redrawn with wires in its topology, with the netlists unchanged device for device, and each schematic is shown in the datasheet.
      - Reading the schematics in xschem. The netlists of the two cells were compared before and after, device for device.

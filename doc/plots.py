@@ -1,5 +1,6 @@
 """Draws the datasheet's plots from the waveforms of sign-off runs; the PNG files in doc/plots are made by it."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -55,12 +56,32 @@ def wake(runs, out):
     figure.savefig(out / "wake_ss_cold.png")
 
 
+def supply_split(runs, out):
+    text = run_file(runs, "spec/power/tt/run.log").read_text(errors="replace")
+    parts = {"analog core": "idd_analog_ua", "reference": "iref_ua", "controller gates": "idd_ctrl_ua"}
+    values = {}
+    for label, name in parts.items():
+        found = re.search(rf"(?m)^{name}\s*=\s*([-+\d.eE]+)", text)
+        if not found:
+            raise SystemExit(f"the power run printed no {name}")
+        values[label] = float(found[1])
+    figure, axis = plt.subplots(figsize=(5.5, 2.4), dpi=100)
+    bars = axis.barh(list(values), list(values.values()), color=["tab:blue", "tab:orange", "tab:green"])
+    axis.bar_label(bars, fmt="%.2f uA")
+    axis.set_xlabel("supply current at 200 kS/s, tt (uA)")
+    axis.set_xlim(0, max(values.values()) * 1.3)
+    axis.set_title(f"total {sum(values.values()):.2f} uA (extracted DAC, controller as gates)")
+    figure.tight_layout()
+    figure.savefig(out / "supply_split.png")
+
+
 def main():
     runs = [Path(argument) for argument in sys.argv[1:]] or [ROOT / "build/signoff/funcal"]
     out = ROOT / "doc/plots"
     out.mkdir(exist_ok=True)
     dc_levels(runs, out)
     wake(runs, out)
+    supply_split(runs, out)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 file mkdir $root/build/synth
 
 yosys read_liberty -lib $liberty
-yosys read_slang $root/rtl/funcal_ctrl.sv --top funcal_ctrl -G REPEATS=15 -D SYNTHESIS
+yosys read_slang $root/rtl/funcal_ctrl.sv --top funcal_ctrl -D SYNTHESIS
 yosys hierarchy -check -top funcal_ctrl
 yosys synth -top funcal_ctrl -flatten
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module funcal_ctrl #(
-    parameter int REPEATS = 15
+    parameter int REPEATS = 21
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -26,6 +26,7 @@ module funcal_ctrl #(
 );
 
   localparam int COUNT_WIDTH = $clog2(REPEATS + 1);
+  localparam int HEAVY_WIDTH = $clog2(4 * REPEATS + 1);
 
   localparam logic [2:0] POWER_RUN = 3'd0;
   localparam logic [2:0] POWER_ENTER = 3'd1;
@@ -169,6 +170,9 @@ module funcal_ctrl #(
   logic [5:0]             trim_work;
   logic [3:0]             cc_a;
   logic [3:0]             cc_b;
+  logic                   rounding;
+  logic [3:0]             cc_base;
+  logic [HEAVY_WIDTH-1:0] heavy_count;
   logic [1:0]             trim_seen;
   logic [1:0]             a_seen;
   logic [1:0]             b_seen;
@@ -190,6 +194,7 @@ module funcal_ctrl #(
   logic                 majority;
   logic                 last_repeat;
   logic                 keep;
+  logic                 heavy;
   logic [9:0]           decided_mask;
   logic [9:0]           next_sar;
   logic [5:0]           trim_mask;
@@ -198,12 +203,14 @@ module funcal_ctrl #(
   logic [3:0]           next_cc_a;
   logic [3:0]           next_cc_b;
   logic [4:0]           cc_sum;
-  logic [3:0]           cc_mean;
+  logic [3:0]           next_base;
+  logic [3:0]           cc_result;
 
   assign vote_total = vote_count + cmp;
   assign majority = 2 * int'(vote_total) > REPEATS;
   assign last_repeat = int'(repeat_count) == REPEATS - 1;
   assign keep = polarity ? !majority : majority;
+  assign heavy = polarity ? !cmp : cmp;
 
   assign decided_mask = 10'b1 << (4'd11 - cycle);
   assign next_sar = (sar & ~(cmp ? decided_mask : 10'b0)) | (decided_mask >> 1);
@@ -215,8 +222,11 @@ module funcal_ctrl #(
   assign next_cc_a = (keep ? cc_a : cc_a & ~cc_mask) | (cc_mask >> 1);
   assign next_cc_b = (keep ? cc_b : cc_b & ~cc_mask) | (cc_mask >> 1);
 
-  assign cc_sum = cc_a + cc_b + 5'd1;
-  assign cc_mean = cc_sum[4:1];
+  // the mean rounded up is the nearest code or one below it; it goes up one code when most
+  // comparisons at it and at the next code, in both polarities, come out heavy
+  assign cc_sum = cc_a + next_cc_b + 5'd1;
+  assign next_base = cc_sum[4:1];
+  assign cc_result = cc_base + {3'd0, int'(heavy_count) > 2 * REPEATS};
 
   // falling-edge part of the reset switches
   // x is reset only half a cycle after the lsb and cc plates have returned, and released before any
@@ -306,6 +316,9 @@ module funcal_ctrl #(
       trim_work    <= 6'd32;
       cc_a         <= 4'd8;
       cc_b         <= 4'd8;
+      rounding     <= 1'b0;
+      cc_base      <= 4'd8;
+      heavy_count  <= '0;
       trim_seen    <= 2'b00;
       a_seen       <= 2'b00;
       b_seen       <= 2'b00;
@@ -387,6 +400,8 @@ module funcal_ctrl #(
                   trim         <= 6'b100000;
                   repeat_count <= '0;
                   vote_count   <= '0;
+                  rounding     <= 1'b0;
+                  heavy_count  <= '0;
                   trim_seen    <= 2'b00;
                   a_seen       <= 2'b00;
                   b_seen       <= 2'b00;
@@ -484,6 +499,7 @@ module funcal_ctrl #(
                   step       <= 2'd0;
                   rstp_early <= 1'b1;
                   rstx_early <= 1'b1;
+                  if (rounding) heavy_count <= heavy_count + heavy;
                   if (!last_repeat) begin
                     repeat_count <= repeat_count + 1'b1;
                     vote_count   <= vote_total[COUNT_WIDTH-1:0];
@@ -493,17 +509,39 @@ module funcal_ctrl #(
                     repeat_count <= '0;
                     vote_count   <= '0;
                     if (!polarity) begin
-                      cc_a         <= next_cc_a;
-                      a_seen[keep] <= 1'b1;
-                      polarity     <= 1'b1;
-                      cc           <= cc_b;
-                      dm           <= 5'd0;
-                      dl           <= 6'd0;
+                      polarity <= 1'b1;
+                      dm       <= 5'd0;
+                      dl       <= 6'd0;
+                      if (!rounding) begin
+                        cc_a         <= next_cc_a;
+                        a_seen[keep] <= 1'b1;
+                        cc           <= cc_b;
+                      end
+                    end else if (rounding) begin
+                      // second pair one code up
+                      if (cc == cc_base) begin
+                        polarity <= 1'b0;
+                        cc       <= cc_base + 4'd1;
+                        dm       <= 5'b00001;
+                        dl       <= 6'd0;
+                      end else begin
+                        phase <= PHASE_FINISH;
+                      end
                     end else begin
                       cc_b         <= next_cc_b;
                       b_seen[keep] <= 1'b1;
                       if (bit_index == 3'd0) begin
-                        phase <= PHASE_FINISH;
+                        // rounding sets from the mean, none at the top code
+                        cc_base <= next_base;
+                        if (next_base == 4'd15) begin
+                          phase <= PHASE_FINISH;
+                        end else begin
+                          rounding <= 1'b1;
+                          polarity <= 1'b0;
+                          cc       <= next_base;
+                          dm       <= 5'b00001;
+                          dl       <= 6'd0;
+                        end
                       end else begin
                         bit_index <= bit_index - 3'd1;
                         polarity  <= 1'b0;
@@ -527,9 +565,9 @@ module funcal_ctrl #(
             dl    <= 6'd0;
             if (!aborted && (&trim_seen) && (&a_seen) && (&b_seen)) begin
               trim_code <= trim_work;
-              cc_code   <= cc_mean;
+              cc_code   <= cc_result;
               trim      <= trim_work;
-              cc        <= cc_mean;
+              cc        <= cc_result;
               calok     <= 1'b1;
             end else begin
               trim <= trim_code;

@@ -120,7 +120,7 @@ task automatic calibrate(output integer length);
   end
   check(busy, "busy did not rise after cal");
   length = 0;
-  while (busy && length < 40 * REPEATS + 100) begin
+  while (busy && length < 50 * REPEATS + 100) begin
     cycles(1);
     length++;
   end

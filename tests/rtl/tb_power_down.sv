@@ -14,7 +14,7 @@ module tb_power_down;
   bit seen;
   realtime release_time;
   realtime first_valid;
-  real delays_us[0:4] = '{3.0, 20.0, 60.0, 150.0, 190.0};
+  real delays_us[0:5] = '{3.0, 20.0, 60.0, 150.0, 190.0, 230.0};
   real alignments[0:2] = '{0.02, 0.5, 0.98};
 
   always @(posedge dut.gclk) gated_edges++;
@@ -68,7 +68,8 @@ module tb_power_down;
     end_case();
 
     begin_case("power_down_at_any_point_of_search");
-    for (int i = 0; i < 5; i++) begin
+    // the last delay falls in the rounding sets after both searches
+    for (int i = 0; i < 6; i++) begin
       pulse_cal();
       wait (busy);
       #(delays_us[i] * 1000.0);

@@ -68,6 +68,15 @@ module tb_search_faults;
     calibrate(length);
     check(!calok && cc == good_cc && trim == good_trim,
           $sformatf("cp1 out of range: calok %b, cc %0d, trim %0d", calok, cc, trim));
+    // both searches pinned at the top code skip the rounding sets
+    good_calibration();
+    analog.bridge = 1.2;
+    calibrate(length);
+    check(!calok && cc == good_cc && trim == good_trim,
+          $sformatf("edge above the top code: calok %b, cc %0d, trim %0d", calok, cc, trim));
+    check(length >= 36 * REPEATS && length <= 36 * REPEATS + 8,
+          $sformatf("edge above the top code: busy for %0d cycles, expected 36 R to 36 R + 8", length));
+    analog.bridge = 1.125;
     end_case();
 
     analog.stuck = -1;

@@ -104,16 +104,20 @@ module tb_test_modes;
     good_trim = trim;
     check(calok, "reference calibration");
     analog.cp1 = 0.3;
-    pulse_cal();
-    wait (busy);
-    #(20.0 * REPEATS * PERIOD);
-    tm = 2'b10;
-    cycles(6);
-    check(!busy && calok && cc == good_cc && trim == good_trim,
-          $sformatf("after abort: busy %b, calok %b, cc %0d, trim %0d", busy, calok, cc, trim));
-    tm = 2'b00;
-    frames(3);
-    check(!busy && cc == good_cc, "no search after the abort");
+    // once in the cc search, once in the rounding sets
+    for (int i = 0; i < 2; i++) begin
+      pulse_cal();
+      wait (busy);
+      #((i == 0 ? 20.0 : 42.0) * REPEATS * PERIOD);
+      check(dut.rounding == (i == 1), $sformatf("rounding %b at the abort", dut.rounding));
+      tm = 2'b10;
+      cycles(6);
+      check(!busy && calok && cc == good_cc && trim == good_trim,
+            $sformatf("after abort: busy %b, calok %b, cc %0d, trim %0d", busy, calok, cc, trim));
+      tm = 2'b00;
+      frames(3);
+      check(!busy && cc == good_cc, "no search after the abort");
+    end
     end_case();
 
     begin_case("cal_ignored_outside_normal_mode");

@@ -1,0 +1,220 @@
+"""Block simulations that give the model its parameters, at the corner and mismatch sample of the run."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+from deck import ROOT, BenchError, code_pins, common_lines, forced_deck, lsb_all, number, run_ngspice, subckt_lines  # noqa: E402
+import funcal  # noqa: E402
+from funcal import Comparator, Converter, Dac  # noqa: E402
+
+CORE = "xanalog.xdac"
+BOTTOMS = [f"bm{bit}" for bit in range(5)] + ["bg"] + [f"bl{bit}" for bit in range(6)]
+CC_BOTTOMS = [f"bc{bit}" for bit in range(4)]
+BOOST = {"dm4": 1}
+
+
+def printed(text, name):
+    found = re.search(r"(?m)^\s*" + re.escape(name) + r"\s*=\s*([-+\d.eE]+)", text)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return float(found[1])
+
+
+# dac: every mim as this sample draws it, the extraction's wiring, and what a transient adds at p and x
+
+def dac_devices(netlist):
+    """The mims of funcal_dac by their two nets, and the wiring capacitance between each pair of nets."""
+    mims, wiring = [], {}
+    for line in subckt_lines(netlist, "funcal_dac")[1]:
+        words = line.split()
+        if len(words) < 4:
+            continue
+        if words[3].lower().endswith("cap_mim_m3_1"):
+            nets = (words[1].lower(), words[2].lower())
+            if nets != ("vss", "vss"):
+                mims.append((words[0].lower(), nets))
+        elif words[0][0].lower() == "c":
+            pair = frozenset((words[1].lower(), words[2].lower()))
+            wiring[pair] = wiring.get(pair, 0.0) + number(words[3])
+    if not mims:
+        raise BenchError("funcal_dac holds no cap_mim_m3_1 between signal nets")
+    return mims, wiring
+
+
+RISE_SPAN = 1.0e-6
+
+
+def dac_steps():
+    """A rise of the whole lsb array with p and x floating at every cc code, then bit 9 with x held.
+
+    Every code is measured, because the floating bottoms of the cc bits that are off couple to each other, so the
+    bits do not add."""
+    steps = []
+    for code in range(funcal.CC_CODES):
+        start = code * RISE_SPAN
+        steps += [(start + 0.05e-6, {"rstp": 1, "rstx": 1, **lsb_all(0), **code_pins(code)}),
+                  (start + 0.3e-6, {"rstx": 0}), (start + 0.45e-6, {"rstp": 0}), (start + 0.6e-6, lsb_all(1))]
+    held = funcal.CC_CODES * RISE_SPAN
+    return steps + [(held, {"rstp": 1, "rstx": 1, **lsb_all(0), **code_pins(0)}), (held + 0.3e-6, {"rstp": 0}),
+                    (held + 0.6e-6, BOOST), (held + 1.0e-6, {"rstp": 1})]
+
+
+def step_of(time, wave, when, settle=0.3e-6):
+    return measure.value_at(time, wave, when + settle) - measure.value_at(time, wave, when - 50e-9)
+
+
+def dac_block(env, folder):
+    mims, wiring = dac_devices(env["netlist"])
+    probes = ["v(xanalog.p)", "v(xanalog.x)", "v(xanalog.bl4)", "v(xanalog.bm4)"]
+    prints = [f"print @c.{CORE}.{instance}.c1[capacitance]" for instance, _ in mims]
+    steps = dac_steps()
+    deck = forced_deck(env, steps, probes, "dac", analysis=[
+        "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}", f"tran 1n {steps[-1][0] + 0.5e-6:.9g}",
+        f"wrdata dac.txt {' '.join(probes)}", *prints])
+    log = run_ngspice(folder, "dac", deck)
+
+    to_p = {name: 0.0 for name in BOTTOMS + CC_BOTTOMS}
+    to_x = {name: 0.0 for name in BOTTOMS + CC_BOTTOMS}
+    bridge = 0.0
+    units = []
+    for instance, nets in mims:
+        value = printed(log, f"@c.{CORE}.{instance}.c1[capacitance]")
+        top, bottom = nets
+        if bottom in BOTTOMS:
+            units.append(value)
+        if {top, bottom} == {"p", "x"}:
+            bridge += value
+        elif top == "p" and bottom in to_p:
+            to_p[bottom] += value
+        elif top == "x" and bottom in to_x:
+            to_x[bottom] += value
+        else:
+            raise BenchError(f"mim {instance} sits between {top} and {bottom}, which the model does not know")
+    for pair, value in wiring.items():
+        if pair == frozenset(("p", "x")):
+            bridge += value
+        for node, table in (("p", to_p), ("x", to_x)):
+            other = set(pair) - {node}
+            if node in pair and len(other) == 1 and other <= set(table):
+                table[other.pop()] += value
+
+    columns = measure.read_wrdata(folder / "dac.txt")
+    time = measure.column(columns, "time")
+    p, x, lsb, msb = (measure.column(columns, name) for name in probes)
+    lsb_array = sum(to_x[f"bl{bit}"] for bit in range(6))
+    lsb_to_p = sum(to_p[f"bl{bit}"] for bit in range(6))
+
+    # node totals from the steps: x at two cc codes, then p with x held at vss
+    totals_x = []
+    for code in range(funcal.CC_CODES):
+        rise = code * RISE_SPAN + 0.6e-6
+        step_x, step_p, step_bottom = (step_of(time, wave, rise) for wave in (x, p, lsb))
+        if step_x <= 0 or step_bottom <= 0:
+            raise BenchError(f"the lsb array rose at {rise * 1e6:.1f} us but x moved {step_x:.4g} V")
+        # x's charge: lsb_array * dv = cxx * dx - bridge * dp
+        totals_x.append((lsb_array * step_bottom + bridge * step_p) / step_x)
+    held = funcal.CC_CODES * RISE_SPAN
+    # p's own step as its reset opens, with x held as in a conversion, acts as an offset ahead of the comparator
+    injection = measure.value_at(time, p, held + 0.55e-6) - measure.value_at(time, p, held + 0.25e-6)
+    step_p, step_bottom = step_of(time, p, held + 0.6e-6), step_of(time, msb, held + 0.6e-6)
+    if step_p <= 0:
+        raise BenchError("p did not rise with bit 9")
+    total_p = to_p["bm4"] * step_bottom / step_p
+
+    msb_side = sum(to_p[name] for name in BOTTOMS[:6])
+    return injection, Dac(
+        msb=[to_p[f"bm{bit}"] for bit in range(5)], gain_unit=to_p["bg"],
+        lsb=[to_x[f"bl{bit}"] for bit in range(5)], termination=to_x["bl5"], bridge=bridge,
+        cc=[total - totals_x[0] for total in totals_x],
+        cp1=totals_x[0] - bridge - lsb_array - sum(to_x[name] for name in BOTTOMS[:6]),
+        cp2=total_p - msb_side - bridge - lsb_to_p,
+        cross_p={name: to_p[name] for name in BOTTOMS[6:]},
+        cross_x={name: to_x[name] for name in BOTTOMS[:6]},
+        units=units)
+
+
+# comparator: threshold and trim step from the trim bench's bisection, noise from .noise of the preamplifier
+
+def comparator_thresholds(env, folder):
+    deck = (ROOT / "benches/comp_trim.sp").read_text()
+    codes = "foreach c 32 33 31 63 0"
+    if codes not in deck:
+        raise BenchError("benches/comp_trim.sp no longer lists its trim codes as expected")
+    title, body = deck.split("\n", 1)
+    body = body.replace(codes, "foreach c 32 63 0")
+    # a mismatch sample's offset can reach the trim's range, so the windows are widened to it
+    windows = [("set half = 4e-3\nset rounds = 10", "set half = 20e-3\nset rounds = 12"),
+               ("    set half = 32e-3\n    set rounds = 13", "    set half = 40e-3\n    set rounds = 13")]
+    for narrow, wide in windows:
+        if narrow not in body:
+            raise BenchError("benches/comp_trim.sp no longer sets its search windows as expected")
+        body = body.replace(narrow, wide)
+    # the steps beside code 32 need codes 31 and 33, which this bench leaves out
+    body, count = re.subn(r"(?m)^let figure = 1e3 \* \(\$th3[23] - \$th3[123]\)\necho \"step_3[12]_mv = \$&figure\"\n", "", body)
+    if count != 2:
+        raise BenchError("benches/comp_trim.sp no longer prints the steps beside code 32 as expected")
+    body = re.sub(r"(?m)^\.param vdd=1\.8 vcm=0\.6$", f".param vdd={env['vdd']} vcm={env['vcm']}", body)
+    text = "\n".join([title, *common_lines(env), body])
+    log = run_ngspice(folder, "comp_trim", text)
+    offset = printed(log, "threshold_32_mv") * 1e-3
+    step = printed(log, "trim_step_mv") * 1e-3
+    if not step > 0:
+        raise BenchError(f"the trim step is {step * 1e3:.4g} mV")
+    return offset, step
+
+
+def comparator_noise(env, folder):
+    """Preamplifier output noise over all frequencies, referred to p by its low-frequency gain."""
+    vdd = float(env["vdd"])
+    lines = ["* funcal comparator noise", *common_lines(env),
+             f"vsupply vdd 0 {vdd}", f"vcmsrc vcm_s 0 {env['vcm']}", "rcm vcm_s inn 50",
+             f"vp inp 0 dc {env['vcm']} ac 1",
+             "vclk clk 0 0", "vpd pd 0 0",
+             *[f"vt{bit} t{bit} 0 {vdd if bit == 5 else 0}" for bit in range(6)],
+             "xbias pd vbp vbn vdd 0 funcal_bias",
+             "xcomp inp inn clk pd t0 t1 t2 t3 t4 t5 vbp vbn out vdd 0 funcal_comp",
+             ".control", "noise v(xcomp.xp, xcomp.xn) vp dec 20 1 1e11",
+             "setplot noise1", "print onoise_spectrum[0] inoise_spectrum[0]",
+             "setplot noise2", "print onoise_total", ".endc", ".end"]
+    log = run_ngspice(folder, "comp_noise", "\n".join(lines) + "\n")
+    gain = printed(log, "onoise_spectrum[0]") / printed(log, "inoise_spectrum[0]")
+    return printed(log, "onoise_total") / gain
+
+
+# sampling network: the noise that the conversion keeps, from .noise of the sampling and reset switches and the source
+
+def sampling_noise(env, folder, dac):
+    """Input-referred noise of p's charge at the instant that its reset opens, while the bottoms track the input.
+
+    A noiseless behavioural source forms that charge from the node voltages, as the dac's weights combine them."""
+    held = dac.cp2 + dac.bridge + sum(dac.msb) + dac.gain_unit + sum(dac.cross_p.values())
+    sampled = sum(dac.msb) + dac.gain_unit
+    terms = [f"{held / sampled:.6g}*v(xanalog.p)", f"-{dac.bridge / sampled:.6g}*v(xanalog.x)"]
+    terms += [f"-{value / sampled:.6g}*v(xanalog.{name})"
+              for name, value in zip(funcal.MSB_BOTTOMS, dac.msb + [dac.gain_unit])]
+    start = {"smp": 1, "rstp": 1, "rstx": 1, "trim5": 1}
+    analysis = ["noise v(charge) vinsrc dec 20 1 1e12", "setplot noise2", "print onoise_total"]
+    deck = forced_deck(env, [], [], "sample_noise", start=start, analysis=analysis)
+    deck = deck.replace(".control", f"bcharge charge 0 v = {' '.join(terms)}\n.control", 1)
+    sampled_noise = printed(run_ngspice(folder, "sample_noise", deck), "onoise_total")
+
+    # in calibration the bottoms are driven and p alone is reset
+    start = {"rstp": 1, "rstx": 1, "trim5": 1}
+    analysis = ["noise v(xanalog.p) vinsrc dec 20 1 1e12", "setplot noise2", "print onoise_total"]
+    reset_noise = printed(run_ngspice(folder, "reset_noise", forced_deck(env, [], [], "reset_noise", start=start,
+                                                                           analysis=analysis)), "onoise_total")
+    return sampled_noise, reset_noise
+
+
+def converter(env, folder):
+    """The model of this corner and sample, from its block simulations."""
+    injection, dac = dac_block(env, folder)
+    threshold, step = comparator_thresholds(env, folder)
+    offset = threshold - injection
+    noise = comparator_noise(env, folder)
+    sampled, reset = sampling_noise(env, folder, dac)
+    return Converter(dac, Comparator(offset, step, noise), float(env["vref"]), ktc_p=reset, ktc_input=sampled)

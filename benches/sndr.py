@@ -1,0 +1,91 @@
+"""SNDR near Nyquist on the model, with the noise of .noise and the code of a noisy calibration."""
+
+import os
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import blocks  # noqa: E402
+import funcal  # noqa: E402
+from deck import BenchError, environment  # noqa: E402
+
+CONTROLLER = Path(__file__).resolve().parents[1] / "rtl/funcal_ctrl.sv"
+RECORD = 4096
+# a prime number of cycles, so every sample falls on its own phase; 99.56 kHz at 200 kS/s
+CYCLES = 2039
+# 0.2 dB below full scale keeps the peaks clear of the offset
+AMPLITUDE = 0.977
+SPREAD_REPEATS = [1, 3, 5, 7, 9, 11, 13, 15, 21, 31]
+SPREAD_RUNS = 200
+FAR_SHARE = 0.01
+STREAM = 104729
+
+
+def code_spread(converter, repeats, rng, runs=SPREAD_RUNS, shifts=8):
+    """RMS distance of noisy calibration codes from the trim equation's real-valued code, and the share more than
+    one step from it. Cp1 is moved through one cc step in equal parts, so that the edge takes every place between
+    two codes."""
+    dac = converter.dac
+    distances = []
+    for shift in np.arange(shifts) / shifts:
+        moved = replace(converter, dac=replace(dac, cp1=dac.cp1 + shift * dac.step))
+        prediction = moved.dac.predicted_code(moved.vref)
+        distances += [moved.calibrate(repeats, rng, noisy=True)[0] - prediction for _ in range(runs // shifts)]
+    distances = np.abs(distances)
+    return float(np.sqrt(np.mean(distances ** 2))), float(np.mean(distances > 1))
+
+
+def sine_record(converter, cc, trim, rng):
+    phase = 2 * np.pi * CYCLES * np.arange(RECORD) / RECORD
+    vin = converter.vref / 2 * (1 + AMPLITUDE * np.sin(phase))
+    return converter.convert(vin, cc, trim, rng, noisy=True)
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["dir"])
+        seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+        converter = blocks.converter(env, folder)
+        rng = np.random.default_rng([seed, STREAM])
+        repeats = funcal.controller_repeats(CONTROLLER)
+        print(f"repeats = {repeats}")
+
+        cc, trim, found = converter.calibrate(repeats, rng, noisy=True)
+        codes = sine_record(converter, cc, trim, rng)
+        np.savetxt(folder / "sndr_codes.txt", codes, fmt="%d", header=f"cycles {CYCLES} record {RECORD}")
+        amplitude, sndr = funcal.sine_fit(codes, CYCLES)
+        quiet, quiet_sndr = funcal.sine_fit(sine_record(funcal.Converter(converter.dac, funcal.Comparator(
+            converter.comparator.offset, converter.comparator.trim_step, 0.0), converter.vref), cc, trim, rng), CYCLES)
+
+        print(f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}")
+        print(f"ktc_input_uv = {converter.ktc_input * 1e6:.2f}")
+        print(f"ktc_p_uv = {converter.ktc_p * 1e6:.2f}")
+        print(f"cal_code = {cc}")
+        print(f"edges_found = {int(found)}")
+        print(f"amplitude_lsb = {amplitude:.2f}")
+        print(f"sndr_db = {sndr:.3f}")
+        print(f"enob_bits = {(sndr - 1.76) / 6.02:.3f}")
+        print(f"sndr_noiseless_db = {quiet_sndr:.3f}")
+
+        # the controller's default repeat count is the smallest odd one whose calibrations stay within a step
+        spreads = {repeats: code_spread(converter, repeats, rng) for repeats in SPREAD_REPEATS}
+        for repeats, (rms, far) in spreads.items():
+            print(f"code_rms_r{repeats} = {rms:.3f}")
+            print(f"code_far_r{repeats} = {far:.3f}")
+        # a share from 200 calibrations is coarse, so R must hold it together with every larger R tried
+        enough = [repeats for repeats in SPREAD_REPEATS
+                  if all(far <= FAR_SHARE for more, (_, far) in spreads.items() if more >= repeats)]
+        print(f"repeats_needed = {enough[0] if enough else SPREAD_REPEATS[-1] + 2}")
+    except (BenchError, funcal.ModelError, blocks.measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

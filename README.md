@@ -42,12 +42,12 @@ The rows still open, with the figure seen and the reason, are listed in `signoff
 
 ## Set-up and use
 
-The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with read_slang, OpenSTA, Magic and Netgen, KLayout's Python module (in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with read_slang, OpenSTA, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`), Magic and Netgen, KLayout's Python module (in `$PYTHON_EXE`), the sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
 
-    python3 -m pip install pytest numpy && make build
+    python3 -m pip install pytest numpy matplotlib && make build
     make conv CORNER=ss TEMP=125 VIN=0.4
 
-`make build` netlists the xschem cells, compiles the controller for d_cosim, synthesises it to sky130_fd_sc_hd gates, times those gates in OpenSTA at tt with no clock tree (setup, hold, recovery and removal slack must be at least 0, or the build stops), and draws the DAC core in Magic; nothing built is committed. Every transistor command below simulates the DAC extracted from that layout.
+`make build` netlists the xschem cells, compiles the controller for d_cosim, synthesises it to sky130_fd_sc_hd gates, times those gates in OpenSTA at tt with no clock tree (setup, hold, recovery and removal slack must be at least 0, or the build stops), draws the DAC core in Magic, and runs the controller through the kit's stock OpenROAD flow (about 4 minutes on 2 cores); nothing built is committed. Every transistor command below simulates the DAC extracted from that layout.
 
 | Command | What it does |
 |---|---|
@@ -55,6 +55,10 @@ The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with
 | `make cal CORNER=ff` | the calibration on transistors, printing the trim, the Cc code, the code that the trim equation predicts, and the residual step at P at that code and its neighbours |
 | `make tm MODE=force CODE=13` | the six DC levels in a test mode (`MODE` is normal, force, readback or compare), then readback of the Cc code (DOUT[3:0]) and the trim (DOUT[9:4]) |
 | `make layout` | the DAC core's GDS in `build/layout/` and its picture in `doc/plots/` |
+| `make model` | prints the model's design case (Cc from the trim equation at Cp1 = 1 C, INL before and after calibration), then refits the model from its block simulations at tt, ss_cold and ff_hot and prints its six codes against the transistors' after calibration and at forced Cc codes 0 and 15, recorded in `doc/model.md` |
+| `make linearity` | the model's calibration and code-density INL and DNL at ten fixed-seed mismatch samples at each corner, recorded in `doc/linearity.md` with its plot |
+| `make sndr` | SNDR of a sine near Nyquist on the model with noise from .noise, and the calibration code's spread against R, recorded in `doc/sndr.md` with the spectrum |
+| `make flow` | the kit's stock OpenROAD flow on the controller (sky130hd, repaired at the slow and fast corners with a 5 % derate), in `build/flow/`; `make build` runs it |
 | `make crossings` | each block's shortest bench at the crossings of process, supply and temperature, recorded in `doc/crossings.md` |
 | `make cal-mismatch` | the transistor calibration at five fixed-seed mismatch samples at tt and ss_cold, recorded in `doc/cal_mismatch.md` |
 
@@ -73,9 +77,10 @@ and the whole sign-off with `make signoff`, which CI runs through `.ci/run` (`si
 | `xschem/` | leaf cells: `funcal_sample`, `funcal_dac`, `funcal_comp`, `funcal_bias` |
 | `spice/` | the level above: `funcal_analog` (cells, switch drivers, wire loads outside the DAC) and `funcal` (with the controller's gates) |
 | `rtl/` | the controller `funcal_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice decks, the `dc` and calibration-range commands, the sweeps and the measurement code |
+| `model/` | the Python model of the converter: the split DAC as a capacitor network, the comparator, the conversion and the calibration |
+| `benches/` | ngspice decks, the command benches (`dc`, `linearity`, `sndr`, `logic`, `flow`, calibration range), the model's block simulations, the sweeps, the records and the measurement code |
 | `layout/` | the Magic script of the DAC core and its picture |
-| `flow/` | synthesis of the controller to kit gates and its timing check |
+| `flow/` | synthesis of the controller to kit gates and its timing check, and the settings of the stock OpenROAD flow |
 | `signoff/` | the sign-off configurations (the macro, and the DAC core as drawn), the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the controller, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | the datasheet, the review findings, the design notes and the sweep records |

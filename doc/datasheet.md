@@ -23,7 +23,7 @@ A conversion takes 14 cycles of CLK. The input is sampled on the top plate of th
 
 ## Calibration
 
-A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons (R = 15 in the product).
+A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons. The edge lies within one step above that mean, so the mean rounded up is the nearest code or one below it, and four more sets of R comparisons, both polarities at that code and at the next, decide between the two: the result moves up by one code where more than 2 R of them find the LSB array heavy. The comparator's own noise resolves the half step, so without noise the result stays at the rounded-up mean. R is 21 in the product, the smallest odd value at which no calibration of the model's noisy runs lands more than one step from the trim equation at any corner. A calibration takes 48 R + 1 cycles (1009 cycles, 360 us at R = 21).
 
 When all three searches have found their edge, the latches take the trim and the Cc code, CALOK rises and BUSY falls. A search that never changes state keeps the old codes and clears CALOK. PD, RST_N or a change of TM aborts the calibration and keeps the old codes. CAL during power-down is held and starts after the wake count. RST_N sets the Cc code to 8 and the trim to 32, and clears CALOK.
 
@@ -65,11 +65,41 @@ The supply current at tt divides into 13.65 uA in the analog core (preamplifier,
 
 The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). Five fixed-seed mismatch samples at each of tt and ss_cold are recorded in `doc/cal_mismatch.md`, and each block's shortest bench at the crossings of process, supply and temperature in `doc/crossings.md`.
 
+## Model
+
+The long records (INL over the mismatch run, SNDR with noise, the calibration code against R) come from the Python model in `model/funcal.py`. It solves the split DAC as two floating nodes, P and X, with every bottom plate's capacitance to each, and runs the conversion and the calibration exactly as the controller does. No parameter is typed in. Each run of a model bench simulates the blocks at its own corner and mismatch sample first (`benches/blocks.py`):
+
+| Parameter | Block simulation |
+|---|---|
+| unit, bridge, each bit's capacitance | every MIM of the extracted DAC as the run's sample draws it, plus the extraction's wiring between its nets |
+| Cp1 and what each Cc code adds at X | a transient of the analog core with the LSB array stepped at each of the 16 Cc codes, P and X floating |
+| Cp2 | bit 9 stepped with X held at VSS |
+| comparator threshold and trim step | the trim bench's bisection at trim codes 32, 0 and 63, less P's own step as its reset opens |
+| comparator noise | .noise of the preamplifier's output over all frequencies, referred to P by its low-frequency gain |
+| sampled noise | .noise of P's charge at the instant that its reset opens, formed from the node voltages by a noiseless behavioural source, referred to the input |
+| reset noise in calibration | .noise at P with its reset closed and the bottom plates driven |
+
+ngspice's transient is noiseless and it has no periodic noise analysis, so every noise figure is an estimate from .noise of a static operating point. The latch's own noise is left out of the comparator's. The unit's mismatch is that of the kit's combined models that the sign-off draws, sigma(dC/C) = 0.47 % / sqrt(W L) from CBCM data. The kit's older all-in-one library gives 2.8 % / sqrt(W L) for the same device, six times more, and none of the figures here uses it.
+
+The design case, with equal units, the bridge of 9/8 C, a step of C/4 and Cp1 = 1 C, gives Cc = 31 Cb - 32 C - Cp1 = 1.875 C, Cc code 7.5, whatever Cp2 is, and an INL of 1.64 LSB without Cc, 0.12 LSB at the reset code 8 and 0.06 LSB after calibration (`python3 model/funcal.py`, the first part of `make model`).
+
 ## DAC core
 
 ![DAC core layout](plots/funcal_dac_layout.png)
 
 The core is 115.4 x 45.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction puts 48.6 fF of wiring on P and 56.7 fF on X. The Cc code that the trim equation gives from the extracted Cp1 is 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range (`signoff run signoff/funcal_dac.toml`).
+
+## Schematics
+
+The leaf cells as drawn, exported by `doc/schematic_plot.py` (`make schematic-plots`).
+
+![Sampling switch](plots/funcal_sample_schematic.png)
+
+![DAC core](plots/funcal_dac_schematic.png)
+
+![Comparator](plots/funcal_comp_schematic.png)
+
+![Bias](plots/funcal_bias_schematic.png)
 
 ## Plots
 

@@ -71,14 +71,26 @@ On the extracted DAC at tt the calibration ended at Cc code 6 against a predicti
 ## X held while its plates fell
 At the start of the guard cycle the LSB plates returned to VSS while the minimum reset switch held X, so X was pulled to -0.5 V at ss_cold and -0.3 V at ff_hot. X now floats while the LSB and Cc plates return, which brings it back to about 0 V by charge conservation, and its reset closes at the falling edge of the guard cycle. In the calibration's polarity A, X is reset half a cycle after the plates return and released before P; in polarity B the LSB array rises one cycle after the return, so X is not reset between the two, which the result at P does not depend on. At power-down entry P is reset first, the plates return with X floating, and X is reset half a cycle later. The lowest voltage of X over the conv bench's frames is now -0.083 V at tt, -0.096 V at ss_cold and -0.066 V at ff_hot (`signoff sim signoff/funcal.toml conv --corner NAME`), and it falls 6.5 cycles after sampling, where bit 4's plate falls as bit 3's rises, not in the guard cycle.
 
-## Two lines through the Cc codes
-The Cc steps are not equal: from code 7 to code 8 the residual at P moves about twice as far as between its neighbours, because bit 3's eight quarter units float with a larger parasitic when off. The dc bench fits its line through the codes that the search tried (about 4 to 10) and predicted 7.15 at tt, while the DAC's own calibration-range bench fits through codes 0 and 15 and predicts 7.84, and the residual at P changes sign at 7.46 (`make cal CORNER=tt`). Both benches are within their rows, but the difference is part of the one step that the calibration-code row allows.
-
 ## P near ground in the guard cycle
 P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper. The conv bench prints `p_min_v`, and no row holds it yet.
 
 ## P reset switch over mismatch at ss_cold
 The transistor calibration at five fixed-seed mismatch samples at ss_cold (`make cal-mismatch`) first failed at seed 1: it ended with CALOK low and the six levels then converted up to 42 LSB wrong, because P was not back at VCM at the sampling instant (0.80 V for an input of 0.707 V, 1.04 V for 1.157 V, where the nominal run held 0.600 V). The P reset switch was a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it had almost no overdrive, and in that draw it barely conducted while the sampling array kicked P up by up to 1 V. It is now an lvt device of the same size. Its extra leakage at 125 C flows only while P is away from VCM in the first bits of a frame, where a decision has hundreds of mV of margin, and it has gone when P converges. With it every sample at tt and ss_cold completes, with seed 1 at ss_cold landing on code 7 for a prediction of 7.06 (`make cal-mismatch`, `doc/cal_mismatch.md`).
 
-## Open: calibration code at the floor of its prediction
-The Cc searches keep the highest code on one side of their edge, so they land at or below the floor of the prediction (finding F3 of the design review), and the step from code 7 to 8 is twice the others. In the mismatch record no sample lands more than one step away (the largest error is 0.47 step, at tt seed 1), but the ten transistor samples are too few for a share; the model's mismatch run will decide whether the result must round to nearest.
+## Cc codes that do not add
+The model's first DAC block measured the capacitance at X at codes 0 and 15 and spread the difference over the bits in proportion to their MIMs. It predicted 7.88 at tt, where the residual at P on transistors changes sign at 7.46. Measured at codes 0, 1, 2, 4 and 8 and added bit by bit it predicted 7.01, because the floating bottom plates of the Cc bits that are off couple to each other (up to 2.7 fF between neighbours in the extraction), so a bit's share depends on the others. The DAC block now steps the LSB array at all sixteen codes and keeps the capacitance that each code adds at X. It predicts 7.46, and the model's residual at P lies within 0.01 mV of the transistors' at codes 5, 6, 8 and 9 (`signoff sim signoff/funcal.toml cal --corner tt`, which prints both). The dc bench takes its prediction from this block in place of the line through the codes that its own search tried.
+
+## Comparator offset in the converter
+With the comparator's threshold from the trim bench alone (-0.07 mV at tt), the model converted the six levels at forced Cc codes up to 2 LSB away from the transistors. P's own step as its reset opens (the switch's charge, about 0.5 mV) acts ahead of the comparator in every comparison, so the model's offset is the trim bench's threshold less that step, which the DAC block measures with X held as in a conversion. The forced-code levels then agree within one code, and exactly at 10 of 12 at tt (`signoff sim signoff/funcal.toml dc --corner tt`). After calibration three of six levels at tt still differ by one code, because the trim search leaves a residual offset anywhere within one trim step (0.48 mV, 0.41 LSB) and the model's comparator lands elsewhere in that step than the transistors'.
+
+## Search windows under mismatch
+In the first mismatch run of the linearity bench three of ten samples at tt failed, because the comparator's threshold at trim code 32 lay outside the trim bench's window of +/-4 mV, and four at ss_cold because an untrimmed offset moved the ramp's end codes past a margin of 2 LSB. The model's trim bench now searches +/-20 mV at code 32 and +/-40 mV at the ends of the trim range, and the ramp runs 32 LSB past each end.
+
+## Calibration code at the floor of its prediction
+Each Cc search keeps the highest code on the heavy side of its edge, so the rounded mean of the two searches lands about half a step below the real-valued code (finding F3 of the design review). In the model's mismatch run with that result (`make linearity`, before the change below), 2 of 10 samples at ss_cold and 1 of 10 at ff_hot landed more than one step from the trim equation (1.04 and 1.23 steps at ss_cold, 1.03 at ff_hot), and the spread of the distance over the run was 0.43 step at ss_cold, so the project's rows cal_code_far and cal_code_spread failed. The controller now ends the calibration with a rounding step. The edge lies within one step above the mean of the two codes, so the mean rounded up is either the nearest code or one below it. Four more sets of R comparisons, polarity A and B at that code and at the next, count the heavy outcomes, and the result moves up by one when they are more than 2 R, which happens when the edge lies past the half step. The offset cancels in the count as it does in the mean, and the comparator's own noise (about 0.9 step per comparison at P) is what resolves the half step. Without noise, as in the transistor benches at R = 1, the count ties at 2 R and the result stays at the rounded-up mean.
+
+## Repeat count from the model
+With the rounding step and R = 15 the model's mismatch run (`make linearity`) still left one sample of thirty more than one step from the trim equation (ff_hot sample 1: code 9 for 7.97), because noise in the two searches had moved their mean a whole step. The sndr bench runs 200 noisy calibrations at each R with the edge moved through one step (`make sndr`, `doc/sndr.md`), and at R = 15 it found 1.5, 0 and 1.5 percent of them more than one step away at tt, ss_cold and ff_hot, at R = 21 1.0, 0.5 and 0 percent, and at R = 31 none. R is the smallest odd value whose share, and the share of every larger R tried, stays at 1 percent or less, which the bench prints as `repeats_needed` (21, 11 and 21), so the controller's default is now 21. With it the mismatch run has every sample within one step (largest 0.67 step, ff_hot sample 10). A calibration then takes 1009 cycles (360 us). The transistor benches keep R = 1, because their transient has no noise.
+
+## Routing the larger controller
+With the rounding step and R = 21 the controller grew to 147 registers, and the stock flow's detailed router then stopped at four metal3 spacing violations through its last iterations at 30 percent core utilisation. At 20 percent it routes with none, in under 4 minutes on 4 cores (`make flow`, then `signoff sim signoff/funcal.toml flow`: setup slack 66.4 ns at the slow corner, hold slack 0.17 ns at the fast corner, both with the 5 percent derate).
