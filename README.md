@@ -15,30 +15,20 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-Every figure below comes from transistors with the DAC extracted from its layout (Magic, capacitance only) and the other three leaf cells as schematics with junction areas. Only the routes between the cells carry estimated wire loads. The controller acts through d_cosim, except in the power benches, where its synthesised gates are kit transistors. Each figure names its run, one bench at one corner; `.ci/run` holds every row to its limit. These runs were made before the P reset switch became an lvt device; after the change the dc run at ff_hot gave the same codes, and the tt calibration in the mismatch record moved its six-level error from 0.75 to 0.54 LSB.
+The clean-clone `.ci/run` of commit 485c0dd ended with SIGNOFF PASS on both configurations, the three planted faults of the macro and the layout fault of the DAC core caught, and 169 project tests passed. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
-| Row | Figure | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|---|
-| convert_tt, convert | conversion error at codes 341 and 682, forced code 8 | 2 LSB | 1 | 0 | 1 | `signoff sim signoff/funcal.toml conv --corner NAME` |
-| x_floor | lowest voltage of X over the frames | at least -0.2 V | -0.083 V | -0.096 V | -0.066 V | the same runs |
-| dc_error | six DC levels after calibration, worst distance from their line | 2 LSB | 0.75 | 0 | 0.75 | `signoff sim signoff/funcal.toml dc --corner NAME` |
-| cal_code | calibration code against the trim equation (code found, predicted) | 1 step | 0.15 (7, 7.15) | 0.02 (7, 7.02) | 0.42 (7, 7.42) | the same runs |
-| cal_complete | BUSY falls with CALOK high after calibration | 1 | 1 | 1 | 1 | the same runs |
-| offset | offset after calibration, reported | none | -0.53 LSB | 0 | -0.53 LSB | the same runs |
-| gain_error | gain error at full scale after calibration, reported | none | -0.28 LSB | 0 | -0.28 LSB | the same runs |
-| wake_up | first valid code after power-down release | 7 us | | 5.71 us | | `signoff sim signoff/funcal.toml wake --corner ss_cold` |
-| bias_startup | bias tail current within 2 percent after PD release | 1.5 us | 0.26 us | 0.33 us | 0.21 us | `signoff sim signoff/funcal.toml bias --corner tt,ss_cold,ff_hot` |
-| sampling_settle | sampling error at the sampling instant, worst of four steps | 0.5 LSB | 0.00004 | 0.010 | 0.0012 | `signoff sim signoff/funcal.toml sample --corner tt,ss_cold,ff_hot` |
-| outside_range, after_outside_range | inputs at -50 mV and VREF + 50 mV, and the conversion after each | 0 codes, 2 LSB | | 0 codes, 0 LSB | 0 codes, 1 LSB | `signoff sim signoff/funcal.toml range --corner NAME` |
-| code_memory | codes 13 and 2 forced, kept through power-down, read back | 0 misread | 0 | 0 | 0 | `signoff sim signoff/funcal.toml memory --corner NAME` |
-| supply_current | supply and reference current at 200 kS/s, controller as gates | 100 uA | 20.3 uA | | | `signoff sim signoff/funcal.toml power --corner tt` |
-| pd_current (stretch) | power-down current, controller as gates | 1 uA | | | 2.44 uA, missed | `signoff sim signoff/funcal.toml pd --corner ff_hot` |
+| Row | Limit | Worst corner |
+|---|---|---|
+| dc_error, six DC levels after calibration | 2 LSB | 0.75 LSB (ff_hot) |
+| cal_code, calibration code against the trim equation | 1 step | 0.68 step (ff_hot) |
+| wake_up, first valid code after power-down release | 7 us | 5.71 us (ss_cold) |
+| supply_current at 200 kS/s | 100 uA | 20.24 uA (tt) |
+| inl_after_cal, ten mismatch samples a corner (model) | 1 LSB | 0.42 LSB (tt) |
+| sndr near Nyquist (model) | 56 dB | 60.19 dB (ff_hot), and the 58 dB stretch row met |
+| model_agreement, model against transistors | 1 LSB | 1 LSB |
+| pd_current at ff_hot (stretch) | 1 uA | 2.53 uA, missed |
 
-The supply current of 20.3 uA is 13.65 uA in the analog core, 0.21 uA of reference charge and 6.43 uA in the controller's gates, over a frame that converted 604 for an input at code 603.5. The DAC core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction, and the calibration-range row), with the trim equation's code at 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range. The sign-off plants two faults in copies of the project: the bias start-up switch enabled by the inverted power-down, which the wake_up row must catch, and one LSB unit drawn on its neighbour bit's bus, which LVS must catch.
-
-At the six crossings of process, supply and temperature every block's shortest bench met its row (`make crossings`, `doc/crossings.md`). Over five fixed-seed mismatch samples at each of tt and ss_cold the transistor calibration completed in all ten and landed within 0.47 step of its prediction (`make cal-mismatch`, `doc/cal_mismatch.md`), after the P reset switch became an lvt device (see the design notes).
-
-The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints. The model and its rows (INL, SNDR, model agreement) and the controller's sign-off benches and flow are not built yet.
+The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). That run took 54 minutes on 8 cores, against the 30 minutes that CI aims at, because the gate-level power bench alone runs about 40 minutes at tt. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 

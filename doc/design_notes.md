@@ -87,10 +87,13 @@ With the comparator's threshold from the trim bench alone (-0.07 mV at tt), the 
 In the first mismatch run of the linearity bench three of ten samples at tt failed, because the comparator's threshold at trim code 32 lay outside the trim bench's window of +/-4 mV, and four at ss_cold because an untrimmed offset moved the ramp's end codes past a margin of 2 LSB. The model's trim bench now searches +/-20 mV at code 32 and +/-40 mV at the ends of the trim range, and the ramp runs 32 LSB past each end.
 
 ## Calibration code at the floor of its prediction
-Each Cc search keeps the highest code on the heavy side of its edge, so the rounded mean of the two searches lands about half a step below the real-valued code (finding F3 of the design review). In the model's mismatch run with that result (`make linearity`, before the change below), 2 of 10 samples at ss_cold and 1 of 10 at ff_hot landed more than one step from the trim equation (1.04 and 1.23 steps at ss_cold, 1.03 at ff_hot), and the spread of the distance over the run was 0.43 step at ss_cold, so the project's rows cal_code_far and cal_code_spread failed. The controller now ends the calibration with a rounding step. The edge lies within one step above the mean of the two codes, so the mean rounded up is either the nearest code or one below it. Four more sets of R comparisons, polarity A and B at that code and at the next, count the heavy outcomes, and the result moves up by one when they are more than 2 R, which happens when the edge lies past the half step. The offset cancels in the count as it does in the mean, and the comparator's own noise (about 0.9 step per comparison at P) is what resolves the half step. Without noise, as in the transistor benches at R = 1, the count ties at 2 R and the result stays at the rounded-up mean.
+Each Cc search keeps the highest code on the heavy side of its edge, so the rounded mean of the two searches lands about half a step below the real-valued code (finding F3 of the design review). In the model's mismatch run with that result (`signoff sim signoff/funcal.toml linearity --corner tt,ss_cold,ff_hot --samples 10`, before the change below), 2 of 10 samples at ss_cold and 1 of 10 at ff_hot landed more than one step from the trim equation (1.04 and 1.23 steps at ss_cold, 1.03 at ff_hot), and the spread of the distance over the run was 0.43 step at ss_cold, so the project's rows cal_code_far and cal_code_spread failed. The controller now ends the calibration with a rounding step. The edge lies within one step above the mean of the two codes, so the mean rounded up is either the nearest code or one below it. Four more sets of R comparisons, polarity A and B at that code and at the next, count the heavy outcomes, and the result moves up by one when they are more than 2 R, which happens when the edge lies past the half step. The offset cancels in the count as it does in the mean, and the comparator's own noise (about 0.9 step per comparison at P) is what resolves the half step. Without noise, as in the transistor benches at R = 1, the count ties at 2 R and the result stays at the rounded-up mean.
 
 ## Repeat count from the model
-With the rounding step and R = 15 the model's mismatch run (`make linearity`) still left one sample of thirty more than one step from the trim equation (ff_hot sample 1: code 9 for 7.97), because noise in the two searches had moved their mean a whole step. The sndr bench runs 200 noisy calibrations at each R with the edge moved through one step (`make sndr`, `doc/sndr.md`), and at R = 15 it found 1.5, 0 and 1.5 percent of them more than one step away at tt, ss_cold and ff_hot, at R = 21 1.0, 0.5 and 0 percent, and at R = 31 none. R is the smallest odd value whose share, and the share of every larger R tried, stays at 1 percent or less, which the bench prints as `repeats_needed` (21, 11 and 21), so the controller's default is now 21. With it the mismatch run has every sample within one step (largest 0.67 step, ff_hot sample 10). A calibration then takes 1009 cycles (360 us). The transistor benches keep R = 1, because their transient has no noise.
+With the rounding step and R = 15 the model's mismatch run (the same command) still left one sample of thirty more than one step from the trim equation (ff_hot sample 1: code 9 for 7.97), because noise in the two searches had moved their mean a whole step. The sndr bench runs 200 noisy calibrations at each R with the edge moved through one step (`doc/sndr.md` names the run), and at R = 15 it found 1.5, 0 and 1.5 percent of them more than one step away at tt, ss_cold and ff_hot, at R = 21 1.0, 0.5 and 0 percent, and at R = 31 none. R is the smallest odd value whose share, and the share of every larger R tried, stays at 1 percent or less, which the bench prints as `repeats_needed` (21, 11 and 21), so the controller's default is now 21. With it the mismatch run has every sample within one step (largest 0.67 step, ff_hot sample 10). A calibration then takes 1009 cycles (360 us). The transistor benches keep R = 1, because their transient has no noise.
 
 ## Routing the larger controller
 With the rounding step and R = 21 the controller grew to 147 registers, and the stock flow's detailed router then stopped at four metal3 spacing violations through its last iterations at 30 percent core utilisation. At 20 percent it routes with none, in under 4 minutes on 4 cores (`make flow`, then `signoff sim signoff/funcal.toml flow`: setup slack 66.4 ns at the slow corner, hold slack 0.17 ns at the fast corner, both with the 5 percent derate).
+
+## CI time
+The clean-clone `.ci/run` of commit 485c0dd took 54 minutes on 8 cores, against the 30 that CI aims at. The power bench, a 7.15 us transient of the whole macro with the controller as kit transistors, ran about 40 minutes at tt and set the length, with the flow's 4 minutes in `make build` ahead of it. On a 1.5 us version of that deck the comparator's fine time steps cost a third of the run time (7.5 against 5.0 minutes), so most of it is the gate-level controller under trtol = 1, which its flops need. It stays in `signoff/pending`.
