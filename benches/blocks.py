@@ -1,13 +1,18 @@
 """Block simulations that give the model its parameters, at the corner and mismatch sample of the run."""
 
+import os
 import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import measure  # noqa: E402
-from deck import ROOT, BenchError, code_pins, common_lines, forced_deck, lsb_all, number, run_ngspice, subckt_lines  # noqa: E402
+import trim  # noqa: E402
+from deck import (ROOT, BenchError, code_pins, common_lines, environment, forced_deck, lsb_all, number,  # noqa: E402
+                  printed, run_ngspice, subckt_lines)
 import funcal  # noqa: E402
 from funcal import Comparator, Converter, Dac  # noqa: E402
 
@@ -15,13 +20,6 @@ CORE = "xanalog.xdac"
 BOTTOMS = [f"bm{bit}" for bit in range(5)] + ["bg"] + [f"bl{bit}" for bit in range(6)]
 CC_BOTTOMS = [f"bc{bit}" for bit in range(4)]
 BOOST = {"dm4": 1}
-
-
-def printed(text, name):
-    found = re.search(r"(?m)^\s*" + re.escape(name) + r"\s*=\s*([-+\d.eE]+)", text)
-    if not found:
-        raise BenchError(f"the run printed no {name}")
-    return float(found[1])
 
 
 # dac: every mim as this sample draws it, the extraction's wiring, and what a transient adds at p and x
@@ -70,7 +68,7 @@ def step_of(time, wave, when, settle=0.3e-6):
 def dac_block(env, folder):
     mims, wiring = dac_devices(env["netlist"])
     probes = ["v(xanalog.p)", "v(xanalog.x)", "v(xanalog.bl4)", "v(xanalog.bm4)"]
-    prints = [f"print @c.{CORE}.{instance}.c1[capacitance]" for instance, _ in mims]
+    prints = [f"print {trim.device_capacitance(CORE, instance)}" for instance, _ in mims]
     steps = dac_steps()
     deck = forced_deck(env, steps, probes, "dac", analysis=[
         "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}", f"tran 1n {steps[-1][0] + 0.5e-6:.9g}",
@@ -82,7 +80,7 @@ def dac_block(env, folder):
     bridge = 0.0
     units = []
     for instance, nets in mims:
-        value = printed(log, f"@c.{CORE}.{instance}.c1[capacitance]")
+        value = printed(log, trim.device_capacitance(CORE, instance))
         top, bottom = nets
         if bottom in BOTTOMS:
             units.append(value)
@@ -218,3 +216,18 @@ def converter(env, folder):
     noise = comparator_noise(env, folder)
     sampled, reset = sampling_noise(env, folder, dac)
     return Converter(dac, Comparator(offset, step, noise), float(env["vref"]), ktc_p=reset, ktc_input=sampled)
+
+
+CONTROLLER = ROOT / "rtl/funcal_ctrl.sv"
+ERRORS = (BenchError, funcal.ModelError, measure.MeasureError)
+
+
+def sample_model(stream):
+    """The run's folder, its model, a noise generator fixed by the sample's seed and the stream, and the controller's R."""
+    env = environment()
+    folder = Path(env["dir"])
+    seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+    model = converter(env, folder)
+    repeats = funcal.controller_repeats(CONTROLLER)
+    print(f"repeats = {repeats}")
+    return folder, model, np.random.default_rng([seed, stream]), repeats

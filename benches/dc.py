@@ -25,6 +25,7 @@ LEVEL_SPAN = 6e-6
 FORCED_START = 20e-6
 FORCED_CODES = [0, 15]
 CALIBRATION_REPEATS = 1
+RESET_TRIM = 32
 
 
 def binary_source(name, node, value, vdd, bits):
@@ -38,6 +39,14 @@ def controller():
     if '"funcal_ctrl"' not in rtl:
         raise BenchError("benches/funcal_rtl.inc no longer names the cosim build as expected")
     return rtl
+
+
+def macro_lines(env):
+    """The macro with the controller in d_cosim, its pins driven as the other benches drive them."""
+    return [*common_lines(env), controller(), f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
+            (ROOT / "benches/fine_steps.inc").read_text(),
+            "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
+            "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl"]
 
 
 def level_source(vref, first):
@@ -54,10 +63,7 @@ def forced_code_deck(env, code):
     """The six levels with a cc code forced through the test pins, and the trim at its reset value."""
     end = FORCED_START + len(LEVELS) * LEVEL_SPAN + 1e-6
     probes = "v(vin_s) v(xdut.rstp) v(valid) " + " ".join(f"v(dout{bit})" for bit in range(10))
-    lines = [f"* funcal six levels at forced code {code}", *common_lines(env), controller(),
-             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), (ROOT / "benches/fine_steps.inc").read_text(),
-             "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
-             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl",
+    lines = [f"* funcal six levels at forced code {code}", *macro_lines(env),
              level_source(float(env["vref"]), FORCED_START),
              "vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})", "vpd pd_s 0 0", "vcal cal_s 0 0",
              "vtm0 tm0_s 0 {vdd}", "vtm1 tm1_s 0 0",
@@ -70,11 +76,7 @@ def forced_code_deck(env, code):
 def calibration_deck(env, with_levels):
     vref = float(env["vref"])
     end = LEVEL_START + len(LEVELS) * LEVEL_SPAN + 4e-6 if with_levels else LEVEL_START
-    rtl = controller()
-    lines = ["* funcal calibration and dc levels", *common_lines(env), rtl,
-             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), (ROOT / "benches/fine_steps.inc").read_text(),
-             "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
-             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl",
+    lines = ["* funcal calibration and dc levels", *macro_lines(env),
              level_source(vref, LEVEL_START),
              "vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})",
              "vpd pd_s 0 0",
@@ -190,7 +192,7 @@ def main():
         transistor_codes, predicted_codes = list(codes), model_codes(model, model_cc, model_trim)
         for code in FORCED_CODES:
             forced_codes = level_codes(measure.read_wrdata(folder / f"forced_{code}.txt"), vdd, FORCED_START)
-            model_forced = model_codes(model, code, 32)
+            model_forced = model_codes(model, code, RESET_TRIM)
             for level, transistor, predicted in zip(LEVELS, forced_codes, model_forced):
                 print(f"code_{level}_cc{code} = {transistor}")
                 print(f"model_{level}_cc{code} = {predicted}")

@@ -95,3 +95,11 @@ def forced_deck(env, steps, probes, name, start=None, analysis=None):
         analysis = ["set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}", f"wrdata {name}.txt {' '.join(probes)}"]
     lines += [".control", *analysis, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def printed(text, name):
+    """A value that a run printed as 'name = number'."""
+    found = re.search(r"(?m)^\s*" + re.escape(name) + r"\s*=\s*([-+\d.eE]+)", text)
+    if not found:
+        raise BenchError(f"the run printed no {name}")
+    return float(found[1])

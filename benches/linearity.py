@@ -1,6 +1,5 @@
 """Linearity of one corner and mismatch sample on the model, from that sample's block simulations."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,9 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import funcal  # noqa: E402
-from deck import BenchError, environment  # noqa: E402
 
-CONTROLLER = Path(__file__).resolve().parents[1] / "rtl/funcal_ctrl.sv"
 RESET_CODE = 8
 RESET_TRIM = 32
 # the calibration's noise gets a stream of its own, fixed by the sample's seed
@@ -28,14 +25,8 @@ def code_error(code, prediction):
 
 def main():
     try:
-        env = environment()
-        folder = Path(env["dir"])
-        seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
-        converter = blocks.converter(env, folder)
+        folder, converter, rng, repeats = blocks.sample_model(STREAM)
         dac, vref = converter.dac, converter.vref
-        rng = np.random.default_rng([seed, STREAM])
-        repeats = funcal.controller_repeats(CONTROLLER)
-        print(f"repeats = {repeats}")
 
         prediction = dac.predicted_code(vref)
         code, trim, found = converter.calibrate(repeats, rng, noisy=True)
@@ -69,7 +60,7 @@ def main():
         print(f"code_far = {int(error > 1)}")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
-    except (BenchError, funcal.ModelError, blocks.measure.MeasureError) as error:
+    except blocks.ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -141,7 +141,7 @@ def sndr(folder, command):
              + "). Each conversion adds the sampling network's noise and each "
              "decision the comparator's, both estimated from .noise, since the transient has no noise. "
              "SNDR comes from a sine fit at the known frequency.", "",
-             "| Corner | SNDR (dB) | ENOB | Without comparator noise (dB) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |",
+             "| Corner | SNDR (dB) | ENOB | Without noise (dB) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |",
              "|---|---|---|---|---|---|---|---|"]
     for corner, values, _ in found:
         lines.append(f"| {corner} | {values['sndr_db']:.2f} | {values['enob_bits']:.2f} | {values['sndr_noiseless_db']:.2f} | "

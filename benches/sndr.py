@@ -1,6 +1,5 @@
 """SNDR near Nyquist on the model, with the noise of .noise and the code of a noisy calibration."""
 
-import os
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,9 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import funcal  # noqa: E402
-from deck import BenchError, environment  # noqa: E402
 
-CONTROLLER = Path(__file__).resolve().parents[1] / "rtl/funcal_ctrl.sv"
 RECORD = 4096
 # a prime number of cycles, so every sample falls on its own phase; 99.56 kHz at 200 kS/s
 CYCLES = 2039
@@ -47,20 +44,14 @@ def sine_record(converter, cc, trim, rng):
 
 def main():
     try:
-        env = environment()
-        folder = Path(env["dir"])
-        seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
-        converter = blocks.converter(env, folder)
-        rng = np.random.default_rng([seed, STREAM])
-        repeats = funcal.controller_repeats(CONTROLLER)
-        print(f"repeats = {repeats}")
+        folder, converter, rng, repeats = blocks.sample_model(STREAM)
 
         cc, trim, found = converter.calibrate(repeats, rng, noisy=True)
         codes = sine_record(converter, cc, trim, rng)
         np.savetxt(folder / "sndr_codes.txt", codes, fmt="%d", header=f"cycles {CYCLES} record {RECORD}")
         amplitude, sndr = funcal.sine_fit(codes, CYCLES)
-        quiet, quiet_sndr = funcal.sine_fit(sine_record(funcal.Converter(converter.dac, funcal.Comparator(
-            converter.comparator.offset, converter.comparator.trim_step, 0.0), converter.vref), cc, trim, rng), CYCLES)
+        quiet = replace(converter, comparator=replace(converter.comparator, noise=0.0), ktc_p=0.0, ktc_input=0.0)
+        _, quiet_sndr = funcal.sine_fit(sine_record(quiet, cc, trim, rng), CYCLES)
 
         print(f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}")
         print(f"ktc_input_uv = {converter.ktc_input * 1e6:.2f}")
@@ -81,7 +72,7 @@ def main():
         enough = [repeats for repeats in SPREAD_REPEATS
                   if all(far <= FAR_SHARE for more, (_, far) in spreads.items() if more >= repeats)]
         print(f"repeats_needed = {enough[0] if enough else SPREAD_REPEATS[-1] + 2}")
-    except (BenchError, funcal.ModelError, blocks.measure.MeasureError) as error:
+    except blocks.ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,9 +5,8 @@ it weighs exactly the unit of bit 5 is where r equals bridge / unit. For equal u
 """
 
 import math
-import re
 
-from deck import BenchError, number, subckt_lines
+from deck import BenchError, number, printed, subckt_lines
 
 CODES = 16
 
@@ -41,10 +40,7 @@ def device_capacitance(path, instance):
 
 
 def printed_capacitance(text, probe):
-    found = re.search(r"(?m)^\s*" + re.escape(probe) + r"\s*=\s*([\d.eE+-]+)", text)
-    if not found:
-        raise BenchError(f"the run printed no {probe}")
-    return float(found[1])
+    return printed(text, probe)
 
 
 def predicted_code(points, bridge, unit):

@@ -28,7 +28,7 @@ The clean-clone `.ci/run` of commit 485c0dd ended with SIGNOFF PASS on both conf
 | model_agreement, model against transistors | 1 LSB | 1 LSB |
 | pd_current at ff_hot (stretch) | 1 uA | 2.53 uA, missed |
 
-The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). That run took 54 minutes on 8 cores, against the 30 minutes that CI aims at, because the gate-level power bench alone runs about 40 minutes at tt. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). That run took 54 minutes on 8 cores, against the 30 minutes that CI aims at, because the gate-level power bench alone runs about 40 minutes at tt. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 

@@ -108,7 +108,7 @@ The design case, with equal units, the bridge of 9/8 C, a step of C/4 and Cp1 = 
 
 ![DAC core layout](plots/funcal_dac_layout.png)
 
-The core is 115.4 x 45.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction puts 48.6 fF of wiring on P and 56.7 fF on X. The core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction and the calibration-range row). Its range bench fits a line through Cc codes 0 and 15 and puts the trim equation's code at 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range. The model, which measures what every code adds at X, puts it at 7.46, 7.21 and 7.68, where the transistors' residual at P changes sign (both from the run named under Performance).
+The core is 115.4 x 45.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction (Magic, capacitance only, as the sign-off extracts it) puts 48.6 fF of wiring on P and 56.7 fF on X, from the extracted netlist of the run named under Performance. The core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction and the calibration-range row). Its range bench fits a line through Cc codes 0 and 15 and puts the trim equation's code at 7.84, 7.44 and 8.20 at tt, ss_cold and ff_hot, at least 6.80 steps inside the range. The model, which measures what every code adds at X, puts it at 7.46, 7.21 and 7.68, where the transistors' residual at P changes sign (both from the run named under Performance).
 
 ## Schematics
 

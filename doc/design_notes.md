@@ -97,3 +97,6 @@ With the rounding step and R = 21 the controller grew to 147 registers, and the 
 
 ## CI time
 The clean-clone `.ci/run` of commit 485c0dd took 54 minutes on 8 cores, against the 30 that CI aims at. The power bench, a 7.15 us transient of the whole macro with the controller as kit transistors, ran about 40 minutes at tt and set the length, with the flow's 4 minutes in `make build` ahead of it. On a 1.5 us version of that deck the comparator's fine time steps cost a third of the run time (7.5 against 5.0 minutes), so most of it is the gate-level controller under trtol = 1, which its flops need. It stays in `signoff/pending`.
+
+## Sampled noise taken at the wrong node
+The model's first estimate of the sampled noise was .noise at VS, the node between the input switch and the bottom-plate switches, and gave 435 uV at tt, five times the kT/C of the 32-unit array. VS carries little capacitance of its own, so its noise over all frequencies is large, but the conversion keeps only P's charge at the instant that its reset opens, which the bottom plates filter. The bench now forms that charge from the node voltages with a noiseless behavioural source (the DAC's weights on P, X and each bottom plate, referred to the input), and its .noise gives 82 uV at tt, the kT/C of about 620 fF (`signoff sim signoff/funcal.toml linearity --corner tt --samples 0`).

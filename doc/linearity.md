@@ -1,6 +1,6 @@
 # Linearity over the mismatch run
 
-Made by `signoff sim signoff/funcal.toml linearity --corner tt,ss_cold,ff_hot --samples 10 -j 4 --out build/linearity` on 2026-12-23, from commit d030cd6-dirty.
+Made by `signoff sim signoff/funcal.toml linearity --corner tt,ss_cold,ff_hot --samples 10 -j 4 --out build/linearity` on 2026-12-23, from the working tree that was then committed as 485c0dd; the clean-clone CI of that commit gave the same figures.
 
 Each run simulates its sample's blocks (every MIM of the extracted DAC as the kit's combined models draw it, the comparator's threshold, trim step and noise, the sampling network's noise), then calibrates the model with R = 15 and seeded noise and takes a code-density INL and DNL from a noiseless ramp of 16 points a code. INL is end-point, in LSB. Before calibration means the reset codes (Cc 8, trim 32).
 

@@ -1,6 +1,6 @@
 # Model against transistors
 
-Made by `signoff sim signoff/funcal.toml dc --corner tt,ss_cold,ff_hot -j 2 --out build/model` on 2026-12-23, from commit d030cd6-dirty.
+Made by `signoff sim signoff/funcal.toml dc --corner tt,ss_cold,ff_hot -j 2 --out build/model` on 2026-12-23, from the working tree that was then committed as 485c0dd; the clean-clone CI of that commit gave the same figures.
 
 The dc bench converts six levels on transistors (extracted DAC) after their calibration, and at Cc codes 0 and 15 forced through the test pins with the trim at reset; the model, refitted from its block simulations at the same corner, converts the same levels after its own noiseless calibration and at the same forced codes.
 

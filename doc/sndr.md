@@ -1,10 +1,10 @@
 # SNDR near Nyquist
 
-Made by `signoff sim signoff/funcal.toml sndr --corner tt,ss_cold,ff_hot -j 2 --out build/sndr` on 2026-12-23, from commit d030cd6-dirty.
+Made by `signoff sim signoff/funcal.toml sndr --corner tt,ss_cold,ff_hot -j 2 --out build/sndr` on 2026-12-23, from the working tree that was then committed as 485c0dd; the clean-clone CI of that commit gave the same figures.
 
 A sine of 2039 cycles in 4096 samples (99.56 kHz at 200 kS/s), 0.2 dB below full scale, is converted by the model after a calibration with the controller's R (21). Each conversion adds the sampling network's noise and each decision the comparator's, both estimated from .noise, since the transient has no noise. SNDR comes from a sine fit at the known frequency.
 
-| Corner | SNDR (dB) | ENOB | Without comparator noise (dB) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |
+| Corner | SNDR (dB) | ENOB | Without noise (dB) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |
 |---|---|---|---|---|---|---|---|
 | tt | 60.84 | 9.81 | 61.57 | 125 | 82 | 198 | 7 |
 | ss_cold | 61.07 | 9.85 | 61.64 | 106 | 66 | 173 | 7 |
