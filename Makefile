@@ -42,7 +42,7 @@ endif
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/funcal_ctrl.sv rtl/funcal_ctrl_cosim.sv
 
-.PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch model linearity sndr signoff test clean layout
+.PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch model linearity sndr power-gates signoff test clean layout
 
 build: netlists cosim synth sta layout flow
 
@@ -149,6 +149,12 @@ sndr: build
 	rm -rf build/sndr
 	signoff sim $(CONFIG) sndr --corner $(MODEL_CORNERS) -j 3 --out build/sndr; status=$$?; \
 	  $(PYTHON) benches/record.py sndr build/sndr --command "make sndr" && exit $$status
+
+# the power bench's two runs against the whole macro with its controller as gates, which takes about 40 minutes
+power-gates: build
+	rm -rf build/power
+	signoff sim $(CONFIG) power power_gates --corner tt -j 2 --out build/power; status=$$?; \
+	  $(PYTHON) benches/record.py power build/power --command "make power-gates" && exit $$status
 
 signoff: build
 	signoff run $(CONFIG)

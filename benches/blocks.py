@@ -65,14 +65,21 @@ def step_of(time, wave, when, settle=0.3e-6):
     return measure.value_at(time, wave, when + settle) - measure.value_at(time, wave, when - 50e-9)
 
 
-def dac_block(env, folder):
+def dac_block(env, folder, build_deck=None, prefix="xanalog.", core=CORE):
+    """The dac's capacitances and p's reset injection, from dac_steps run in the whole analog core by default.
+
+    build_deck(steps, analysis) gives another deck's text; prefix names its nodes p, x, bl4 and bm4, and core is the
+    path of its funcal_dac instance."""
     mims, wiring = dac_devices(env["netlist"])
-    probes = ["v(xanalog.p)", "v(xanalog.x)", "v(xanalog.bl4)", "v(xanalog.bm4)"]
-    prints = [f"print {trim.device_capacitance(CORE, instance)}" for instance, _ in mims]
+    probes = [f"v({prefix}{node})" for node in ("p", "x", "bl4", "bm4")]
+    prints = [f"print {trim.device_capacitance(core, instance)}" for instance, _ in mims]
     steps = dac_steps()
-    deck = forced_deck(env, steps, probes, "dac", analysis=[
-        "set wr_singlescale", "set wr_vecnames", f"save {' '.join(probes)}", f"tran 1n {steps[-1][0] + 0.5e-6:.9g}",
-        f"wrdata dac.txt {' '.join(probes)}", *prints])
+    analysis = ["set wr_singlescale", "set wr_vecnames", "option klu", f"save {' '.join(probes)}",
+                f"tran 2n {steps[-1][0] + 0.5e-6:.9g}", f"wrdata dac.txt {' '.join(probes)}", *prints]
+    if build_deck is None:
+        deck = forced_deck(env, steps, probes, "dac", analysis=analysis)
+    else:
+        deck = build_deck(steps, analysis)
     log = run_ngspice(folder, "dac", deck)
 
     to_p = {name: 0.0 for name in BOTTOMS + CC_BOTTOMS}
@@ -80,7 +87,7 @@ def dac_block(env, folder):
     bridge = 0.0
     units = []
     for instance, nets in mims:
-        value = printed(log, trim.device_capacitance(CORE, instance))
+        value = printed(log, trim.device_capacitance(core, instance))
         top, bottom = nets
         if bottom in BOTTOMS:
             units.append(value)
@@ -106,7 +113,7 @@ def dac_block(env, folder):
     lsb_array = sum(to_x[f"bl{bit}"] for bit in range(6))
     lsb_to_p = sum(to_p[f"bl{bit}"] for bit in range(6))
 
-    # node totals from the steps: x at two cc codes, then p with x held at vss
+    # node totals from the steps: x at every cc code, then p with x held at vss
     totals_x = []
     for code in range(funcal.CC_CODES):
         rise = code * RISE_SPAN + 0.6e-6

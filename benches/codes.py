@@ -15,9 +15,33 @@ def corner_value(name, default=None):
     return float(text)
 
 
-def conv(folder, vdd, vref):
-    columns = measure.read_wrdata(folder / "conv.txt")
-    worst, last = measure.conversion_error(measure.conversions(columns, vdd), vref)
+TCLK = 1 / 2.8e6
+# the conv deck moves its input in the middle of frames 1 to 5
+LEVEL_SWITCHES = [12 * TCLK, 26 * TCLK, 40 * TCLK, 54 * TCLK, 68 * TCLK]
+MEMORY_CODES = [13, 2]
+
+
+def frame_codes(found, sleeps):
+    """The six frames' conversions, each sampled between the input's move to its level and the next move."""
+    if not sleeps:
+        raise measure.MeasureError("the run holds no power-down")
+    edges = [0.0, *LEVEL_SWITCHES, sleeps[0]]
+    windows = list(zip(edges, edges[1:]))
+    return [[one for one in found if start + 0.5e-6 <= one["sampled_at"] < end][-1:] for start, end in windows]
+
+
+def outside_range(frames):
+    """Frames 1 to 4: -50 mV, code 603, VREF + 50 mV, code 219."""
+    low, middle, high, lower = (frame[0]["code"] for frame in frames[:4])
+    for name, code in (("below", low), ("after_below", middle), ("above", high), ("after_above", lower)):
+        print(f"code_{name} = {code}")
+    print(f"outside_err_codes = {max(low, 1023 - high)}")
+    print(f"inside_err_lsb = {max(abs(middle - 603), abs(lower - 219))}")
+
+
+def forced_levels(frames, vref):
+    """Frames 5 and 6 at the forced code, against the ideal code of the input at their sampling instants."""
+    worst, last = measure.conversion_error([frame[0] for frame in frames[4:]], vref)
     if len(last) < 2:
         raise measure.MeasureError(f"conversions at {len(last)} input level, two expected")
     for number, one in enumerate(sorted(last, key=lambda one: one["vin"])):
@@ -25,8 +49,37 @@ def conv(folder, vdd, vref):
         print(f"ideal_{number} = {measure.ideal_code(one['vin'], vref):.3f}")
     print(f"err_lsb = {worst:.3f}")
 
-    # dac nodes from the first sampling instant on
+
+def readbacks(found, wakes):
+    """The first strobe after each wake-up reads back the code forced before its power-down."""
+    if len(wakes) != len(MEMORY_CODES):
+        raise measure.MeasureError(f"{len(MEMORY_CODES)} wake-ups expected, saw {len(wakes)}")
+    misread = 0
+    for written, wake_up in zip(MEMORY_CODES, wakes):
+        after = [one for one in found if one["time"] > wake_up]
+        if not after:
+            raise measure.MeasureError(f"no strobe after the wake-up at {wake_up * 1e6:.3g} us")
+        readback = after[0]["code"]
+        print(f"cc_read_{written} = {readback & 15}")
+        print(f"trim_read_{written} = {readback >> 4}")
+        misread += (readback & 15) != written
+    print(f"misread_codes = {misread}")
+
+
+def conv(folder, vdd, vref):
+    columns = measure.read_wrdata(folder / "conv.txt")
     time = measure.column(columns, "time")
+    found = measure.conversions(columns, vdd)
+    sleeps = measure.edges(time, measure.column(columns, "v(pd)"), vdd / 2, rising=True)
+    wakes = measure.edges(time, measure.column(columns, "v(pd)"), vdd / 2, rising=False)
+    frames = frame_codes(found, sleeps)
+    if missing := [str(number + 1) for number, frame in enumerate(frames) if not frame]:
+        raise measure.MeasureError(f"no conversion sampled in frame {', '.join(missing)}")
+    outside_range(frames)
+    forced_levels(frames, vref)
+    readbacks(found, wakes)
+
+    # dac nodes from the first sampling instant on, through both power-downs
     instants = measure.edges(time, measure.column(columns, "v(xdut.rstp)"), vdd / 2, rising=False)
     if not instants:
         raise measure.MeasureError("rstp never fell, so no frame was sampled")
@@ -80,15 +133,6 @@ def last_strobe(found, start, end):
     return inside[-1]["code"]
 
 
-def outside(folder, vdd, vref):
-    found = measure.conversions(measure.read_wrdata(folder / "range.txt"), vdd)
-    low, middle, high, lower = measure.codes_in_windows(found, [(1.5e-6, 8e-6), (8e-6, 14e-6), (14e-6, 20e-6), (20e-6, 26e-6)])
-    for name, code in (("below", low), ("after_below", middle), ("above", high), ("after_above", lower)):
-        print(f"code_{name} = {code}")
-    print(f"outside_err_codes = {max(low, 1023 - high)}")
-    print(f"inside_err_lsb = {max(abs(middle - 603), abs(lower - 219))}")
-
-
 def test_mode(folder, vdd, vref):
     found = measure.conversions(measure.read_wrdata(folder / "tm.txt"), vdd)
     for level, code in zip(LEVELS, measure.codes_in_windows(found, level_windows(20e-6))):
@@ -96,19 +140,6 @@ def test_mode(folder, vdd, vref):
     readback = last_strobe(found, 60e-6, 68e-6)
     print(f"cc_read = {readback & 15}")
     print(f"trim_read = {readback >> 4}")
-
-
-def memory(folder, vdd, vref):
-    found = measure.conversions(measure.read_wrdata(folder / "memory.txt"), vdd)
-    misread = 0
-    for written, levels_at, readback_from, readback_to in ((13, 20e-6, 66e-6, 73e-6), (2, 94e-6, 140e-6, 149e-6)):
-        for level, code in zip(LEVELS, measure.codes_in_windows(found, level_windows(levels_at))):
-            print(f"code_{written}_{level} = {code}")
-        readback = last_strobe(found, readback_from, readback_to)
-        print(f"cc_read_{written} = {readback & 15}")
-        print(f"trim_read_{written} = {readback >> 4}")
-        misread += (readback & 15) != written
-    print(f"misread_codes = {misread}")
 
 
 def power(folder, vdd, vref):
@@ -124,8 +155,7 @@ def power(folder, vdd, vref):
 
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    actions = {"conv": conv, "one": one, "wake": wake, "power": power, "range": outside, "tm": test_mode,
-               "memory": memory}
+    actions = {"conv": conv, "one": one, "wake": wake, "power": power, "tm": test_mode}
     if mode not in actions:
         print(f"usage: codes.py {'|'.join(actions)}", file=sys.stderr)
         return 2

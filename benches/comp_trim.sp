@@ -10,14 +10,16 @@ vcmsrc vcm_s 0 {vcm}
 rcm vcm_s inn 50
 
 * p held at vcm + dv
-vp p_s 0 {vcm+dv}
+vp p_m 0 {vcm}
+vdv p_s p_m {dv}
 * source resistance and the dac's capacitance at p, as in the converter
 rp p_s inp 1k
 cp inp 0 0.7p
 
-* the operating point stands for the reset half-period, so the first rising edge comes at 2 ns
-* (a full reset half-period in the transient gave the same thresholds at tt and ff_hot)
-vclk clk_s 0 pulse(0 {vdd} 2n 1n 1n {tclk/2-1n} {tclk})
+* the operating point stands for the reset half-period, so the first rising edge comes at 0.5 ns
+* (a full reset half-period in the transient gave the same thresholds at tt and ff_hot); the output
+* has settled within 2 ns of that edge at ss_cold, and each trial ends at 6.5 ns
+vclk clk_s 0 pulse(0 {vdd} 0.5n 1n 1n {tclk/2-1n} {tclk})
 * drive 2, as the converter's comparator clock driver
 xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 
@@ -47,10 +49,12 @@ xbout out 0 0 vdd vdd out_load sky130_fd_sc_hd__buf_1
 * ngspice reads $c_mv as one variable, so the unit suffix comes from a variable of its own
 set unit = _mv
 save v(out) v(vdd)
+let supply = @vsup[dc]
 
 * bisection of p - vcm over a window, one decision a trial, down to 7.8 uV
 * code 32 first, then its neighbours and the ends of the range centred on its threshold
 * the maximum step is 0.02 ns, because a 0.1 ns step moved the threshold by 0.37 mV at tt
+* the trials alter the sources, since a reset would read the whole deck again each time
 set centre = 0
 set half = 4e-3
 set rounds = 10
@@ -64,7 +68,12 @@ foreach c 32 33 31 63 0
     set half = 32e-3
     set rounds = 13
   end
-  alterparam code = $c
+  alter vt0 dc = supply * ($c % 2)
+  alter vt1 dc = supply * (floor($c / 2) % 2)
+  alter vt2 dc = supply * (floor($c / 4) % 2)
+  alter vt3 dc = supply * (floor($c / 8) % 2)
+  alter vt4 dc = supply * (floor($c / 16) % 2)
+  alter vt5 dc = supply * floor($c / 32)
   let bound = $centre - $half
   set lo = "$&bound"
   set window_lo = "$&bound"
@@ -76,9 +85,8 @@ foreach c 32 33 31 63 0
   repeat $rounds
     let middle = ($lo + $hi) / 2
     set mid = "$&middle"
-    alterparam dv = $mid
-    reset
-    tran 0.1n 16n 0 0.02n
+    alter vdv dc = $mid
+    tran 0.1n 6.5n 0 0.02n
     let last = length(time) - 1
     let level = v(out)[last] / v(vdd)[last]
     if level gt 0.8

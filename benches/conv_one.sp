@@ -2,7 +2,6 @@ funcal one transistor-level conversion
 .param vdd=1.8 vref=1.2 vcm=0.6 tcode=8 vin=0.4
 .param tclk={1/2.8e6}
 .include pins.inc
-.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
@@ -22,7 +21,7 @@ vtc3 tc3_s 0 {vdd*floor(tcode/8)}
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1n 22u
+tran 2n 22u
 wrdata conv.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

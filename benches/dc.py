@@ -5,6 +5,7 @@ and works in $SIGNOFF_DIR.
 """
 
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,81 +15,71 @@ import blocks  # noqa: E402
 import funcal  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
-from deck import BenchError, code_pins, common_lines, environment, forced_deck, lsb_all, run_ngspice  # noqa: E402
+from deck import (TCLK, BenchError, code_pins, environment, forced_deck, link_controller, lsb_all,  # noqa: E402
+                  macro_lines, run_ngspice)
 
-ROOT = Path.cwd()
 LEVELS = [37, 219, 401, 603, 805, 987]
-TCLK = 1 / 2.8e6
-LEVEL_START = 25e-6
-LEVEL_SPAN = 6e-6
-# the forced code is loaded in the third frame after reset
-FORCED_START = 20e-6
+FRAME = 14 * TCLK
+# sampling instants with the controller at R = 1, from the rtl's sequence: the first frame after a calibration
+# that starts at the first frame boundary, and the first frame after a code forced from reset
+AFTER_CALIBRATION = 69 * TCLK
+FORCED_FIRST = 47 * TCLK
 FORCED_CODES = [0, 15]
 CALIBRATION_REPEATS = 1
 RESET_TRIM = 32
 
 
-def binary_source(name, node, value, vdd, bits):
-    return [f"v{name}{bit} {node}{bit} 0 {vdd if value >> bit & 1 else 0}" for bit in range(bits)]
-
-
 # calibration and conversions, with the controller in d_cosim
 
-def controller():
-    rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_ctrl"', '"funcal_ctrl"')
-    if '"funcal_ctrl"' not in rtl:
-        raise BenchError("benches/funcal_rtl.inc no longer names the cosim build as expected")
-    return rtl
+def level_switches(first_sample, count):
+    """Times at which the input moves to each frame's level, in the middle of the frame before it."""
+    return [first_sample + (index - 0.5) * FRAME for index in range(count)]
 
 
-def macro_lines(env):
-    """The macro with the controller in d_cosim, its pins driven as the other benches drive them."""
-    return [*common_lines(env), controller(), f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
-            (ROOT / "benches/fine_steps.inc").read_text(),
-            "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
-            "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl"]
-
-
-def level_source(vref, first):
-    points = [f"0 {(LEVELS[0] + 0.5) * vref / 1024}"]
-    for index, level in enumerate(LEVELS):
-        start = first + index * LEVEL_SPAN
-        points.append(f"{start + 100e-9:.9g} {(level + 0.5) * vref / 1024}")
-        if index + 1 < len(LEVELS):
-            points.append(f"{start + LEVEL_SPAN:.9g} {(level + 0.5) * vref / 1024}")
+def level_source(vref, levels, switches):
+    points = [f"0 {(levels[0] + 0.5) * vref / 1024}"]
+    for before, level, when in zip(levels, levels[1:], switches[1:]):
+        points += [f"{when:.9g} {(before + 0.5) * vref / 1024}", f"{when + 100e-9:.9g} {(level + 0.5) * vref / 1024}"]
     return f"vinput vin_s 0 pwl({' '.join(points)})"
 
 
-def forced_code_deck(env, code):
-    """The six levels with a cc code forced through the test pins, and the trim at its reset value."""
-    end = FORCED_START + len(LEVELS) * LEVEL_SPAN + 1e-6
+def forced_code_deck(env):
+    """Six levels at each forced cc code in turn, with the trim at its reset value.
+
+    The first code is forced from reset; the second is set after the sixth level's sampling instant and taken in
+    that frame's guard cycle, so the next frame converts with it."""
+    levels = LEVELS * len(FORCED_CODES)
+    switches = level_switches(FORCED_FIRST, len(levels))
+    change = FORCED_FIRST + (len(LEVELS) - 1) * FRAME + 2 * TCLK
+    end = FORCED_FIRST + (len(levels) - 1) * FRAME + 12 * TCLK
     probes = "v(vin_s) v(xdut.rstp) v(valid) " + " ".join(f"v(dout{bit})" for bit in range(10))
-    lines = [f"* funcal six levels at forced code {code}", *macro_lines(env),
-             level_source(float(env["vref"]), FORCED_START),
+    first, second = FORCED_CODES
+    tcode = [f"vtc{bit} tc{bit}_s 0 pwl(0 {{vdd*{first >> bit & 1}}} {change:.9g} {{vdd*{first >> bit & 1}}} "
+             f"{change + 2e-9:.9g} {{vdd*{second >> bit & 1}}})" for bit in range(4)]
+    lines = [f"* funcal six levels at forced codes {first} and {second}", *macro_lines(env),
+             level_source(float(env["vref"]), levels, switches),
              "vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})", "vpd pd_s 0 0", "vcal cal_s 0 0",
-             "vtm0 tm0_s 0 {vdd}", "vtm1 tm1_s 0 0",
-             *[f"vtc{bit} tc{bit}_s 0 {{vdd*{code >> bit & 1}}}" for bit in range(4)],
-             ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}", f"tran 1n {end:.9g}",
-             f"wrdata forced_{code}.txt {probes}", ".endc", ".end"]
+             "vtm0 tm0_s 0 {vdd}", "vtm1 tm1_s 0 0", *tcode,
+             ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}", f"tran 2n {end:.9g}",
+             f"wrdata forced.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def calibration_deck(env, with_levels):
-    vref = float(env["vref"])
-    end = LEVEL_START + len(LEVELS) * LEVEL_SPAN + 4e-6 if with_levels else LEVEL_START
+    switches = level_switches(AFTER_CALIBRATION, len(LEVELS))
+    end = AFTER_CALIBRATION + (len(LEVELS) - 1) * FRAME + 12 * TCLK if with_levels else AFTER_CALIBRATION
+    probes = ("v(vin_s) v(xdut.rstp) v(valid) v(busy) v(calok) "
+              + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
+              + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
+              + " ".join(f"v(xdut.trim{bit})" for bit in range(6)))
     lines = ["* funcal calibration and dc levels", *macro_lines(env),
-             level_source(vref, LEVEL_START),
+             level_source(float(env["vref"]), LEVELS, switches),
              "vrst rst_s 0 pwl(0 0 1u 0 1.002u {vdd})",
              "vpd pd_s 0 0",
              "vcal cal_s 0 pwl(0 0 3u 0 3.002u {vdd})",
              *[f"v{pin} {pin}_s 0 0" for pin in ("tm0", "tm1", "tc0", "tc1", "tc2", "tc3")],
-             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {end:.9g}",
-             "wrdata dc.txt v(vin_s) v(xdut.rstp) v(xdut.rstx) v(xdut.xanalog.p) v(xdut.xanalog.x) v(xdut.xanalog.bl4) v(xdut.xanalog.bl5) "
-             "v(xdut.cmp) v(valid) v(busy) v(calok) "
-             + " ".join(f"v(dout{bit})" for bit in range(10)) + " "
-             + " ".join(f"v(xdut.cc{bit})" for bit in range(4)) + " "
-             + " ".join(f"v(xdut.trim{bit})" for bit in range(6)),
-             ".endc", ".end"]
+             ".control", "set wr_singlescale", "set wr_vecnames", f"save {probes}", f"tran 2n {end:.9g}",
+             f"wrdata dc.txt {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -108,9 +99,17 @@ def calibration_result(columns, vdd):
     return {"end": ends[0], "calok": calok, "cc": cc, "trim": trim_code}
 
 
-def level_codes(columns, vdd, first=LEVEL_START):
-    windows = [(first + index * LEVEL_SPAN, first + (index + 1) * LEVEL_SPAN) for index in range(len(LEVELS))]
-    return measure.codes_in_windows(measure.conversions(columns, vdd), windows)
+def nearest_code(residuals):
+    """The code whose residual at p lies nearest zero, from {code: residual}; the lower code on a tie."""
+    if not residuals or not all(math.isfinite(value) for value in residuals.values()):
+        raise BenchError(f"no residuals to choose from: {residuals}")
+    return min(sorted(residuals), key=lambda code: abs(residuals[code]))
+
+
+def level_codes(columns, vdd, switches, after=0.0):
+    """The code of each level's frame, sampled between the input's move to it and its next move."""
+    edges = [max(switches[0], after), *switches[1:], float("inf")]
+    return measure.codes_in_windows(measure.conversions(columns, vdd), list(zip(edges, edges[1:])))
 
 
 def model_codes(converter, cc, trim_code):
@@ -138,20 +137,16 @@ def main():
         env = environment()
         folder = Path(env["dir"])
         vdd = float(env["vdd"])
-        link = folder / "funcal_ctrl"
-        if link.is_symlink() or link.exists():
-            link.unlink()
-        link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
+        link_controller(folder)
 
         # the transistor runs and the model's block simulations go side by side, one ngspice thread each
         with ThreadPoolExecutor(max_workers=4) as pool:
             transistors = pool.submit(run_ngspice, folder, "dc", calibration_deck(env, not args.calibrate_only))
-            forced = {} if args.calibrate_only else {
-                code: pool.submit(run_ngspice, folder, f"forced_{code}", forced_code_deck(env, code)) for code in FORCED_CODES}
+            forced = None if args.calibrate_only else pool.submit(run_ngspice, folder, "forced", forced_code_deck(env))
             model = pool.submit(blocks.dac_block, env, folder) if args.calibrate_only else pool.submit(blocks.converter, env, folder)
             transistors.result()
-            for job in forced.values():
-                job.result()
+            if forced:
+                forced.result()
             model = model.result()
 
         columns = measure.read_wrdata(folder / "dc.txt")
@@ -169,16 +164,24 @@ def main():
         print(f"cal_pred = {prediction:.3f}")
         print(f"cal_step_err = {abs(result['cc'] - prediction):.3f}")
 
+        # a transient has no noise, so the rounding step keeps the lower code when the residual is small;
+        # the block simulation's residual at p tells which neighbour is nearer
+        vref = float(env["vref"])
+        around = {code: dac.calibration_step(code, vref)
+                  for code in range(max(0, result["cc"] - 1), min(trim.CODES, result["cc"] + 2))}
+        print(f"cal_code_nearest = {nearest_code(around)}")
+        for code, residual in around.items():
+            print(f"block_residual_{code}_mv = {residual * 1e3:.4f}")
+
         if args.calibrate_only:
             print(f"residual_p_mv = {residual_at_p(env, folder, result['cc']) * 1e3:.4f}")
             # the neighbours show where the residual changes sign
             for code in range(max(0, result["cc"] - 2), min(trim.CODES, result["cc"] + 3)):
                 if code != result["cc"]:
                     print(f"residual_{code}_mv = {residual_at_p(env, folder, code) * 1e3:.4f}")
-                print(f"model_residual_{code}_mv = {dac.calibration_step(code, float(env['vref'])) * 1e3:.4f}")
             return 0
 
-        codes = level_codes(columns, vdd)
+        codes = level_codes(columns, vdd, level_switches(AFTER_CALIBRATION, len(LEVELS)), result["end"])
         for level, code in zip(LEVELS, codes):
             print(f"code_{level} = {code}")
         figures = measure.dc_figures(LEVELS, codes)
@@ -190,13 +193,15 @@ def main():
         print(f"model_cal_code = {model_cc}")
         print(f"model_trim_code = {model_trim}")
         transistor_codes, predicted_codes = list(codes), model_codes(model, model_cc, model_trim)
-        for code in FORCED_CODES:
-            forced_codes = level_codes(measure.read_wrdata(folder / f"forced_{code}.txt"), vdd, FORCED_START)
+        levels = LEVELS * len(FORCED_CODES)
+        forced_codes = level_codes(measure.read_wrdata(folder / "forced.txt"), vdd, level_switches(FORCED_FIRST, len(levels)))
+        for index, code in enumerate(FORCED_CODES):
+            transistor = forced_codes[index * len(LEVELS):(index + 1) * len(LEVELS)]
             model_forced = model_codes(model, code, RESET_TRIM)
-            for level, transistor, predicted in zip(LEVELS, forced_codes, model_forced):
-                print(f"code_{level}_cc{code} = {transistor}")
+            for level, one, predicted in zip(LEVELS, transistor, model_forced):
+                print(f"code_{level}_cc{code} = {one}")
                 print(f"model_{level}_cc{code} = {predicted}")
-            transistor_codes += forced_codes
+            transistor_codes += transistor
             predicted_codes += model_forced
         for level, predicted in zip(LEVELS, predicted_codes):
             print(f"model_{level} = {predicted}")

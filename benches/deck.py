@@ -9,6 +9,7 @@ ROOT = Path.cwd()
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 ANALOG_PINS = ["smp", "rstp", "rstx", *(f"dm{bit}" for bit in range(5)), *(f"dl{bit}" for bit in range(6)),
                *(f"cc{bit}" for bit in range(4)), *(f"trim{bit}" for bit in range(6)), "clk_cmp", "pda"]
+TCLK = 1 / 2.8e6
 SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
@@ -63,6 +64,29 @@ def subckt_lines(path, name):
 def common_lines(env):
     return [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
             f'.include "{ROOT / "spice/funcal_analog.spice"}"']
+
+
+def controller():
+    rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_ctrl"', '"funcal_ctrl"')
+    if '"funcal_ctrl"' not in rtl:
+        raise BenchError("benches/funcal_rtl.inc no longer names the cosim build as expected")
+    return rtl
+
+
+def macro_lines(env):
+    """The macro with the controller in d_cosim, its pins driven as the other benches drive them.
+
+    The deck's folder needs a link funcal_ctrl to the cosim build (link_controller)."""
+    return [*common_lines(env), controller(), f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
+            "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
+            "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl"]
+
+
+def link_controller(folder):
+    link = Path(folder) / "funcal_ctrl"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
 
 
 def lsb_all(level):

@@ -1,6 +1,6 @@
 funcal power-down current, controller as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
-.param tclk={1/2.8e6} t_from={10*tclk} t_to={20*tclk}
+.param tclk={1/2.8e6} t_from={8*tclk} t_middle={13*tclk} t_to={18*tclk}
 .include pins.inc
 .include ../spice/funcal_analog.spice
 .include ../build/synth/funcal_ctrl_gates.spice
@@ -14,10 +14,13 @@ xanalog vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 d
 + cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd 0 funcal_analog
 vctrlsupply vdd_ctrl 0 {vdd}
 
-* power-down after reset, with the clock still running
+* power-down from reset with the clock running; the controller sleeps from cycle 6, and the
+* window is ten cycles from cycle 8
+* the comparator decides once, on its own offset, before the controller sleeps, and its output latch
+* keeps that decision; with the decision low the analog share leaks 0.32 uA more at ff_hot
 vinput vin_s 0 {603.5*1.2/1024}
 vrst rst_s 0 pwl(0 0 0.2u 0 0.202u {vdd})
-vpd pd_s 0 pwl(0 0 {3*tclk} 0 {3*tclk+1n} {vdd})
+vpd pd_s 0 {vdd}
 vcal cal_s 0 0
 vtm0 tm0_s 0 0
 vtm1 tm1_s 0 0
@@ -31,7 +34,9 @@ vtc3 tc3_s 0 0
 * a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
 .option klu trtol=1
 .save i(vsupply) i(vctrlsupply) i(vrefsrc) i(vcmsrc)
-.tran 1n {t_to}
+* nothing moves between the clock edges in sleep, so the step may grow to 10 ns there; at ff_hot the
+* current came out 0.4 percent below a run at 1 ns, in half the time
+.tran 1n {t_to} 0 10n
 .meas tran i_analog avg i(vsupply) from={t_from} to={t_to}
 .meas tran i_ctrl avg i(vctrlsupply) from={t_from} to={t_to}
 .meas tran i_ref avg i(vrefsrc) from={t_from} to={t_to}
@@ -40,4 +45,10 @@ vtc3 tc3_s 0 0
 .meas tran ipd_analog_ua param='-i_analog*1e6'
 .meas tran ipd_ref_ua param='(-i_ref+abs(i_cm))*1e6'
 .meas tran ipd_ctrl_ua param='-i_ctrl*1e6'
+
+* the two halves of the window agree once the rails and the sleeping controller have settled
+.meas tran i_first avg par('i(vsupply)+i(vctrlsupply)') from={t_from} to={t_middle}
+.meas tran i_second avg par('i(vsupply)+i(vctrlsupply)') from={t_middle} to={t_to}
+.meas tran ipd_first_half_ua param='-i_first*1e6'
+.meas tran ipd_second_half_ua param='-i_second*1e6'
 .end

@@ -49,6 +49,14 @@ def provenance(command):
     return f"Made by `{command}` on {date.today().isoformat()}, from commit {commit}."
 
 
+def repeats(rows):
+    """The R of the runs, which each model bench prints."""
+    found = sorted({int(values["repeats"]) for *_, values, _ in rows})
+    if not found:
+        raise RecordError("the runs printed no repeats")
+    return ", ".join(str(value) for value in found)
+
+
 def number(value, digits=3):
     return "" if value is None or not np.isfinite(value) else f"{value:.{digits}f}"
 
@@ -68,17 +76,21 @@ def linearity(folder, command):
     lines = ["# Linearity over the mismatch run", "", provenance(command), "",
              "Each run simulates its sample's blocks (every MIM of the extracted DAC as the kit's combined models draw it, "
              "the comparator's threshold, trim step and noise, the sampling network's noise), then calibrates the model "
-             "with R = 15 and seeded noise and takes a code-density INL and DNL from a noiseless ramp of 16 points a code. "
-             "INL is end-point, in LSB. Before calibration means the reset codes (Cc 8, trim 32).", "",
-             "| Corner | Sample | Predicted code | Code | Error (steps) | Edges | INL before | INL after | DNL after | INL sigma from units |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             f"with the controller's R ({repeats(rows)}) and seeded noise and takes a code-density INL and DNL from a "
+             "noiseless ramp of 16 points a code. INL is end-point, in LSB. Without Cc means Cc code 0 with the "
+             "calibrated trim, which is what the array gives with no calibration capacitor. Before calibration means the "
+             "reset codes (Cc 8, trim 32). The drawn Cp1 is close to the design case of 1 C, so the trim equation's code "
+             "lies within a step of the reset code 8 and INL before calibration is already near INL after it.", "",
+             "| Corner | Sample | Predicted code | Code | Error (steps) | Edges | INL without Cc | INL before | INL after | DNL after | INL sigma from units |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, sample, values, _ in rows:
         lines.append(f"| {corner} | {sample} | {number(values.get('cal_pred'))} | {int(values.get('cal_code', -1))} | "
                      f"{number(values.get('code_err_steps'))} | {int(values.get('edges_found', 0))} | "
+                     f"{number(values.get('inl_cc0_lsb'))} | "
                      f"{number(values.get('inl_before_lsb'))} | {number(values.get('inl_after_lsb'))} | "
                      f"{number(values.get('dnl_after_lsb'))} | {number(values.get('inl_sigma_lsb'))} |")
-    lines += ["", "| Corner | Runs | Worst INL after (LSB) | Worst INL before (LSB) | Code error sigma (steps) | Share over one step |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "| Corner | Runs | Worst INL after (LSB) | Worst INL before (LSB) | Worst INL without Cc (LSB) | Code error sigma (steps) | Share over one step |",
+              "|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         chosen = [values for name, _, values, _ in rows if name == corner]
         if not chosen:
@@ -87,6 +99,7 @@ def linearity(folder, command):
         summary[corner] = max(values["inl_after_lsb"] for values in chosen)
         lines.append(f"| {corner} | {len(chosen)} | {summary[corner]:.3f} | "
                      f"{max(values['inl_before_lsb'] for values in chosen):.3f} | "
+                     f"{max(values['inl_cc0_lsb'] for values in chosen):.3f} | "
                      f"{np.std(errors, ddof=1) if len(errors) > 1 else float('nan'):.3f} | "
                      f"{np.mean([error > 1 for error in errors]):.2f} |")
     lines += ["", "## Failed runs", ""]
@@ -187,6 +200,54 @@ def plot_spectrum(run, path):
     plt.close(figure)
 
 
+# supply current: the two runs of the power bench against the whole gate-level macro
+
+AGREEMENT = 0.05
+SHARES = [("analog core and drivers", "idd_analog_ua"), ("reference", "iref_ua"), ("controller gates", "idd_ctrl_ua"),
+          ("total", "idd_ua")]
+
+
+def power(folder, command):
+    found = {}
+    for bench, logs in (("power", ["command.log"]), ("power_gates", ["run.log", "post.log"])):
+        for corner, _, run in runs(folder, bench):
+            values = {}
+            for log in logs:
+                more, error = figures(run / log)
+                if error:
+                    raise RecordError(f"the {bench} run at {corner} failed: {error}")
+                values.update(more)
+            missing = [name for _, name in SHARES if name not in values]
+            if missing:
+                raise RecordError(f"the {bench} run at {corner} printed no {', '.join(missing)}")
+            found[bench] = values
+    if set(found) != {"power", "power_gates"}:
+        raise RecordError(f"both runs are needed, found {', '.join(found) or 'none'}")
+    split, whole = found["power"], found["power_gates"]
+    difference = split["idd_ua"] / whole["idd_ua"] - 1
+    agrees = abs(difference) <= AGREEMENT
+    lines = ["# Supply current: the power bench against the whole gate-level macro", "", provenance(command), "",
+             "The power bench measures the supply current at 200 kS/s and tt in two transistor runs over the same frame "
+             "period (cycles 6 to 20 after a reset released at 0.2 us, an input at code 603). The first runs the analog "
+             "core and the reference with the controller's RTL through d_cosim. The second runs the controller's "
+             "synthesised gates as kit transistors, loaded by the gates that they drive in the macro, with the "
+             "comparator's transitions of the first run replayed through the macro's own buffer, no fine time steps "
+             "around the comparator and steps of up to 10 ns between clock edges. The whole macro with the gates, as the "
+             "power bench ran it before it was split, is the reference: every block as transistors in one run, with "
+             "fine time steps after every falling clock edge and a 1 ns maximum step.", "",
+             "| Share (uA) | Power bench (two runs) | Whole macro (one run) |", "|---|---|---|"]
+    for label, name in SHARES:
+        lines.append(f"| {label} | {split[name]:.3f} | {whole[name]:.3f} |")
+    verdict = "within" if agrees else "outside"
+    lines += ["", f"The two runs' sum is {100 * difference:+.2f} percent from the whole macro, {verdict} the "
+              f"{100 * AGREEMENT:.0f} percent that the split must hold. Both frames converted "
+              f"{int(split['frame_code'])} and {int(whole['frame_code'])}.", ""]
+    (ROOT / "doc/power.md").write_text("\n".join(lines))
+    print("\n".join(lines))
+    if not agrees:
+        raise RecordError(f"the split is {100 * difference:+.2f} percent from the whole macro")
+
+
 # model against transistors
 
 def model(folder, command):
@@ -219,12 +280,12 @@ def model(folder, command):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("record", choices=["linearity", "sndr", "model"])
+    parser.add_argument("record", choices=["linearity", "sndr", "model", "power"])
     parser.add_argument("folder")
     parser.add_argument("--command", required=True)
     args = parser.parse_args()
     try:
-        {"linearity": linearity, "sndr": sndr, "model": model}[args.record](args.folder, args.command)
+        {"linearity": linearity, "sndr": sndr, "model": model, "power": power}[args.record](args.folder, args.command)
     except (RecordError, KeyError, OSError, ValueError) as error:
         print(f"error: {error!r}", file=sys.stderr)
         return 1

@@ -3,7 +3,6 @@ funcal test modes: six dc levels in one mode, then readback
 .param tclk={1/2.8e6}
 .param tm0_level={vdd*(tmode-2*floor(tmode/2))} tm1_level={vdd*floor(tmode/2)}
 .include pins.inc
-.include fine_steps.inc
 .include ../spice/funcal_analog.spice
 .include funcal_rtl.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
@@ -29,7 +28,7 @@ vtc3 tc3_s 0 {vdd*floor(tcode/8)}
 set wr_singlescale
 set wr_vecnames
 save v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
-tran 1n 68u
+tran 2n 68u
 wrdata tm.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

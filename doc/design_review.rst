@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, and a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4, and a review of the model, the drawn DAC core and CI's run time added cases F5 to F8. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,24 @@ The plan was reviewed before design work against the specification, by reading a
      - Style
      - Every leaf cell is redrawn with wires in its topology, with the netlists unchanged device for device, and each schematic is shown in the datasheet.
      - Reading the schematics in xschem. The netlists of the two cells were compared before and after, device for device.
+   * - F5
+     - ``make cal CORNER=ff`` lands on code 7 with the trim at 30, while the residual at P is +0.154 mV at code 7 and -0.097 mV at code 8, so the residual changes sign at about 7.61 and code 8 is nearer. The rounding step needs the comparator's noise, and a transient has none, so every transistor calibration keeps the lower code whenever the residual offset is small.
+     - Minor
+     - No change to the calibration, which rounds correctly with noise. The ``dc`` bench prints ``cal_code_nearest``, the code among the calibration code and its neighbours whose residual at P, from the same run's DAC block simulation, lies nearest zero, beside the calibration code, and the datasheet gives the transistor ``cal_code`` as a noiseless calibration with its margin at each corner and the model's noisy spread beside it.
+     - The ``dc`` bench at every corner, and the ``linearity`` bench's rows ``cal_code_far`` and ``cal_code_spread`` for the noisy calibration.
+   * - F6
+     - The DAC core's own range bench fitted a line through Cc codes 0 and 15 and put the trim code at 8.20 at ff_hot, where the transistors' residual changes sign at about 7.61 and the model puts it at 7.68, because the unselected Cc units float and the code is not linear in capacitance.
+     - Minor
+     - The range bench runs the model's DAC block simulation, the whole LSB array stepped at all sixteen codes, on the core alone with its drivers, and takes the code from the same network solution as the model.
+     - The ``dac`` bench of ``signoff/funcal_dac.toml`` (row ``cal_range``) at every corner, whose prediction now equals the model's at each corner.
+   * - F7
+     - INL before calibration was given at the reset code 8, which lies within 0.7 step of the trim code at every corner, so it read 0.38 to 0.41 LSB against 0.38 to 0.42 after, and hid what the calibration buys.
+     - Minor
+     - The datasheet and the linearity record give INL with Cc at code 0 (no calibration capacitor) beside INL before and after calibration, and say that the reset code sits near the trim because the drawn Cp1 is close to the design case.
+     - ``make linearity`` (``doc/linearity.md``) and the ``linearity`` bench, which prints ``inl_cc0_lsb`` for every sample.
+   * - F8
+     - CI took 251.6 core-minutes of CPU and 44.8 minutes on 8 cores, so a 2-core machine needs about 126 minutes, past the 120 after which CI refuses a landing.
+     - Serious
+     - The supply current comes from two shorter runs (the analog core with the RTL controller, and the controller's gates with the comparator's decisions replayed), the power-down bench starts in power-down, the range and code-memory checks share the conversion bench's run, the calibration bench's forced codes share one run, fine time steps follow the comparator's own clock, and the idle parts of the model's block simulations are cut. The per-bench times are recorded in the design notes.
+     - The CPU and wall time of the clean-clone ``.ci/run``, recorded in the README.
+

@@ -29,7 +29,8 @@ def dc_levels(runs, out):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
     for corner, vdd in CORNERS.items():
         columns = measure.read_wrdata(run_file(runs, f"spec/dc/{corner}/dc.txt"))
-        codes = dc.level_codes(columns, vdd)
+        end = dc.calibration_result(columns, vdd)["end"]
+        codes = dc.level_codes(columns, vdd, dc.level_switches(dc.AFTER_CALIBRATION, len(dc.LEVELS)), end)
         axis.plot(dc.LEVELS, [code - level for code, level in zip(codes, dc.LEVELS)], "o-", label=corner)
     axis.set_xlabel("input (mid-code of)")
     axis.set_ylabel("code - ideal (LSB)")
@@ -57,7 +58,7 @@ def wake(runs, out):
 
 
 def supply_split(runs, out):
-    text = run_file(runs, "spec/power/tt/run.log").read_text(errors="replace")
+    text = run_file(runs, "spec/power/tt/command.log").read_text(errors="replace")
     parts = {"analog core": "idd_analog_ua", "reference": "iref_ua", "controller gates": "idd_ctrl_ua"}
     values = {}
     for label, name in parts.items():
@@ -70,7 +71,7 @@ def supply_split(runs, out):
     axis.bar_label(bars, fmt="%.2f uA")
     axis.set_xlabel("supply current at 200 kS/s, tt (uA)")
     axis.set_xlim(0, max(values.values()) * 1.3)
-    axis.set_title(f"total {sum(values.values()):.2f} uA (extracted DAC, controller as gates)")
+    axis.set_title(f"total {sum(values.values()):.2f} uA (extracted DAC; controller as gates, own run)")
     figure.tight_layout()
     figure.savefig(out / "supply_split.png")
 

@@ -1,0 +1,159 @@
+"""Supply current at 200 kS/s from two transistor runs whose shares add up.
+
+The first runs the analog core and the reference with the controller's RTL, and measures their current over one
+frame period. The second runs the controller's gates as kit transistors, loaded by the gates that it drives in the
+macro, with the comparator's decisions of the first run replayed through the macro's own buffer, and measures the
+controller's current over the same period.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from deck import (KIT_CELLS, ROOT, TCLK, BenchError, environment, link_controller, macro_lines,  # noqa: E402
+                  printed, run_ngspice, subckt_lines)
+
+INPUT_CODE = 603
+RESET_RELEASE = 0.2e-6
+# one frame period of free-running conversions, from cycle 4 of the first frame
+WINDOW = (6 * TCLK, 20 * TCLK)
+# the gates between clock edges hold their levels, so the gate run takes up to 10 ns steps there; its current
+# agrees with the whole gate-level macro's, which `make power-gates` records
+GATE_MAX_STEP = 10e-9
+FRAME_PROBES = ["v(vin_s)", "v(valid)", *[f"v(dout{bit})" for bit in range(10)]]
+
+
+def average_lines(name, current):
+    return f"meas tran {name} avg {current} from={WINDOW[0]:.9g} to={WINDOW[1]:.9g}"
+
+
+def pin_sources(vdd_text="{vdd}"):
+    return [f"vinput vin_s 0 {{{INPUT_CODE + 0.5}*vref/1024}}",
+            f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} {vdd_text})",
+            *[f"v{pin} {pin}_s 0 0" for pin in ("pd", "cal", "tm0", "tm1", "tc0", "tc1", "tc2", "tc3")]]
+
+
+def analog_deck(env):
+    """The macro with its controller in d_cosim; vcm may sink, so its magnitude counts."""
+    probes = ["v(xdut.rstp)", "v(xdut.xanalog.cmp_a)", *FRAME_PROBES]
+    lines = ["* funcal analog core and reference at 200 ks/s", *macro_lines(env), *pin_sources(),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"save i(vsupply) i(vrefsrc) i(vcmsrc) {' '.join(probes)}", f"tran 2n {WINDOW[1] + 5e-9:.9g}",
+             average_lines("i_analog", "i(vsupply)"), average_lines("i_ref", "i(vrefsrc)"),
+             average_lines("i_cm", "i(vcmsrc)"),
+             "let analog = -i_analog * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
+             'echo "idd_analog_ua = $&analog"', 'echo "iref_ua = $&reference"',
+             f"wrdata analog.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def decisions(time, values, vdd):
+    """Each transition of a logic waveform: (its time at vdd / 2, its new level, its 10 to 90 percent time)."""
+    if len(time) < 2 or len(time) != len(values):
+        raise measure.MeasureError("the decision waveform holds too few samples")
+    found = []
+    for rising in (True, False):
+        middles = measure.edges(time, values, vdd / 2, rising)
+        low = measure.edges(time, values, 0.1 * vdd, rising)
+        high = measure.edges(time, values, 0.9 * vdd, rising)
+        starts, ends = (low, high) if rising else (high, low)
+        for middle in middles:
+            start = max((edge for edge in starts if edge <= middle), default=None)
+            end = min((edge for edge in ends if edge >= middle), default=None)
+            if start is None or end is None:
+                raise measure.MeasureError(f"the transition at {middle * 1e9:.3f} ns does not swing from rail to rail")
+            found.append((middle, int(rising), end - start))
+    return sorted(found)
+
+
+def replay_source(node, initial, found, vdd):
+    """A piecewise-linear source that repeats the transitions with their own edges (a 10 to 90 percent time is
+    0.8 of a linear ramp)."""
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for middle, new, edge in found:
+        if new == level:
+            raise measure.MeasureError(f"two transitions to {new} in a row at {middle * 1e9:.3f} ns")
+        half = edge / 0.8 / 2
+        if middle - half <= points[-1][0]:
+            raise measure.MeasureError(f"the transition at {middle * 1e9:.3f} ns overlaps the one before it")
+        points += [(middle - half, level * vdd), (middle + half, new * vdd)]
+        level = new
+    return f"v{node} {node} 0 pwl({' '.join(f'{when:.12g} {value:.6g}' for when, value in points)})"
+
+
+def controller_loads(analog):
+    """The kit gates of the level above, which the controller drives in the macro, with its vss as node 0."""
+    _, lines = subckt_lines(analog, "funcal_analog")
+    gates = [line.split() for line in lines if line.split()[-1].lower().startswith("sky130_fd_sc_hd__")]
+    if not gates:
+        raise BenchError(f"{analog} holds no kit gates")
+    return [" ".join("0" if word.lower() == "vss" else word for word in words) for words in gates]
+
+
+def gate_deck(env, replay):
+    probes = ["v(rstp)", *FRAME_PROBES]
+    lines = ["* funcal controller gates at 200 ks/s with the comparator's decisions replayed",
+             f'.include "{env["header"]}"', f'.include "{KIT_CELLS}"', f'.include "{ROOT / "build/synth/funcal_ctrl_gates.spice"}"',
+             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), *pin_sources(),
+             "xctrl clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp",
+             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok",
+             "+ smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3",
+             "+ trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd_ctrl 0 funcal_ctrl_gates",
+             "vctrlsupply vdd_ctrl 0 {vdd}", *controller_loads(ROOT / "spice/funcal_analog.spice"), replay,
+             # trtol=1 keeps the step within its truncation-error estimate across clock edges; at the default of 7
+             # a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
+             ".option klu trtol=1",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"save i(vctrlsupply) {' '.join(probes)}",
+             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vctrlsupply)"),
+             "let ctrl = -i_ctrl * 1e6", 'echo "idd_ctrl_ua = $&ctrl"',
+             f"wrdata gates.txt {' '.join(probes)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frame_code(columns, vdd, vref, sample_name):
+    """The code of the last frame, which must lie within 2 LSB of ideal for its current to be a working frame's."""
+    found = measure.conversions(columns, vdd, sample_name=sample_name)
+    if not found:
+        raise measure.MeasureError("no conversion was strobed")
+    worst, _ = measure.conversion_error(found[-1:], vref)
+    if worst > 2:
+        raise measure.MeasureError(f"the frame converted {worst:.1f} LSB from ideal, so its current is not that of a working frame")
+    return found[-1]["code"]
+
+
+def main():
+    try:
+        env = environment()
+        folder = Path(env["dir"])
+        vdd, vref = float(env["vdd"]), float(env["vref"])
+        link_controller(folder)
+
+        log = run_ngspice(folder, "analog", analog_deck(env))
+        analog, reference = printed(log, "idd_analog_ua"), printed(log, "iref_ua")
+        columns = measure.read_wrdata(folder / "analog.txt")
+        code = frame_code(columns, vdd, vref, "v(xdut.rstp)")
+        time, comparator = measure.column(columns, "time"), measure.column(columns, "v(xdut.xanalog.cmp_a)")
+        found = decisions(time, comparator, vdd)
+        replay = replay_source("cmp_a", int(comparator[0] > vdd / 2), found, vdd)
+
+        log = run_ngspice(folder, "gates", gate_deck(env, replay))
+        controller = printed(log, "idd_ctrl_ua")
+        gate_code = frame_code(measure.read_wrdata(folder / "gates.txt"), vdd, vref, "v(rstp)")
+        if gate_code != code:
+            raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
+    except (BenchError, measure.MeasureError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"frame_code = {code}")
+    print(f"replayed_edges = {len(found)}")
+    print(f"idd_analog_ua = {analog:.4f}")
+    print(f"iref_ua = {reference:.4f}")
+    print(f"idd_ctrl_ua = {controller:.4f}")
+    print(f"idd_ua = {analog + reference + controller:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
