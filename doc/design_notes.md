@@ -63,7 +63,7 @@ The dc bench first found Cp1 and the Cc step in a deck of its own, with the core
 The first DAC layout failed the kit's rules in five ways, each fixed in `layout/funcal_dac.tcl` and checked with `signoff run signoff/funcal_dac.toml --only drc`. The implants of the last PMOS and of the substrate-tap strip, 0.18 um apart, merged with a 0.02 um neck (psdm.2); the n-well now ends 0.4 um past the last p-diffusion and the tap strip starts 0.5 um beyond it. Local interconnect did not cover the contacts on two opposite sides, and the gate contacts sat too close to diffusion (li.5, licon.9, psdm.5a, over 200 errors); local interconnect now extends 0.08 um past every contact and the gate contacts moved 0.05 um out. Metal3 buses stopped at the centre of their last via (m3.1, m3.4) and now run past the via pads. Saving a `.mag` copy under `build/layout/` renamed the top cell, so DRC found no `funcal_dac`; the script writes GDS only. Tcl procedures named `down`, `reset`, `grid` and `switch` hid Magic's or Tcl's own commands and were renamed.
 
 ## Extracted DAC against its estimated wire loads
-Magic gives each unit about 1.1 fF from its top plate to its own bottom plate, of which about 0.57 fF is metal4 over metal3 inside the MIM, where the capm top plate shields it in silicon. The coupling is the same in every unit, so the binary weights hold, and the trim equation in `benches/trim.py` adds the wiring between P and X to the bridge and the wiring between P and BM0 to the unit. P carries 48.6 fF of wiring (35.1 fF to its own bottom plates, 12.2 fF to VSS with the shield, 1.28 fF to X) and X carries 56.7 fF (35.4 fF to the LSB bottoms, 14.5 fF to VSS, 5.35 fF to the Cc bottoms). The Cc step is 0.21 unit at tt instead of 0.25, because a Cc bit that is off still adds its quarter units in series with the floating bottom plate's parasitic. The residual at P (polarity A, forced pins, tt) is 0.403, 0.255, 0.124, -0.144 and -0.372 mV at codes 5 to 9, so the step from 7 to 8 is twice the others. The estimated loads in `spice/funcal_analog.spice` and in the sample bench are replaced by the extraction, and only the routes outside the DAC keep an estimate.
+Magic gives each unit about 1.1 fF from its top plate to its own bottom plate, of which about 0.57 fF is metal4 over metal3 inside the MIM, where the capm top plate shields it in silicon. The coupling is the same in every unit, so the binary weights hold, and the model's DAC block adds the wiring between P and X to the bridge and the wiring between P and BM0 to the unit. P carries 48.6 fF of wiring (35.1 fF to its own bottom plates, 12.2 fF to VSS with the shield, 1.28 fF to X) and X carries 56.7 fF (35.4 fF to the LSB bottoms, 14.5 fF to VSS, 5.35 fF to the Cc bottoms). The Cc step is 0.21 unit at tt instead of 0.25, because a Cc bit that is off still adds its quarter units in series with the floating bottom plate's parasitic. The residual at P (polarity A, forced pins, tt) is 0.403, 0.255, 0.124, -0.144 and -0.372 mV at codes 5 to 9, so the step from 7 to 8 is twice the others. The estimated loads in `spice/funcal_analog.spice` and in the sample bench are replaced by the extraction, and only the routes outside the DAC keep an estimate.
 
 ## Comparator decisions under a coarse time step
 On the extracted DAC at tt the calibration ended at Cc code 6 against a prediction of 7.28, outside the one step that the calibration-code row allows, and the two polarities' searches ended about 1.7 steps off centre (polarity A near 8.5, polarity B near 3). The step at P was symmetric between the polarities within 0.02 mV (forced pins, codes 5, 7 and 8), so the DAC was not the cause. With the pins forced through one polarity-A or polarity-B comparison at codes 1 to 13, the comparator's decision at the transient's 1 ns maximum step was not monotonic in the voltage at P (high at +0.55, low at -0.01 to -0.78 and high again at -1.10 mV). Its latch regenerates within a few ns of each falling CLK edge, and at a 1 ns step its outcome on a sub-mV input came from the integration error. Breakpoints every 40 ps over the first 4 ns after every falling CLK edge (`benches/fine_steps.inc`) made the decisions monotonic in P and equal for both polarities (threshold between -1.10 and -0.82 mV at trim code 30, and the same four decisions at codes 3 and 5 as a run at a 0.02 ns maximum step), and the calibration then ended at code 7 against a prediction of 7.15 (`signoff sim signoff/funcal.toml cal --corner tt`), in about the same run time. Every deck with the comparator includes the breakpoints. The comparator itself did not change.
@@ -72,7 +72,7 @@ On the extracted DAC at tt the calibration ended at Cc code 6 against a predicti
 At the start of the guard cycle the LSB plates returned to VSS while the minimum reset switch held X, so X was pulled to -0.5 V at ss_cold and -0.3 V at ff_hot. X now floats while the LSB and Cc plates return, which brings it back to about 0 V by charge conservation, and its reset closes at the falling edge of the guard cycle. In the calibration's polarity A, X is reset half a cycle after the plates return and released before P; in polarity B the LSB array rises one cycle after the return, so X is not reset between the two, which the result at P does not depend on. At power-down entry P is reset first, the plates return with X floating, and X is reset half a cycle later. The lowest voltage of X over the conv bench's frames is now -0.083 V at tt, -0.096 V at ss_cold and -0.066 V at ff_hot (`signoff sim signoff/funcal.toml conv --corner NAME`), and it falls 6.5 cycles after sampling, where bit 4's plate falls as bit 3's rises, not in the guard cycle.
 
 ## P near ground in the guard cycle
-P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper. The conv bench prints `p_min_v`, and no row holds it yet.
+P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper: since the conv bench also converts an input 50 mV above VREF, its `p_min_v` reads -0.245 V at tt (`signoff sim signoff/funcal.toml conv --corner tt` on commit 76bd833), enough to bias the reset switch's junction slightly forward for a few ns. No row holds it yet.
 
 ## P reset switch over mismatch at ss_cold
 The transistor calibration at five fixed-seed mismatch samples at ss_cold (`make cal-mismatch`) first failed at seed 1: it ended with CALOK low and the six levels then converted up to 42 LSB wrong, because P was not back at VCM at the sampling instant (0.80 V for an input of 0.707 V, 1.04 V for 1.157 V, where the nominal run held 0.600 V). The P reset switch was a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it had almost no overdrive, and in that draw it barely conducted while the sampling array kicked P up by up to 1 V. It is now an lvt device of the same size. Its extra leakage at 125 C flows only while P is away from VCM in the first bits of a frame, where a decision has hundreds of mV of margin, and it has gone when P converges. With it every sample at tt and ss_cold completes, with seed 1 at ss_cold landing on code 7 for a prediction of 7.06 (`make cal-mismatch`, `doc/cal_mismatch.md`).
@@ -94,6 +94,24 @@ With the rounding step and R = 15 the model's mismatch run (the same command) st
 
 ## Routing the larger controller
 With the rounding step and R = 21 the controller grew to 147 registers, and the stock flow's detailed router then stopped at four metal3 spacing violations through its last iterations at 30 percent core utilisation. At 20 percent it routes with none, in under 4 minutes on 4 cores (`make flow`, then `signoff sim signoff/funcal.toml flow`: setup slack 66.4 ns at the slow corner, hold slack 0.17 ns at the fast corner, both with the 5 percent derate).
+
+## Fine time steps cost half of every transient
+The fixed grid of breakpoints every 40 ps over the first 4 ns after each falling CLK edge made about 430 of the 849 time points of a conversion cycle (`conv` at tt, commit 4884e7c), because ngspice restarts the integration at each breakpoint with a tenth of the previous step, so the steps inside the grid were 1.6 to 20 ps. The grid also ran in cycles without a comparison and through power-down, and at ss_cold it started 2.2 ns before the comparator's buffered clock rose. A chain of XSPICE delays in `benches/funcal_rtl.inc` now puts the same 40 ps grid on the 2.8 ns after each rising comparator clock alone. At ss_cold the slowest latch decision of the calibration reached 90 percent of its swing 1.6 ns after that clock, inside the new window, where the old window ended 0.15 ns after it. With the chain the conversion bench gave the same codes at all three corners, with X's and P's lowest voltages within 0.5 mV, in 20 percent fewer iterations.
+
+## Step ceiling and solver of the RTL benches
+At the 1 ns ceiling that `tran 1n` set, the flat parts of each cycle took 340 of its points. The RTL benches and the model's DAC block now step up to 2 ns and solve with KLU, which changes no tolerance of the step control. In the DAC block at tt the injection at P moved by 0.55 uV and the predicted code by 0.0001 step against the 1 ns run, and a 0.25 ns run agreed with both within 0.6 uV; at 5 ns the injection moved by 30 uV, so 2 ns is the ceiling. The conversion bench gave the same codes at all three corners, and the dc bench the same calibration, trim, six levels and forced-code conversions at tt, with the chain, in 39 percent less CPU than the chain alone on an 8 us stretch.
+
+## The DAC block's pace is not idle
+Cutting the DAC block's 1 us a Cc code to 0.4 us moved the predicted code by 0.011 step at tt and 0.026 at ff_hot, with the codes 2, 4, 8 and 12 moving most: the charge on the floating bottoms of the Cc bits that are off depends on how long they floated before the LSB array rose. The block keeps its 1 us pace, which is near the calibration's own three cycles a comparison.
+
+## Trim trials reread the deck
+The trim bench changed its trim code and P's offset with alterparam and reset, and ngspice rereads the whole deck on reset. The trials now alter the sources themselves, start the clock 0.5 ns into the transient and end at 6.5 ns, since the output has settled within 1.7 ns of the clock edge at ss_cold even 2 uV from the threshold. The three corners took 89 s of CPU instead of 218 s, with the same thresholds at ss_cold and ff_hot and thresholds within one bisection step (7.8 uV) at tt (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`).
+
+## Power-down current depends on the comparator's last decision
+The power-down bench now starts in power-down from reset and read 2.20 uA at ff_hot, where the earlier deck, which entered power-down three cycles after reset, read 2.51 uA (that deck rerun at 10 ns steps on commit 3562a6d; 2.53 uA in the clean-clone CI of 4884e7c). The controller's share is 1.82 uA in both. The analog share is 0.38 against 0.70 uA, and the two decks' node voltages differ in the comparator's output latch alone: the earlier deck's last comparison, at the sampling instant with P just released, came out low, while in the new deck the only comparison, with P held at VCM, comes out high on the comparator's own offset. The latch's minimum-length gates and the output inverter leak 0.32 uA more with the output low. Power-down therefore draws 2.20 or 2.51 uA at ff_hot depending on the last decision, and the bench measures the lower. The stretch row is missed either way; the output latch's power-down state goes with the work on the controller's supply.
+
+## Supply current in two runs
+The gate-level macro run took 47 minutes of CPU at tt, 5 minutes a simulated microsecond, because 803 kit cells make 45,000 equations and every clock edge takes about 50 steps under trtol = 1 at about 0.3 s each. The power bench now runs the analog core with the RTL controller (1.4 minutes) and the gates alone with the comparator's transitions replayed through its own buffer and steps of up to 10 ns between edges (15 minutes). The two runs gave 20.21 uA at tt (13.58 uA analog core and drivers, 0.24 uA reference, 6.40 uA controller) against 20.24 uA for the whole macro, 0.15 percent apart (recorded by `make power-gates` in `doc/power.md`). The power-down bench's gates take 10 ns steps too: at ff_hot they read 2.197 uA against 2.205 uA at 1 ns, in 11 instead of 23 minutes.
 
 ## CI time
 The clean-clone `.ci/run` of commit 485c0dd took 54 minutes on 8 cores, against the 30 that CI aims at. The power bench, a 7.15 us transient of the whole macro with the controller as kit transistors, ran about 40 minutes at tt and set the length, with the flow's 4 minutes in `make build` ahead of it. On a 1.5 us version of that deck the comparator's fine time steps cost a third of the run time (7.5 against 5.0 minutes), so most of it is the gate-level controller under trtol = 1, which its flops need. It stays in `signoff/pending`.
