@@ -71,7 +71,7 @@ def supply_split(runs, out):
     axis.bar_label(bars, fmt="%.2f uA")
     axis.set_xlabel("supply current at 200 kS/s, tt (uA)")
     axis.set_xlim(0, max(values.values()) * 1.3)
-    axis.set_title(f"total {sum(values.values()):.2f} uA (extracted DAC; controller as gates, own run)")
+    axis.set_title(f"total {sum(values.values()):.2f} uA (extracted DAC, gates in a run of their own)", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "supply_split.png")
 

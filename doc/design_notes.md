@@ -72,7 +72,7 @@ On the extracted DAC at tt the calibration ended at Cc code 6 against a predicti
 At the start of the guard cycle the LSB plates returned to VSS while the minimum reset switch held X, so X was pulled to -0.5 V at ss_cold and -0.3 V at ff_hot. X now floats while the LSB and Cc plates return, which brings it back to about 0 V by charge conservation, and its reset closes at the falling edge of the guard cycle. In the calibration's polarity A, X is reset half a cycle after the plates return and released before P; in polarity B the LSB array rises one cycle after the return, so X is not reset between the two, which the result at P does not depend on. At power-down entry P is reset first, the plates return with X floating, and X is reset half a cycle later. The lowest voltage of X over the conv bench's frames is now -0.083 V at tt, -0.096 V at ss_cold and -0.066 V at ff_hot (`signoff sim signoff/funcal.toml conv --corner NAME`), and it falls 6.5 cycles after sampling, where bit 4's plate falls as bit 3's rises, not in the guard cycle.
 
 ## P near ground in the guard cycle
-P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper: since the conv bench also converts an input 50 mV above VREF, its `p_min_v` reads -0.245 V at tt (`signoff sim signoff/funcal.toml conv --corner tt` on commit 76bd833), enough to bias the reset switch's junction slightly forward for a few ns. No row holds it yet.
+P is held by its reset switch from the falling edge of cycle 12, but the MSB plates fall to VSS at the next edge faster than the minimum switch can hold it, so P dips towards ground for a few ns: to 0.004 V at ss_cold and 0.036 V at tt with the conv bench's input at code 682 (`signoff sim signoff/funcal.toml conv --corner ss_cold`). With an input near full scale the dip is deeper: since the conv bench also converts an input 50 mV above VREF, its `p_min_v` reads -0.245 V at tt, -0.279 V at ss_cold and -0.205 V at ff_hot (clean-clone CI of commit 7bb398c), enough to bias the reset switch's junction slightly forward for a few ns. No row holds it yet.
 
 ## P reset switch over mismatch at ss_cold
 The transistor calibration at five fixed-seed mismatch samples at ss_cold (`make cal-mismatch`) first failed at seed 1: it ended with CALOK low and the six levels then converted up to 42 LSB wrong, because P was not back at VCM at the sampling instant (0.80 V for an input of 0.707 V, 1.04 V for 1.157 V, where the nominal run held 0.600 V). The P reset switch was a minimum standard-Vt NMOS whose source sits at VCM (0.6 V) with 1.62 V on its gate, so at ss and -40 C it had almost no overdrive, and in that draw it barely conducted while the sampling array kicked P up by up to 1 V. It is now an lvt device of the same size. Its extra leakage at 125 C flows only while P is away from VCM in the first bits of a frame, where a decision has hundreds of mV of margin, and it has gone when P converges. With it every sample at tt and ss_cold completes, with seed 1 at ss_cold landing on code 7 for a prediction of 7.06 (`make cal-mismatch`, `doc/cal_mismatch.md`).
@@ -114,7 +114,19 @@ The power-down bench now starts in power-down from reset and read 2.20 uA at ff_
 The gate-level macro run took 47 minutes of CPU at tt, 5 minutes a simulated microsecond, because 803 kit cells make 45,000 equations and every clock edge takes about 50 steps under trtol = 1 at about 0.3 s each. The power bench now runs the analog core with the RTL controller (1.4 minutes) and the gates alone with the comparator's transitions replayed through its own buffer and steps of up to 10 ns between edges (15 minutes). The two runs gave 20.21 uA at tt (13.58 uA analog core and drivers, 0.24 uA reference, 6.40 uA controller) against 20.24 uA for the whole macro, 0.15 percent apart (recorded by `make power-gates` in `doc/power.md`). The power-down bench's gates take 10 ns steps too: at ff_hot they read 2.197 uA against 2.205 uA at 1 ns, in 11 instead of 23 minutes.
 
 ## CI time
-The clean-clone `.ci/run` of commit 485c0dd took 54 minutes on 8 cores, against the 30 that CI aims at. The power bench, a 7.15 us transient of the whole macro with the controller as kit transistors, ran about 40 minutes at tt and set the length, with the flow's 4 minutes in `make build` ahead of it. On a 1.5 us version of that deck the comparator's fine time steps cost a third of the run time (7.5 against 5.0 minutes), so most of it is the gate-level controller under trtol = 1, which its flops need. It stays in `signoff/pending`.
+The clean-clone `.ci/run` of commit 4884e7c took 44.8 minutes on 8 cores and 251.6 core-minutes of CPU, so a 2-core machine would need about 126 minutes, past CI's limit of 120. The gate-level power bench alone ran about 37 minutes at tt, and the dc bench ran three ngspice processes of 65 and 57 us at once at each corner. The benches now share runs and skip idle work as the notes above describe, and the range and code-memory checks run in the conversion bench's transient, which now ends with two forced codes kept through power-down. The clean-clone `.ci/run` of commit 7bb398c with an empty HOME took 25 minutes 44 seconds on 8 otherwise idle cores and 133.9 core-minutes of CPU (user 132.2 plus sys 1.7 minutes of `time bash .ci/run`), so a 2-core machine needs about 67 minutes. Each run's wall time in it, from its run folder:
+
+| Bench | Runs | Total | Longest |
+|---|---|---|---|
+| linearity | 30 | 41.3 min | 2.2 min |
+| dc | 3 | 31.2 min | 10.4 min |
+| power | 1 | 17.3 min | 17.3 min |
+| conv (with range and code memory) | 3 | 14.6 min | 4.9 min |
+| pd | 1 | 8.4 min | 8.4 min |
+| wake | 1 | 3.7 min | 3.7 min |
+| sndr, bias, sample, logic, flow | 11 | 4.3 min | 0.9 min |
+
+The dc runs hold three ngspice processes each, so their CPU time is about twice their wall time. The build took 3.7 minutes, the three planted faults of the macro 1.6 minutes on the cores left free, the DAC core's whole configuration half a minute, and the project's tests 11 seconds. The drawn comparator, sampling switch and bias are each expected to add about 5 core-minutes.
 
 ## Sampled noise taken at the wrong node
 The model's first estimate of the sampled noise was .noise at VS, the node between the input switch and the bottom-plate switches, and gave 435 uV at tt, five times the kT/C of the 32-unit array. VS carries little capacitance of its own, so its noise over all frequencies is large, but the conversion keeps only P's charge at the instant that its reset opens, which the bottom plates filter. The bench now forms that charge from the node voltages with a noiseless behavioural source (the DAC's weights on P, X and each bottom plate, referred to the input), and its .noise gives 82 uV at tt, the kT/C of about 620 fF (`signoff sim signoff/funcal.toml linearity --corner tt --samples 0`).
