@@ -21,18 +21,17 @@ LEVEL_SWITCHES = [12 * TCLK, 26 * TCLK, 40 * TCLK, 54 * TCLK, 68 * TCLK]
 MEMORY_CODES = [13, 2]
 
 
-def frame_codes(found, sleeps):
+def frame_conversions(found, sleeps):
     """The six frames' conversions, each sampled between the input's move to its level and the next move."""
     if not sleeps:
         raise measure.MeasureError("the run holds no power-down")
     edges = [0.0, *LEVEL_SWITCHES, sleeps[0]]
-    windows = list(zip(edges, edges[1:]))
-    return [[one for one in found if start + 0.5e-6 <= one["sampled_at"] < end][-1:] for start, end in windows]
+    return measure.conversions_in_windows(found, list(zip(edges, edges[1:])))
 
 
 def outside_range(frames):
     """Frames 1 to 4: -50 mV, code 603, VREF + 50 mV, code 219."""
-    low, middle, high, lower = (frame[0]["code"] for frame in frames[:4])
+    low, middle, high, lower = (frame["code"] for frame in frames[:4])
     for name, code in (("below", low), ("after_below", middle), ("above", high), ("after_above", lower)):
         print(f"code_{name} = {code}")
     print(f"outside_err_codes = {max(low, 1023 - high)}")
@@ -41,7 +40,7 @@ def outside_range(frames):
 
 def forced_levels(frames, vref):
     """Frames 5 and 6 at the forced code, against the ideal code of the input at their sampling instants."""
-    worst, last = measure.conversion_error([frame[0] for frame in frames[4:]], vref)
+    worst, last = measure.conversion_error(frames[4:], vref)
     if len(last) < 2:
         raise measure.MeasureError(f"conversions at {len(last)} input level, two expected")
     for number, one in enumerate(sorted(last, key=lambda one: one["vin"])):
@@ -72,9 +71,7 @@ def conv(folder, vdd, vref):
     found = measure.conversions(columns, vdd)
     sleeps = measure.edges(time, measure.column(columns, "v(pd)"), vdd / 2, rising=True)
     wakes = measure.edges(time, measure.column(columns, "v(pd)"), vdd / 2, rising=False)
-    frames = frame_codes(found, sleeps)
-    if missing := [str(number + 1) for number, frame in enumerate(frames) if not frame]:
-        raise measure.MeasureError(f"no conversion sampled in frame {', '.join(missing)}")
+    frames = frame_conversions(found, sleeps)
     outside_range(frames)
     forced_levels(frames, vref)
     readbacks(found, wakes)

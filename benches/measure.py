@@ -106,15 +106,20 @@ def conversions(columns, vdd, input_name="v(vin_s)", sample_name="v(xdut.rstp)")
     return found
 
 
-def codes_in_windows(found, windows, settle=0.5e-6):
-    """The last code sampled within each (start, end) window, at least settle after its start."""
-    codes = []
+def conversions_in_windows(found, windows, settle=0.5e-6):
+    """The last conversion sampled within each (start, end) window, at least settle after its start."""
+    chosen = []
     for start, end in windows:
         inside = [one for one in found if start + settle <= one["sampled_at"] < end]
         if not inside:
             raise MeasureError(f"no conversion sampled between {start * 1e6:.3g} us and {end * 1e6:.3g} us")
-        codes.append(inside[-1]["code"])
-    return codes
+        chosen.append(inside[-1])
+    return chosen
+
+
+def codes_in_windows(found, windows, settle=0.5e-6):
+    """The last code sampled within each (start, end) window, at least settle after its start."""
+    return [one["code"] for one in conversions_in_windows(found, windows, settle)]
 
 
 def ideal_code(vin, vref, bits=10):

@@ -28,9 +28,9 @@ def average_lines(name, current):
     return f"meas tran {name} avg {current} from={WINDOW[0]:.9g} to={WINDOW[1]:.9g}"
 
 
-def pin_sources(vdd_text="{vdd}"):
+def pin_sources():
     return [f"vinput vin_s 0 {{{INPUT_CODE + 0.5}*vref/1024}}",
-            f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} {vdd_text})",
+            f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} {{vdd}})",
             *[f"v{pin} {pin}_s 0 0" for pin in ("pd", "cal", "tm0", "tm1", "tc0", "tc1", "tc2", "tc3")]]
 
 

@@ -155,7 +155,7 @@ def test_conv_with_a_missing_frame_fails(tmp_path):
     conv_wave(tmp_path, GOOD, READBACKS, frames=[0, 1, 3, 4, 5])
     done = run_codes("conv", tmp_path)
     assert done.returncode != 0
-    assert "frame 3" in done.stderr
+    assert "no conversion sampled between" in done.stderr
 
 
 def test_conv_without_a_readback_strobe_fails(tmp_path):
