@@ -15,7 +15,7 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-The clean-clone `.ci/run` of commit 7bb398c, with an empty HOME, ended with SIGNOFF PASS on both configurations, the three planted faults of the macro and the layout fault of the DAC core caught, and 188 project tests passed. It took 25 minutes 44 seconds on 8 cores and 133.9 core-minutes of CPU (user plus sys of `time bash .ci/run`), so a 2-core machine needs about 67 minutes. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit 7bb398c, with an empty HOME, ended with SIGNOFF PASS on both configurations, the three planted faults of the macro and the layout fault of the DAC core caught, and 188 project tests passed. It took 25 minutes 44 seconds on 8 cores and 133.9 core-minutes of CPU (user plus sys of `time bash .ci/run`), so a 2-core machine needs about 67 minutes. The clean-clone run of commit e256dad, which only reorganised measurement code, gave every figure the same and took 28 minutes 18 seconds and 148.4 core-minutes on the same machine, so the run time varies by about a tenth from run to run and the 150 core-minutes leave little room. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|

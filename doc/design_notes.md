@@ -126,7 +126,7 @@ The clean-clone `.ci/run` of commit 4884e7c took 44.8 minutes on 8 cores and 251
 | wake | 1 | 3.7 min | 3.7 min |
 | sndr, bias, sample, logic, flow | 11 | 4.3 min | 0.9 min |
 
-The dc runs hold three ngspice processes each, so their CPU time is about twice their wall time. The build took 3.7 minutes, the three planted faults of the macro 1.6 minutes on the cores left free, the DAC core's whole configuration half a minute, and the project's tests 11 seconds. The drawn comparator, sampling switch and bias are each expected to add about 5 core-minutes.
+The dc runs hold three ngspice processes each, so their CPU time is about twice their wall time. The build took 3.7 minutes, the three planted faults of the macro 1.6 minutes on the cores left free, the DAC core's whole configuration half a minute, and the project's tests 11 seconds. The clean-clone run of commit e256dad, with the same benches and the same figures, took 28 minutes 18 seconds and 148.4 core-minutes on the same machine, every bench 10 to 30 percent slower, so the machine's speed moves the total by about a tenth. The drawn comparator, sampling switch and bias are each expected to add about 5 core-minutes, which fits the 150 only with the first run's speed, so their benches need cuts of their own or cuts elsewhere.
 
 ## Sampled noise taken at the wrong node
 The model's first estimate of the sampled noise was .noise at VS, the node between the input switch and the bottom-plate switches, and gave 435 uV at tt, five times the kT/C of the 32-unit array. VS carries little capacitance of its own, so its noise over all frequencies is large, but the conversion keeps only P's charge at the instant that its reset opens, which the bottom plates filter. The bench now forms that charge from the node voltages with a noiseless behavioural source (the DAC's weights on P, X and each bottom plate, referred to the input), and its .noise gives 82 uV at tt, the kT/C of about 620 fF (`signoff sim signoff/funcal.toml linearity --corner tt --samples 0`).
