@@ -46,9 +46,9 @@ proc drop_to_m3 {x y} {
 set railY [dict create SMPB 0.8 SMP 1.5 VSS 2.2 VREF 2.9 VS 3.6]
 set devY 5.2
 set stackY 6.8
-set busY0 7.2
-set ringY 16.0
-set jogY 15.5
+set busY0 9.2
+set ringY 18.0
+set jogY 17.5
 set busLevel [dict create BM4 0 BM3 1 BM2 2 BM1 3 BM0 4 BG 5 BL4 6 BL3 7 BL2 8 BL1 9 BL0 10 BL5 11 BC3 0 BC2 1 BC1 2 BC0 3]
 proc busY {net} { return [expr {$::busY0 + 0.7 * [dict get $::busLevel $net]}] }
 
@@ -202,14 +202,14 @@ rect m4 [expr {10 * $pitchX - 0.1}] [expr {$bridgeY - 0.6}] [expr {10 * $pitchX 
 set pReset 2.5
 rect m4 [expr {$pReset - 0.09}] $jogY [expr {$pSpine + 0.6}] [expr {$jogY + 0.6}]
 set shieldTop [expr {$ringY - 0.29}]
-rect m3 0.7 7.4 3.2 $shieldTop
-rect m3 3.2 11.6 3.8 $shieldTop
-rect m3 3.2 15.0 5.3 $shieldTop
-rect m4 1.6 7.4 2.0 $shieldTop
-rect m4 3.4 7.4 3.8 15.0
-square_cut via2 1.0 8.0 0.28
-square_cut via3 1.8 8.0 0.32
-square_cut via3 3.6 12.0 0.32
+rect m3 0.7 9.4 3.2 $shieldTop
+rect m3 3.2 13.6 3.8 $shieldTop
+rect m3 3.2 17.0 5.3 $shieldTop
+rect m4 1.6 9.4 2.0 $shieldTop
+rect m4 3.4 9.4 3.8 17.0
+square_cut via2 1.0 10.0 0.28
+square_cut via3 1.8 10.0 0.32
+square_cut via3 3.6 14.0 0.32
 
 # calibration capacitor of 2 x 8 quarter units right of the ring, one of them a dummy
 set ccX 92.0
@@ -247,6 +247,15 @@ rect m4 $ccRight [expr {$ccY + 1.41}] [expr {$ccRight + 0.6}] [expr {$ccY + 4.81
 
 # switches
 
+# poly contact left of x0, centred at yc
+proc gate_contact {x0 yc} {
+    rect li [expr {$x0 - 0.45}] [expr {$yc - 0.165}] [expr {$x0 - 0.24}] [expr {$yc + 0.165}]
+    rect m1 [expr {$x0 - 0.47}] [expr {$yc - 0.115}] [expr {$x0 - 0.18}] [expr {$yc + 0.115}]
+    foreach layer [list pc mcon] {
+        cut $layer [expr {$x0 - 0.41}] [expr {$yc - 0.085}] [expr {$x0 - 0.24}] [expr {$yc + 0.085}]
+    }
+}
+
 # one device with its drain up, its source down and its gate contact left of the channel
 proc device {kind x0 width length} {
     set diff [expr {$kind eq "pfetlvt" ? "pdiff" : "ndiff"}]
@@ -263,11 +272,7 @@ proc device {kind x0 width length} {
     rect poly $x1 $g0 [expr {$x1 + 0.13}] $g1
     rect poly [expr {$x0 - 0.16}] $g0 $x0 $g1
     rect poly [expr {$x0 - 0.49}] [expr {$yc - $half}] [expr {$x0 - 0.16}] [expr {$yc + $half}]
-    rect li [expr {$x0 - 0.45}] [expr {$yc - 0.165}] [expr {$x0 - 0.24}] [expr {$yc + 0.165}]
-    rect m1 [expr {$x0 - 0.47}] [expr {$yc - 0.115}] [expr {$x0 - 0.18}] [expr {$yc + 0.115}]
-    foreach layer [list pc mcon] {
-        cut $layer [expr {$x0 - 0.41}] [expr {$yc - 0.085}] [expr {$x0 - 0.24}] [expr {$yc + 0.085}]
-    }
+    gate_contact $x0 $yc
     foreach bottom [list [expr {$y0 + 0.06}] [expr {$g1 + 0.06}]] {
         set top [expr {$bottom + 0.17}]
         foreach layer [list $contact mcon] {
@@ -310,15 +315,18 @@ proc clear {x} {
     return 1
 }
 
+# the first x from low to high in 0.05 um steps that is clear, or none
+proc clear_between {low high} {
+    for {set x $low} {$x <= $high + 1e-6} {set x [expr {$x + 0.05}]} {
+        if {[clear $x]} { return $x }
+    }
+    return ""
+}
+
 set cursor 0
 proc place_switch {kind width length drain gate source {gap 1.0}} {
     set x0 [expr {$::cursor + $gap}]
-    while 1 {
-        set drainX ""
-        for {set x [expr {$x0 + 0.21}]} {$x <= $x0 + $width - 0.21 + 1e-6} {set x [expr {$x + 0.05}]} {
-            if {[clear $x]} { set drainX $x; break }
-        }
-        if {$drainX ne ""} break
+    while {[set drainX [clear_between [expr {$x0 + 0.21}] [expr {$x0 + $width - 0.21}]]] eq ""} {
         set x0 [expr {$x0 + 0.05}]
     }
     lassign [device $kind $x0 $width $length] yc drainBottom
@@ -326,6 +334,57 @@ proc place_switch {kind width length drain gate source {gap 1.0}} {
     stub_down $gate [expr {$x0 - 0.47}] [expr {$x0 - 0.18}] [expr {$yc + 0.115}]
     stub_down $source [expr {$x0 + 0.03}] [expr {$x0 + 0.39}] [expr {$::devY + 0.29}]
     set ::cursor [expr {$x0 + $width}]
+}
+
+# count fingers of 2.5 um across one diffusion, sources and drains alternating from a source at x0.
+# A poly bar above joins the gates, a metal1 strap over the bar the drains and one below the sources.
+proc fingers {kind count length drain gate source {gap 1.0}} {
+    set diff [expr {$kind eq "pfetlvt" ? "pdiff" : "ndiff"}]
+    set contact [expr {$kind eq "pfetlvt" ? "pdc" : "ndc"}]
+    set pitch [expr {0.29 + $length}]
+    set lastDrain [expr {2 * (($count + 1) / 2) - 1}]
+    set lastSource [expr {2 * ($count / 2)}]
+    set y0 $::devY
+    set y1 [expr {$y0 + 2.5}]
+    set bar [expr {$y1 + 0.08}]
+    set strap [expr {$y1 + 0.15}]
+
+    set x0 [expr {$::cursor + $gap}]
+    while {[set drainX [clear_between [expr {$x0 + $pitch + 0.145}] [expr {$x0 + $lastDrain * $pitch + 0.145}]]] eq ""} {
+        set x0 [expr {$x0 + 0.05}]
+    }
+    set x1 [expr {$x0 + $count * $pitch + 0.29}]
+
+    rect $diff $x0 $y0 $x1 $y1
+    for {set finger 0} {$finger < $count} {incr finger} {
+        set g0 [expr {$x0 + $finger * $pitch + 0.29}]
+        set g1 [expr {$g0 + $length}]
+        rect $kind $g0 $y0 $g1 $y1
+        rect poly $g0 [expr {$y0 - 0.13}] $g1 $y0
+        rect poly $g0 $y1 $g1 $bar
+    }
+    rect poly [expr {$x0 - 0.49}] $bar [expr {$x1 - 0.29}] [expr {$bar + 0.33}]
+    gate_contact $x0 [expr {$bar + 0.165}]
+
+    for {set strip 0} {$strip <= $count} {incr strip} {
+        set xs [expr {$x0 + $strip * $pitch}]
+        foreach layer [list $contact mcon] {
+            cut $layer [expr {$xs + 0.06}] [expr {$y0 + 0.06}] [expr {$xs + 0.23}] [expr {$y1 - 0.06}]
+        }
+        rect li [expr {$xs + 0.06}] [expr {$y0 - 0.02}] [expr {$xs + 0.23}] [expr {$y1 + 0.02}]
+        if {$strip % 2} {
+            rect m1 $xs [expr {$y0 + 0.03}] [expr {$xs + 0.29}] [expr {$strap + 0.3}]
+        } else {
+            rect m1 $xs [expr {$y0 - 0.45}] [expr {$xs + 0.29}] [expr {$y1 - 0.03}]
+        }
+    }
+    rect m1 [expr {$x0 + $pitch}] $strap [expr {$x0 + $lastDrain * $pitch + 0.29}] [expr {$strap + 0.3}]
+    rect m1 $x0 [expr {$y0 - 0.45}] [expr {$x0 + $lastSource * $pitch + 0.29}] [expr {$y0 - 0.15}]
+
+    riser $drain $drainX $strap
+    stub_down $gate [expr {$x0 - 0.47}] [expr {$x0 - 0.18}] [expr {$bar + 0.28}]
+    stub_down $source [expr {$x0 + 0.03}] [expr {$x0 + 0.39}] [expr {$y0 - 0.15}]
+    set ::cursor $x1
 }
 
 # reset switch, whose drain climbs to the top plates' metal4
@@ -370,20 +429,20 @@ foreach bit {4 3 2 1 0} width {1 0.5 0.42 0.42 0.42} {
 }
 place_switch nfet 0.42 0.15 BG SMPB VSS
 tie VSS
-foreach bit {4 3 2 1 0} width {1 0.5 0.42 0.42 0.42} {
-    place_switch nfetlvt $width 0.15 BM$bit SMP VS
+foreach bit {4 3 2 1 0} count {16 8 4 2 1} {
+    fingers nfetlvt $count 0.15 BM$bit SMP VS
 }
-place_switch nfetlvt 0.42 0.15 BG SMP VS
+fingers nfetlvt 1 0.15 BG SMP VS
 tie VSS
 
 # one n-well for every pmos
 set wellStart [expr {$cursor + 0.75}]
 set cursor [expr {$wellStart + 0.1}]
 tie VDD 0.5
-foreach bit {4 3 2 1 0} width {2 1 0.5 0.42 0.42} {
-    place_switch pfetlvt $width 0.35 BM$bit SMPB VS
+foreach bit {4 3 2 1 0} count {16 8 4 2 1} {
+    fingers pfetlvt $count 0.35 BM$bit SMPB VS
 }
-place_switch pfetlvt 0.42 0.35 BG SMPB VS
+fingers pfetlvt 1 0.35 BG SMPB VS
 foreach bit {4 3 2 1 0} width {1 0.5 0.42 0.42 0.42} {
     place_switch pfetlvt $width 0.35 BM$bit MP$bit VREF
 }
@@ -391,7 +450,7 @@ foreach bit {4 3 2 1 0 5} width {1 0.5 0.42 0.42 0.42 0.42} {
     place_switch pfetlvt $width 0.35 BL$bit LP$bit VREF
 }
 set wellEnd [expr {$cursor + 0.4}]
-rect nwell $wellStart [expr {$devY - 0.86}] $wellEnd [expr {$devY + 1.11}]
+rect nwell $wellStart [expr {$devY - 0.86}] $wellEnd [expr {$devY + 2.9}]
 tap_strip ntap [expr {$wellStart + 0.18}] [expr {$wellEnd - 0.18}]
 
 # right group: lsb switches to vss, x reset, calibration switches
@@ -401,8 +460,9 @@ foreach bit {4 3 2 1 0 5} width {1 0.5 0.42 0.42 0.42 0.42} {
     place_switch nfet $width 0.15 BL$bit LN$bit VSS
 }
 tie VSS
-reset_switch nfet [expr {$ccSpine + 0.09}] [expr {$jogY + 0.6}] RSTX VSS
-rect m4 $xSpine $jogY [expr {$ccSpine + 0.6}] [expr {$jogY + 0.6}]
+set xReset [expr {$cursor + 1.0}]
+reset_switch nfet $xReset [expr {$jogY + 0.6}] RSTX VSS
+rect m4 $xSpine $jogY [expr {$xReset + 0.51}] [expr {$jogY + 0.6}]
 rect m4 $ccSpine $jogY [expr {$ccSpine + 0.6}] [expr {$ccY + 4.81 + 0.6}]
 foreach bit {3 2 1 0} {
     place_switch nfet 0.42 0.15 BC$bit CC$bit VSS

@@ -339,11 +339,11 @@ C {iopin.sym} 5000 860 0 1 {name=p51 lab=BC1}
 C {iopin.sym} 4520 860 0 1 {name=p52 lab=BC2}
 C {iopin.sym} 4040 860 0 1 {name=p53 lab=BC3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CM4[15:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 200 2 1 {name=MSN4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 120 200 2 1 {name=MSN4 W=40 L=0.15 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 2 1 {name=MSP4 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 200 2 1 {name=MSP4 W=40 L=0.35 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -356,11 +356,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 0 0 0 {name=CM3[7:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 200 2 1 {name=MSN3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 200 2 1 {name=MSN3 W=20 L=0.15 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 200 2 1 {name=MSP3 W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1520 200 2 1 {name=MSP3 W=20 L=0.35 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,11 +373,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 0 0 0 {name=CM2[3:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2440 200 2 1 {name=MSN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2440 200 2 1 {name=MSN2 W=10 L=0.15 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 200 2 1 {name=MSP2 W=0.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2680 200 2 1 {name=MSP2 W=10 L=0.35 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,11 +390,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 0 0 0 {name=CM1[1:0] model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 2 1 {name=MSN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 2 1 {name=MSN1 W=5 L=0.15 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 200 2 1 {name=MSP1 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 200 2 1 {name=MSP1 W=5 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -407,11 +407,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4640 0 0 0 {name=CM0 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 200 2 1 {name=MSN0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4760 200 2 1 {name=MSN0 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 2 1 {name=MSP0 W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5000 200 2 1 {name=MSP0 W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -424,11 +424,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 5800 0 0 0 {name=CG model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 200 2 1 {name=MSNG W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5920 200 2 1 {name=MSNG W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 200 2 1 {name=MSPG W=0.42 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6160 200 2 1 {name=MSPG W=2.5 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -610,51 +610,66 @@ C {lab_pin.sym} 3580 1080 2 0 {name=l88 lab=VREF}
 T {msb array, gain unit and switches} 0 -260 0 0 0.4 0.4 {}
 T {16 unit c, 3x3 um mim, one instance each} 110 -20 0 0 0.2 0.2 {}
 T {lvt for mid-scale at
-ss -40 c; scaled with 16 c} 150 238 0 0 0.2 0.2 {}
-T {lvt, about 2x the nmos for
-the weaker pmos; scaled
-with 16 c} 390 238 0 0 0.2 0.2 {}
+ss -40 c; 2.5 um a unit,
+so every plate tracks alike;
+wider only adds channel
+charge on the input} 150 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um a unit like
+the nmos, for the same
+tracking near mid-scale} 390 238 0 0 0.2 0.2 {}
 T {lvt, only 1.2 v of gate
 drive; scaled with 16 c} 630 238 0 0 0.2 0.2 {}
 T {full vdd drive; scaled
 with 16 c} 870 238 0 0 0.2 0.2 {}
 T {8 unit c, 3x3 um mim, one instance each} 1270 -20 0 0 0.2 0.2 {}
 T {lvt for mid-scale at
-ss -40 c; scaled with 8 c} 1310 238 0 0 0.2 0.2 {}
-T {lvt, about 2x the nmos for
-the weaker pmos; scaled
-with 8 c} 1550 238 0 0 0.2 0.2 {}
+ss -40 c; 2.5 um a unit,
+so every plate tracks alike} 1310 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um a unit like
+the nmos, for the same
+tracking near mid-scale} 1550 238 0 0 0.2 0.2 {}
 T {lvt, only 1.2 v of gate
 drive; scaled with 8 c} 1790 238 0 0 0.2 0.2 {}
 T {full vdd drive; scaled
 with 8 c} 2030 238 0 0 0.2 0.2 {}
 T {4 unit c, 3x3 um mim, one instance each} 2430 -20 0 0 0.2 0.2 {}
 T {lvt for mid-scale at
-ss -40 c; scaled with 4 c} 2470 238 0 0 0.2 0.2 {}
-T {lvt, about 2x the nmos for
-the weaker pmos; scaled
-with 4 c} 2710 238 0 0 0.2 0.2 {}
+ss -40 c; 2.5 um a unit,
+so every plate tracks alike} 2470 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um a unit like
+the nmos, for the same
+tracking near mid-scale} 2710 238 0 0 0.2 0.2 {}
 T {lvt, only 1.2 v of gate
 drive; scaled with 4 c} 2950 238 0 0 0.2 0.2 {}
 T {full vdd drive; scaled
 with 4 c} 3190 238 0 0 0.2 0.2 {}
 T {2 unit c, 3x3 um mim, one instance each} 3590 -20 0 0 0.2 0.2 {}
 T {lvt for mid-scale at
-ss -40 c; minimum} 3630 238 0 0 0.2 0.2 {}
-T {lvt, minimum} 3870 238 0 0 0.2 0.2 {}
+ss -40 c; 2.5 um a unit,
+so every plate tracks alike} 3630 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um a unit like
+the nmos, for the same
+tracking near mid-scale} 3870 238 0 0 0.2 0.2 {}
 T {lvt, only 1.2 v of gate
 drive; minimum} 4110 238 0 0 0.2 0.2 {}
 T {full vdd drive; minimum} 4350 238 0 0 0.2 0.2 {}
 T {one unit c, 3x3 um mim} 4750 -20 0 0 0.2 0.2 {}
 T {lvt for mid-scale at
-ss -40 c; minimum} 4790 238 0 0 0.2 0.2 {}
-T {lvt, minimum} 5030 238 0 0 0.2 0.2 {}
+ss -40 c; 2.5 um a unit,
+so every plate tracks alike} 4790 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um a unit like
+the nmos, for the same
+tracking near mid-scale} 5030 238 0 0 0.2 0.2 {}
 T {lvt, only 1.2 v of gate
 drive; minimum} 5270 238 0 0 0.2 0.2 {}
 T {full vdd drive; minimum} 5510 238 0 0 0.2 0.2 {}
 T {gain unit, 3x3 um mim} 5910 -20 0 0 0.2 0.2 {}
-T {minimum lvt} 5950 238 0 0 0.2 0.2 {}
-T {minimum lvt} 6190 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um for its one
+unit, so it tracks like
+the bits} 5950 238 0 0 0.2 0.2 {}
+T {lvt; 2.5 um for its one
+unit, so it tracks like
+the bits} 6190 238 0 0 0.2 0.2 {}
 T {minimum} 6430 238 0 0 0.2 0.2 {}
 T {p reset} -380 -100 0 0 0.3 0.3 {}
 T {minimum: its injection lands
