@@ -9,10 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import core  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
-from deck import (ROOT, BenchError, code_pins, common_lines, environment, forced_deck, lsb_all, number,  # noqa: E402
-                  printed, run_ngspice, subckt_lines)
+from deck import (ROOT, TCLK, BenchError, code_pins, common_lines, environment, forced_deck, lsb_all,  # noqa: E402
+                  number, printed, run_ngspice, subckt_lines)
 import funcal  # noqa: E402
 from funcal import Comparator, Converter, Dac  # noqa: E402
 
@@ -238,3 +239,64 @@ def sample_model(stream):
     repeats = funcal.controller_repeats(CONTROLLER)
     print(f"repeats = {repeats}")
     return folder, model, np.random.default_rng([seed, stream]), repeats
+
+
+# sampling path: the charge that the msb bottoms hold as p's reset opens, while they track a sine
+
+TRACK_FRAMES = 32
+TRACK_CYCLES = 4
+MSB_WEIGHTS = {"bm4": 16, "bm3": 8, "bm2": 4, "bm1": 2, "bm0": 1, "bg": 1}
+
+
+def track_period(frequency, frames=TRACK_FRAMES):
+    """A frame period that puts the frames' sampling instants on equally spaced phases of the sine: an odd number
+    of sine periods over the frames, and at least TRACK_CYCLES clock cycles a frame."""
+    stride = int(np.ceil(frames * frequency * TRACK_CYCLES * TCLK))
+    stride += 1 - stride % 2
+    return stride / (frames * frequency)
+
+
+def track_steps(period, frames=TRACK_FRAMES):
+    """The first cycles of a conversion, frame after frame: two cycles of tracking with p and x released at the
+    falling edge of cycle 1, then bit 9 tried with the other plates at vss, and p and x reset before the plates
+    return to vss for the next frame. The rest of the conversion is left out, since the path forgets it in tracking."""
+    steps = []
+    for frame in range(frames):
+        start = TCLK + frame * period
+        steps += [(start, {"smp": 1}), (start + 1.5 * TCLK, {"rstp": 0, "rstx": 0}),
+                  (start + 2 * TCLK, {"smp": 0, "dm4": 1}), (start + period - 1.5 * TCLK, {"rstp": 1, "rstx": 1}),
+                  (start + period - TCLK, {"dm4": 0})]
+    return steps
+
+
+def sampled_charge(columns, vdd, frequency, frames=TRACK_FRAMES):
+    """At each falling edge of p's reset: the sine's phase, the source's voltage and the msb bottoms' voltage
+    weighted by their units, which is the charge that p keeps."""
+    time = measure.column(columns, "time")
+    instants = measure.edges(time, measure.column(columns, "v(rstp_a)"), float(vdd) / 2, rising=False)
+    if len(instants) != frames:
+        raise measure.MeasureError(f"p's reset opened {len(instants)} times, {frames} expected")
+    plates = {name: measure.column(columns, f"v({name})") for name in MSB_WEIGHTS}
+    source = measure.column(columns, "v(vin_s)")
+    total = sum(MSB_WEIGHTS.values())
+    phases, inputs, samples = [], [], []
+    for instant in instants:
+        phases.append(2 * np.pi * frequency * instant % (2 * np.pi))
+        inputs.append(measure.value_at(time, source, instant))
+        samples.append(sum(weight * measure.value_at(time, plates[name], instant)
+                           for name, weight in MSB_WEIGHTS.items()) / total)
+    return np.array(phases), np.array(inputs), np.array(samples)
+
+
+def tracking(env, folder, frequency, amplitude):
+    """The sampling gate and the dac core with their drivers, tracking vcm + amplitude sin(2 pi frequency t) through
+    1 kohm: the sine's phase, the source and the sampled input at each frame's sampling instant."""
+    period = track_period(frequency)
+    steps = track_steps(period)
+    probes = ["v(vin_s)", "v(rstp_a)", *(f"v({name})" for name in MSB_WEIGHTS)]
+    analysis = ["set wr_singlescale", "set wr_vecnames", "option klu", "option reltol=1e-5", f"save {' '.join(probes)}",
+                f"tran 2n {steps[-1][0] + 2 * TCLK:.9g} 0 20n", f"wrdata track.txt {' '.join(probes)}"]
+    source = [f"vinput vin_s 0 sin({env['vcm']} {amplitude} {frequency})", "rsource vin_s vin 1k"]
+    lines = core.circuit(core.ANALOG, env["netlist"], ["funcal_sample", "funcal_dac"])
+    run_ngspice(folder, "track", core.deck(env, lines, steps, analysis, source=source))
+    return sampled_charge(measure.read_wrdata(Path(folder) / "track.txt"), env["vdd"], frequency)

@@ -35,9 +35,9 @@ vmn mn_in 0 pwl(0 {vdd}
 + 2290n {vdd} 2290.1n 0 2920n 0 2920.1n {vdd}
 + 3290n {vdd} 3290.1n 0 3920n 0 3920.1n {vdd})
 
-xbsmp1 smp_in VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_2
-xbsmp2 smp_in VSS VSS VDD VDD SMPD sky130_fd_sc_hd__buf_2
-xbsmpb smpb_in VSS VSS VDD VDD SMPB sky130_fd_sc_hd__buf_2
+xbsmp1 smp_in VSS VSS VDD VDD SMP sky130_fd_sc_hd__buf_4
+xbsmp2 smp_in VSS VSS VDD VDD SMPD sky130_fd_sc_hd__buf_4
+xbsmpb smpb_in VSS VSS VDD VDD SMPB sky130_fd_sc_hd__buf_4
 xbmn0 mn_in VSS VSS VDD VDD MN0 sky130_fd_sc_hd__buf_2
 xbmn1 mn_in VSS VSS VDD VDD MN1 sky130_fd_sc_hd__buf_2
 xbmn2 mn_in VSS VSS VDD VDD MN2 sky130_fd_sc_hd__buf_2

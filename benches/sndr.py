@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import blocks  # noqa: E402
 import funcal  # noqa: E402
+from deck import TCLK, environment  # noqa: E402
 
 RECORD = 4096
 # a prime number of cycles, so every sample falls on its own phase; 99.56 kHz at 200 kS/s
@@ -36,15 +37,29 @@ def code_spread(converter, repeats, rng, runs=SPREAD_RUNS, shifts=8):
     return float(np.sqrt(np.mean(distances ** 2))), float(np.mean(distances > 1))
 
 
+def record_sine(vref):
+    """Frequency at 200 kS/s and amplitude of the record's input."""
+    return CYCLES / RECORD / (14 * TCLK), AMPLITUDE * vref / 2
+
+
 def sine_record(converter, cc, trim, rng):
+    """The record's codes, each sample moved by the sampling path's error at its phase."""
+    frequency, amplitude = record_sine(converter.vref)
+    sampler = converter.sampler
+    if sampler.cosines and not (np.isclose(sampler.frequency, frequency) and np.isclose(sampler.amplitude, amplitude)):
+        raise funcal.ModelError(f"the sampler was run at {sampler.frequency:.6g} Hz and {sampler.amplitude:.4g} V, "
+                                f"the record is at {frequency:.6g} Hz and {amplitude:.4g} V")
     phase = 2 * np.pi * CYCLES * np.arange(RECORD) / RECORD
-    vin = converter.vref / 2 * (1 + AMPLITUDE * np.sin(phase))
+    vin = converter.vref / 2 + amplitude * np.sin(phase) + sampler.error(phase)
     return converter.convert(vin, cc, trim, rng, noisy=True)
 
 
 def main():
     try:
         folder, converter, rng, repeats = blocks.sample_model(STREAM)
+        frequency, amplitude = record_sine(converter.vref)
+        phases, inputs, samples = blocks.tracking(environment(), folder, frequency, amplitude)
+        converter = replace(converter, sampler=funcal.Sampler.from_errors(frequency, amplitude, phases, samples - inputs))
 
         cc, trim, found = converter.calibrate(repeats, rng, noisy=True)
         codes = sine_record(converter, cc, trim, rng)
@@ -52,16 +67,22 @@ def main():
         amplitude, sndr = funcal.sine_fit(codes, CYCLES)
         quiet = replace(converter, comparator=replace(converter.comparator, noise=0.0), ktc_p=0.0, ktc_input=0.0)
         _, quiet_sndr = funcal.sine_fit(sine_record(quiet, cc, trim, rng), CYCLES)
+        _, unsampled_sndr = funcal.sine_fit(sine_record(replace(converter, sampler=funcal.Sampler()), cc, trim, rng),
+                                            CYCLES)
 
         print(f"comparator_noise_uv = {converter.comparator.noise * 1e6:.2f}")
         print(f"ktc_input_uv = {converter.ktc_input * 1e6:.2f}")
         print(f"ktc_p_uv = {converter.ktc_p * 1e6:.2f}")
+        print(f"sampler_error_uv = {converter.sampler.rms() * 1e6:.2f}")
         print(f"cal_code = {cc}")
         print(f"edges_found = {int(found)}")
         print(f"amplitude_lsb = {amplitude:.2f}")
         print(f"sndr_db = {sndr:.3f}")
         print(f"enob_bits = {(sndr - 1.76) / 6.02:.3f}")
         print(f"sndr_noiseless_db = {quiet_sndr:.3f}")
+        print(f"sndr_without_sampler_db = {unsampled_sndr:.3f}")
+        for order in (2, 3):
+            print(f"hd{order}_dbc = {funcal.harmonic_dbc(codes, CYCLES, order):.2f}")
 
         # the controller's default repeat count is the smallest odd one whose calibrations stay within a step
         spreads = {repeats: code_spread(converter, repeats, rng) for repeats in SPREAD_REPEATS}

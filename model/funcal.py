@@ -108,6 +108,52 @@ class Comparator:
         return self.offset + (np.asarray(trim) - TRIM_CODES // 2) * self.trim_step
 
 
+def phase_fit(phases, samples, orders):
+    """Least-squares Fourier series of samples against phase: the mean, then a cosine and a sine term per order."""
+    phases, samples = np.asarray(phases, dtype=float), np.asarray(samples, dtype=float)
+    if phases.shape != samples.shape or phases.ndim != 1:
+        raise ModelError("phases and samples must be two lists of one length")
+    if not np.all(np.isfinite(phases)) or not np.all(np.isfinite(samples)):
+        raise ModelError("a phase or a sample is not a number")
+    if samples.size < 2 * orders + 2:
+        raise ModelError(f"{samples.size} samples cannot fit {orders} orders")
+    columns = [np.ones_like(phases)]
+    for order in range(1, orders + 1):
+        columns += [np.cos(order * phases), np.sin(order * phases)]
+    basis = np.column_stack(columns)
+    if np.linalg.matrix_rank(basis) < basis.shape[1]:
+        raise ModelError("the phases do not spread over the period")
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return solution[0], solution[1::2], solution[2::2]
+
+
+@dataclass
+class Sampler:
+    """The sampling path's error against the phase of one input sine (frequency in Hz, amplitude in V), as the mean
+    and the cosine and sine terms of each order; no sampler when empty."""
+    frequency: float = 0.0
+    amplitude: float = 0.0
+    mean: float = 0.0
+    cosines: list = field(default_factory=list)
+    sines: list = field(default_factory=list)
+
+    @classmethod
+    def from_errors(cls, frequency, amplitude, phases, errors, orders=10):
+        mean, cosines, sines = phase_fit(phases, errors, orders)
+        return cls(frequency, amplitude, float(mean), list(cosines), list(sines))
+
+    def error(self, phases):
+        phases = np.asarray(phases, dtype=float)
+        total = np.full(phases.shape, self.mean)
+        for order, (cosine, sine) in enumerate(zip(self.cosines, self.sines), start=1):
+            total += cosine * np.cos(order * phases) + sine * np.sin(order * phases)
+        return total
+
+    def rms(self):
+        """The error's rms less its mean and its first order, which a sine fit takes as gain and phase."""
+        return float(np.sqrt(sum(c ** 2 + s ** 2 for c, s in zip(self.cosines[1:], self.sines[1:])) / 2))
+
+
 @dataclass
 class Converter:
     dac: Dac
@@ -115,6 +161,7 @@ class Converter:
     vref: float
     ktc_p: float = 0.0
     ktc_input: float = 0.0
+    sampler: Sampler = field(default_factory=Sampler)
 
     # ktc_p is p's reset noise in a calibration comparison; ktc_input is all that the sampling network leaves in a
     # conversion (p's reset, the bottoms, the source), referred to the input
@@ -240,6 +287,19 @@ def sine_fit(samples, cycles):
     if noise <= 0:
         raise ModelError("the fit left no residual, so the record holds no quantisation")
     return amplitude, 10 * np.log10(amplitude ** 2 / 2 / noise)
+
+
+def harmonic_dbc(samples, cycles, order):
+    """Level of one harmonic of a coherently sampled sine against the fundamental, folded into the first Nyquist
+    zone, in dBc."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if count < 16 or not 0 < cycles < count / 2 or order < 2:
+        raise ModelError(f"{count} samples, {cycles} cycles and order {order} make no harmonic")
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+    folded = order * cycles % count
+    folded = min(folded, count - folded)
+    return 20 * np.log10(spectrum[folded] / spectrum[cycles])
 
 
 def largest_difference(first, second):

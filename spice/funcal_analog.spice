@@ -3,9 +3,10 @@
 + cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd vss
 
 * sampling and reset drivers
-* drive 2 on smp, which reaches every vs switch; the reset switches are single minimum gates
-xsmp smp vss vss vdd vdd smp_a sky130_fd_sc_hd__buf_2
-xsmpb smp vss vss vdd vdd smpb_a sky130_fd_sc_hd__inv_2
+* drive 4 on smp and smpb, whose vs switches and sampling gate load each with about 0.25 pF;
+* the reset switches are single minimum gates
+xsmp smp vss vss vdd vdd smp_a sky130_fd_sc_hd__buf_4
+xsmpb smp vss vss vdd vdd smpb_a sky130_fd_sc_hd__inv_4
 xrstp rstp vss vss vdd vdd rstp_a sky130_fd_sc_hd__buf_1
 xrstx rstx vss vss vdd vdd rstx_a sky130_fd_sc_hd__buf_1
 
