@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4, and a review of the model, the drawn DAC core and CI's run time added cases F5 to F8. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4, a review of the model, the drawn DAC core and CI's run time added cases F5 to F8, and a review of the converter after the CI time work, which also measured a sine through the sampling path, added cases H1 to H4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -117,4 +117,23 @@ The plan was reviewed before design work against the specification, by reading a
      - Serious
      - The supply current comes from two shorter runs (the analog core with the RTL controller, and the controller's gates with the comparator's decisions replayed), the power-down bench starts in power-down, the range and code-memory checks share the conversion bench's run, the calibration bench's forced codes share one run, fine time steps follow the comparator's own clock, and the idle parts of the model's block simulations are cut. The per-bench times are recorded in the design notes.
      - The CPU and wall time of the clean-clone ``.ci/run``, recorded in the README.
-
+   * - H1
+     - A 96.9 kHz sine of 0.59 V about 0.6 V through 1 kohm, sampled at 200 kS/s on the landed sampling path, reached only 50.9 dB at ss_cold (HD2 -53.8 dBc), because the tracking time constant rose from 1.7 ns near 0 V to 14 ns near 0.9 V, where both lvt devices of the sampling gate (N 1.5/0.15 um, P 3/0.35 um) and of the VS switches were barely on. The step bench settles within 535 ns whatever the time constant is, and the model took each sample as an instant value, so the ``sndr`` row read 60.18 dB.
+     - Serious
+     - The sampling gate grew to N 20/0.15 um and P 48/0.35 um and the VS switches to 2.5 um a unit for both devices, each scaled with its plate, with drive 4 on smp and smpb. Wider devices add channel charge that the 1 kohm source must carry, so the sizes sit near the best linearity found. The DAC core's switch row is redrawn with the new switches in 2.5 um fingers. The ``sndr`` bench runs the sampling path at the record's frequency and amplitude at its corner and applies its error, against the sine's phase, to every sample of the record.
+     - The project's row ``sampling_sndr`` on the ``track`` bench at every corner (at least 68 dB), with the planted fault ``sample_pmos_on_smp``, and the ``sndr`` and ``sndr_stretch`` rows with the sampler's error in the model.
+   * - H2
+     - The locked rows of blocks not yet drawn (comp_trim_margin, sampling_settle on the extracted switch, bias_startup on the extracted bias, convert_core on the drawn core) sat in limits files that no configuration includes, so no printed list named them as unmet.
+     - Minor
+     - Each stands in ``signoff/pending``, with its reason, until its configuration runs it.
+     - ``signoff/pending``, which CI prints.
+   * - H3
+     - The datasheet said that the input is sampled on the top plate of the MSB array, where it is sampled on the MSB array's bottom plates while P is held at VCM, and it gave VREF and VCM only as voltages, so an integrator could not size the reference buffer.
+     - Minor
+     - The datasheet's conversion section is corrected, and its port table gives the average reference current at 200 kS/s, the charge that bit 9's trial draws from VREF and the 50 ohm source at which every row was shown.
+     - Reading the datasheet; the figures name their runs.
+   * - H4
+     - The reset noise at P that the model's calibration adds (198 uV at tt) was .noise integrated from 1 Hz to 1 THz, where a floor of 0.1 to 0.7 nV/rtHz above 1 GHz added about 215 uV that no real node follows, so the estimate was about 2.6 times too high and R = 21, chosen from it, made the calibration longer than it needs.
+     - Minor
+     - H4_FIX
+     - H4_COVER

@@ -130,3 +130,12 @@ The dc runs hold three ngspice processes each, so their CPU time is about twice 
 
 ## Sampled noise taken at the wrong node
 The model's first estimate of the sampled noise was .noise at VS, the node between the input switch and the bottom-plate switches, and gave 435 uV at tt, five times the kT/C of the 32-unit array. VS carries little capacitance of its own, so its noise over all frequencies is large, but the conversion keeps only P's charge at the instant that its reset opens, which the bottom plates filter. The bench now forms that charge from the node voltages with a noiseless behavioural source (the DAC's weights on P, X and each bottom plate, referred to the input), and its .noise gives 82 uV at tt, the kT/C of about 620 fF (`signoff sim signoff/funcal.toml linearity --corner tt --samples 0`).
+
+## Sampling path distorting a sine near Nyquist
+The sampling bench steps the input and reads the plates 535 ns later, which any time constant under about 30 ns passes, and the model took each sample as an instant value, so nothing saw how the sampling path tracks a moving input. The `track` bench feeds the sndr record's sine (99.56 kHz, 0.586 V about VCM) through 1 kohm into the sampling gate and the DAC core with their kit drivers, and reads the MSB bottoms, weighted by their units, as P's reset opens. On the landed design (commit 2db92cd, extracted DAC) it gave 65.1 dB at tt, 50.7 dB at ss_cold (HD2 -53.6 dBc) and 74.4 dB at ff_hot (`signoff sim signoff/funcal.toml track --corner tt,ss_cold,ff_hot` with the bench added to that commit). At ss and -40 C with 1.62 V, both lvt devices of the gate and of the VS switches are nearly off between about 0.8 and 1.05 V, and the VS switches of bits 7 to 5 and of Cg were minimum devices while bit 9's was 1 um, so the plates tracked with different time constants.
+
+Hand runs of the same frames on the schematic cells at ss_cold swept the sizes. The VS switches mattered more than the gate, and scaling them with their plates gained most: 2.5 um a unit for both devices and a gate of N 20 and P 48 um gave 72.1 dB where the landed sizes gave 51.6 dB. Beyond that the figure stopped rising and fell again (70.3 dB with the switches at 4 and 8 um a unit and the gate doubled). An .ac run of the path at 1.05 V showed why: with an ideal source the switches alone still lag by 0.5 ns, because the nmos is off and the pmos has little overdrive, and the 1 kohm source adds the lag of the devices' channel charge, which grows with width and changes with the input as the two channels hand over. The chosen sizes sit near that optimum. On the extracted DAC with its switches redrawn the bench gives 74.9, 71.4 and 76.0 dB at tt, ss_cold and ff_hot, with HD2 the largest harmonic at every corner (`signoff sim signoff/funcal.toml track --corner tt,ss_cold,ff_hot` on commit 101050b). In the sndr bench the sampler's error costs 0.3 dB or less (60.52 against 60.80 dB at tt, 60.75 against 61.07 at ss_cold, 60.22 against 60.37 at ff_hot, `signoff sim signoff/funcal.toml sndr` on the same commit).
+
+The bench shortens each frame to its tracking phase, the first trial and the guard, and sets the frame period so that 32 frames fall on equally spaced phases of the sine. The path forgets the previous frame within its tracking phase, which is hundreds of time constants long, so only the phase of each sample matters. Against 64 frames of 5 us at 31 cycles in 64 (the real frame), hand runs on the schematic cells agreed within 0.9 dB at every corner for the landed sizes and within 0.2 dB at ff_hot for the new ones. The shortened bench takes about 27 s of CPU a corner. A run at reltol 1e-6 moved the figure by 0.2 dB against the bench's 1e-5.
+
+The wider VS switches moved the DAC core's switch row about 30 um longer and 2 um taller, so the bus stack and the arrays moved up 2 um, and the X reset now follows the LSB switches instead of sitting at a fixed place that the longer row would have run into. X gains 1.2 fF of wiring and the trim equation's code moves by at most 0.04 step, to 7.48, 7.24 and 7.67 (`signoff run signoff/funcal_dac.toml`). The sampling gate's inverter and the smp and smpb drivers grew with the gates that they drive, each of which is now about 0.25 pF.
