@@ -152,12 +152,17 @@ def sndr(folder, command):
              "A sine of 2039 cycles in 4096 samples (99.56 kHz at 200 kS/s), 0.2 dB below full scale, is converted by the "
              "model after a calibration with the controller's R (" + ", ".join(sorted({str(int(values["repeats"])) for _, values, _ in found}))
              + "). Each conversion adds the sampling network's noise and each "
-             "decision the comparator's, both estimated from .noise, since the transient has no noise. "
+             "decision the comparator's, both estimated from .noise, since the transient has no noise. Each sample "
+             "also carries the sampling path's tracking error at its phase, from a transistor run of the sampling gate "
+             "and the DAC core tracking the same sine at the same corner. "
              "SNDR comes from a sine fit at the known frequency.", "",
-             "| Corner | SNDR (dB) | ENOB | Without noise (dB) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |",
-             "|---|---|---|---|---|---|---|---|"]
+             "| Corner | SNDR (dB) | ENOB | Without noise (dB) | Without the sampler (dB) | Sampler alone (dB) | "
+             "Sampler error (uV) | Comparator noise (uV) | Sampled noise (uV) | Reset noise at p (uV) | Cc code |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner, values, _ in found:
         lines.append(f"| {corner} | {values['sndr_db']:.2f} | {values['enob_bits']:.2f} | {values['sndr_noiseless_db']:.2f} | "
+                     f"{values['sndr_without_sampler_db']:.2f} | {values['sampler_sndr_db']:.2f} | "
+                     f"{values['sampler_error_uv']:.0f} | "
                      f"{values['comparator_noise_uv']:.0f} | {values['ktc_input_uv']:.0f} | {values['ktc_p_uv']:.0f} | "
                      f"{int(values['cal_code'])} |")
     lines += ["", "The calibration code against the repeat count R, over 200 noisy calibrations with Cp1 moved through one "

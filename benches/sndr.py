@@ -60,6 +60,7 @@ def main():
         frequency, amplitude = record_sine(converter.vref)
         phases, inputs, samples = blocks.tracking(environment(), folder, frequency, amplitude)
         converter = replace(converter, sampler=funcal.Sampler.from_errors(frequency, amplitude, phases, samples - inputs))
+        sampler_sndr = funcal.phase_figures(phases, samples)["sndr_db"]
 
         cc, trim, found = converter.calibrate(repeats, rng, noisy=True)
         codes = sine_record(converter, cc, trim, rng)
@@ -74,6 +75,7 @@ def main():
         print(f"ktc_input_uv = {converter.ktc_input * 1e6:.2f}")
         print(f"ktc_p_uv = {converter.ktc_p * 1e6:.2f}")
         print(f"sampler_error_uv = {converter.sampler.rms() * 1e6:.2f}")
+        print(f"sampler_sndr_db = {sampler_sndr:.2f}")
         print(f"cal_code = {cc}")
         print(f"edges_found = {int(found)}")
         print(f"amplitude_lsb = {amplitude:.2f}")

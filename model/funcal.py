@@ -127,6 +127,23 @@ def phase_fit(phases, samples, orders):
     return solution[0], solution[1::2], solution[2::2]
 
 
+def phase_figures(phases, samples, orders=8):
+    """Amplitude, SNDR against a sine fit and the second to fifth harmonics in dBc, of samples taken at known
+    phases of one sine."""
+    mean, cosines, sines = phase_fit(phases, samples, 1)
+    fitted = mean + cosines[0] * np.cos(phases) + sines[0] * np.sin(phases)
+    amplitude = float(np.hypot(cosines[0], sines[0]))
+    residual = float(np.mean((samples - fitted) ** 2))
+    # no sampled circuit gives 180 dB, so such samples were not simulated
+    if not residual > (1e-9 * amplitude) ** 2:
+        raise ModelError("the samples are an exact sine")
+    found = {"amplitude_v": amplitude, "sndr_db": 10 * np.log10(amplitude ** 2 / 2 / residual)}
+    _, cosines, sines = phase_fit(phases, samples, orders)
+    for order in range(2, 6):
+        found[f"hd{order}_dbc"] = 20 * np.log10(np.hypot(cosines[order - 1], sines[order - 1]) / amplitude)
+    return found
+
+
 @dataclass
 class Sampler:
     """The sampling path's error against the phase of one input sine (frequency in Hz, amplitude in V), as the mean

@@ -5,7 +5,6 @@ import blocks
 import funcal
 import measure
 import sndr
-import track
 from deck import TCLK
 
 FRAMES = blocks.TRACK_FRAMES
@@ -34,7 +33,7 @@ def second_harmonic(level):
 @pytest.mark.parametrize("level", [1e-3, 2e-3])
 def test_a_second_harmonic_gives_its_level_and_the_sndr(level):
     samples = 0.6 + AMPLITUDE * np.sin(PHASES + 0.7) + level * AMPLITUDE * np.sin(2 * PHASES)
-    found = track.figures(PHASES, samples)
+    found = funcal.phase_figures(PHASES, samples)
     assert found["amplitude_v"] == pytest.approx(AMPLITUDE, rel=1e-9)
     assert found["hd2_dbc"] == pytest.approx(20 * np.log10(level), abs=0.01)
     assert found["sndr_db"] == pytest.approx(-20 * np.log10(level), abs=0.01)
@@ -43,7 +42,7 @@ def test_a_second_harmonic_gives_its_level_and_the_sndr(level):
 
 def test_harmonics_are_told_apart():
     samples = AMPLITUDE * np.sin(PHASES) + 1e-3 * np.cos(3 * PHASES) + 3e-4 * np.sin(5 * PHASES)
-    found = track.figures(PHASES, samples)
+    found = funcal.phase_figures(PHASES, samples)
     assert found["hd3_dbc"] == pytest.approx(20 * np.log10(1e-3 / AMPLITUDE), abs=0.01)
     assert found["hd5_dbc"] == pytest.approx(20 * np.log10(3e-4 / AMPLITUDE), abs=0.01)
     assert found["hd2_dbc"] < -200
@@ -51,13 +50,13 @@ def test_harmonics_are_told_apart():
 
 def test_an_exact_sine_or_a_garbled_sample_fails():
     with pytest.raises(funcal.ModelError):
-        track.figures(PHASES, AMPLITUDE * np.sin(PHASES))
+        funcal.phase_figures(PHASES, AMPLITUDE * np.sin(PHASES))
     samples = AMPLITUDE * np.sin(PHASES) + 1e-4 * np.sin(2 * PHASES)
     samples[3] = np.nan
     with pytest.raises(funcal.ModelError):
-        track.figures(PHASES, samples)
+        funcal.phase_figures(PHASES, samples)
     with pytest.raises(funcal.ModelError):
-        track.figures(PHASES[:-1], samples)
+        funcal.phase_figures(PHASES[:-1], samples)
 
 
 # the bench's frames
