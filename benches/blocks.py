@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import core  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 from deck import (ROOT, BenchError, code_pins, common_lines, environment, forced_deck, lsb_all, number,  # noqa: E402
@@ -16,7 +17,6 @@ from deck import (ROOT, BenchError, code_pins, common_lines, environment, forced
 import funcal  # noqa: E402
 from funcal import Comparator, Converter, Dac  # noqa: E402
 
-CORE = "xanalog.xdac"
 BOTTOMS = [f"bm{bit}" for bit in range(5)] + ["bg"] + [f"bl{bit}" for bit in range(6)]
 CC_BOTTOMS = [f"bc{bit}" for bit in range(4)]
 BOOST = {"dm4": 1}
@@ -44,10 +44,11 @@ def dac_devices(netlist):
 
 
 RISE_SPAN = 1.0e-6
+HELD_SPAN = 1.0e-6
 
 
 def dac_steps():
-    """A rise of the whole lsb array with p and x floating at every cc code, then bit 9 with x held.
+    """A rise of the whole lsb array with p and x floating at every cc code.
 
     Every code is measured, because the floating bottoms of the cc bits that are off couple to each other, so the
     bits do not add."""
@@ -56,38 +57,73 @@ def dac_steps():
         start = code * RISE_SPAN
         steps += [(start + 0.05e-6, {"rstp": 1, "rstx": 1, **lsb_all(0), **code_pins(code)}),
                   (start + 0.3e-6, {"rstx": 0}), (start + 0.45e-6, {"rstp": 0}), (start + 0.6e-6, lsb_all(1))]
-    held = funcal.CC_CODES * RISE_SPAN
-    return steps + [(held, {"rstp": 1, "rstx": 1, **lsb_all(0), **code_pins(0)}), (held + 0.3e-6, {"rstp": 0}),
-                    (held + 0.6e-6, BOOST), (held + 1.0e-6, {"rstp": 1})]
+    return steps
+
+
+def held_steps():
+    """P's reset opening and then bit 9 rising, with x held at vss from the start."""
+    return [(0.3e-6, {"rstp": 0}), (0.6e-6, BOOST)]
 
 
 def step_of(time, wave, when, settle=0.3e-6):
     return measure.value_at(time, wave, when + settle) - measure.value_at(time, wave, when - 50e-9)
 
 
-def dac_block(env, folder, build_deck=None, prefix="xanalog.", core=CORE):
-    """The dac's capacitances and p's reset injection, from dac_steps run in the whole analog core by default.
+# the comparator and its bias load p as in the converter, powered at trim 32 with the clock low by their own drivers
+LOAD = ["funcal_comp", "funcal_bias"]
+START = {"rstp": 1, "rstx": 1, "trim5": 1}
 
-    build_deck(steps, analysis) gives another deck's text; prefix names its nodes p, x, bl4 and bm4, and core is the
-    path of its funcal_dac instance."""
+
+def dac_circuits(analog, netlist, load):
+    """The dac core with its drivers, and the same with the cells of load and the wire loads on its nets.
+
+    A mismatch sample draws its devices in the order of the deck, so the dac and its drivers lead both circuits to
+    get the same mims in each."""
+    alone = core.circuit(analog, netlist, ["funcal_dac"])
+    loaded = core.circuit(analog, netlist, ["funcal_dac", *load], wires=True)
+    return alone, alone + [line for line in loaded if line not in alone]
+
+
+def dac_instance(circuit):
+    found = [line.split()[0].lower() for line in circuit if line.split()[-1].lower() == "funcal_dac"]
+    if len(found) != 1:
+        raise BenchError(f"the circuit holds {len(found)} funcal_dac instances")
+    return found[0]
+
+
+def drawn_mims(logs, instance, mims):
+    """Every mim's capacitance as the runs printed it, which must be the same in each run."""
+    values = [{name: printed(log, trim.device_capacitance(instance, name)) for name, _ in mims} for log in logs]
+    if any(other != values[0] for other in values[1:]):
+        raise BenchError("the runs drew different mims, so the dac no longer leads every circuit")
+    return values[0]
+
+
+def dac_block(env, folder, load=LOAD):
+    """The dac's capacitances and p's reset injection, from two transients of the dac core with its drivers.
+
+    The cc codes run on the core alone, because p's load drops out of x's charge. P's reset and bit 9 run with the
+    cells of load at p, as in the analog core."""
+    alone, loaded = dac_circuits(core.ANALOG, env["netlist"], load)
+    instance = dac_instance(alone)
     mims, wiring = dac_devices(env["netlist"])
-    probes = [f"v({prefix}{node})" for node in ("p", "x", "bl4", "bm4")]
-    prints = [f"print {trim.device_capacitance(core, instance)}" for instance, _ in mims]
-    steps = dac_steps()
-    analysis = ["set wr_singlescale", "set wr_vecnames", "option klu", f"save {' '.join(probes)}",
-                f"tran 2n {steps[-1][0] + 0.5e-6:.9g}", f"wrdata dac.txt {' '.join(probes)}", *prints]
-    if build_deck is None:
-        deck = forced_deck(env, steps, probes, "dac", analysis=analysis)
-    else:
-        deck = build_deck(steps, analysis)
-    log = run_ngspice(folder, "dac", deck)
+    prints = [f"print {trim.device_capacitance(instance, name)}" for name, _ in mims]
+    logs = []
+    for name, circuit, steps, nodes, end in (
+            ("dac", alone, dac_steps(), ("p", "x", "bl4"), funcal.CC_CODES * RISE_SPAN),
+            ("dac_held", loaded, held_steps(), ("p", "bm4"), HELD_SPAN)):
+        probes = " ".join(f"v({node})" for node in nodes)
+        analysis = ["set wr_singlescale", "set wr_vecnames", "option klu", f"save {probes}", f"tran 2n {end:.9g}",
+                    f"wrdata {name}.txt {probes}", *prints]
+        logs.append(run_ngspice(folder, name, core.deck(env, circuit, steps, analysis, start=START)))
+    values = drawn_mims(logs, instance, mims)
 
     to_p = {name: 0.0 for name in BOTTOMS + CC_BOTTOMS}
     to_x = {name: 0.0 for name in BOTTOMS + CC_BOTTOMS}
     bridge = 0.0
     units = []
-    for instance, nets in mims:
-        value = printed(log, trim.device_capacitance(core, instance))
+    for name, nets in mims:
+        value = values[name]
         top, bottom = nets
         if bottom in BOTTOMS:
             units.append(value)
@@ -98,7 +134,7 @@ def dac_block(env, folder, build_deck=None, prefix="xanalog.", core=CORE):
         elif top == "x" and bottom in to_x:
             to_x[bottom] += value
         else:
-            raise BenchError(f"mim {instance} sits between {top} and {bottom}, which the model does not know")
+            raise BenchError(f"mim {name} sits between {top} and {bottom}, which the model does not know")
     for pair, value in wiring.items():
         if pair == frozenset(("p", "x")):
             bridge += value
@@ -109,11 +145,11 @@ def dac_block(env, folder, build_deck=None, prefix="xanalog.", core=CORE):
 
     columns = measure.read_wrdata(folder / "dac.txt")
     time = measure.column(columns, "time")
-    p, x, lsb, msb = (measure.column(columns, name) for name in probes)
+    p, x, lsb = (measure.column(columns, f"v({node})") for node in ("p", "x", "bl4"))
     lsb_array = sum(to_x[f"bl{bit}"] for bit in range(6))
     lsb_to_p = sum(to_p[f"bl{bit}"] for bit in range(6))
 
-    # node totals from the steps: x at every cc code, then p with x held at vss
+    # x's total at every cc code
     totals_x = []
     for code in range(funcal.CC_CODES):
         rise = code * RISE_SPAN + 0.6e-6
@@ -122,10 +158,14 @@ def dac_block(env, folder, build_deck=None, prefix="xanalog.", core=CORE):
             raise BenchError(f"the lsb array rose at {rise * 1e6:.1f} us but x moved {step_x:.4g} V")
         # x's charge: lsb_array * dv = cxx * dx - bridge * dp
         totals_x.append((lsb_array * step_bottom + bridge * step_p) / step_x)
-    held = funcal.CC_CODES * RISE_SPAN
+
+    # p's total with x held at vss
+    columns = measure.read_wrdata(folder / "dac_held.txt")
+    time = measure.column(columns, "time")
+    p, msb = (measure.column(columns, f"v({node})") for node in ("p", "bm4"))
     # p's own step as its reset opens, with x held as in a conversion, acts as an offset ahead of the comparator
-    injection = measure.value_at(time, p, held + 0.55e-6) - measure.value_at(time, p, held + 0.25e-6)
-    step_p, step_bottom = step_of(time, p, held + 0.6e-6), step_of(time, msb, held + 0.6e-6)
+    injection = measure.value_at(time, p, 0.55e-6) - measure.value_at(time, p, 0.25e-6)
+    step_p, step_bottom = step_of(time, p, 0.6e-6), step_of(time, msb, 0.6e-6)
     if step_p <= 0:
         raise BenchError("p did not rise with bit 9")
     total_p = to_p["bm4"] * step_bottom / step_p

@@ -2,12 +2,10 @@
 
 import math
 import sys
-from functools import partial
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import core  # noqa: E402
 import trim  # noqa: E402
 from deck import BenchError, environment  # noqa: E402
 
@@ -27,9 +25,7 @@ def range_of(dac, vref):
 def main():
     try:
         env = environment()
-        circuit = core.circuit(core.ANALOG, env["netlist"], ["funcal_dac"])
-        instance = circuit[-1].split()[0].lower()
-        _, dac = blocks.dac_block(env, Path(env["dir"]), partial(core.deck, env, circuit), prefix="", core=instance)
+        _, dac = blocks.dac_block(env, Path(env["dir"]), load=[])
         figures = range_of(dac, float(env["vref"]))
     except blocks.ERRORS as error:
         print(f"error: {error}", file=sys.stderr)

@@ -16,10 +16,11 @@ DRIVEN = {"funcal_dac": re.compile(r"smpb?|rst[px]|m[pn]\d|l[pn]\d|cc\d", re.I),
 START = {"rstp": 1, "rstx": 1}
 
 
-def circuit(analog, netlist, cells):
+def circuit(analog, netlist, cells, wires=False):
     """The instances of cells in funcal_analog, and every kit gate whose output reaches one of them.
 
-    The level's vss becomes node 0; the gates' inputs are the level's pins, which a bench drives."""
+    The level's vss becomes node 0; the gates' inputs are the level's pins, which a bench drives. With wires, the
+    level's wire loads whose nets all lie in the circuit come too."""
     _, lines = subckt_lines(analog, "funcal_analog")
     instances, wanted = [], set()
     for cell in cells:
@@ -40,7 +41,11 @@ def circuit(analog, netlist, cells):
     inputs -= {words[-2].lower() for words in drivers}
     if inputs - set(ANALOG_PINS):
         raise BenchError(f"the gates take inputs that are not the level's pins: {', '.join(sorted(inputs - set(ANALOG_PINS)))}")
-    return [" ".join("0" if word.lower() == "vss" else word for word in words) for words in [*drivers, *instances]]
+    loads = []
+    if wires:
+        capacitors = [line.split() for line in lines if line[0].lower() == "c"]
+        loads = [words for words in capacitors if {net.lower() for net in words[1:3]} <= reached]
+    return [" ".join("0" if word.lower() == "vss" else word for word in words) for words in [*drivers, *instances, *loads]]
 
 
 def pins_of(lines):

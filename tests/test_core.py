@@ -73,3 +73,16 @@ def test_deck_drives_every_pin_that_its_gates_take():
 def test_steps_on_a_pin_that_the_deck_does_not_drive_fail():
     with pytest.raises(core.BenchError):
         core.deck(ENV, dac_alone(), [(1e-6, {"trim5": 1})], [])
+
+
+def test_wires_bring_the_loads_on_the_circuits_nets():
+    lines = core.circuit(ANALOG, CELLS, ["funcal_dac"], wires=True)
+    assert lines[:-1] == dac_alone()
+    assert lines[-1] == "cwx x 0 12f"
+
+
+def test_a_wire_on_a_net_outside_the_circuit_stays_out(tmp_path):
+    path = tmp_path / "analog.spice"
+    path.write_text(ANALOG.read_text().replace("cwx x vss 12f", "cwx x vss 12f\ncwin vin vss 5f"))
+    assert core.circuit(path, CELLS, ["funcal_dac"], wires=True)[-1] == "cwx x 0 12f"
+    assert core.circuit(path, CELLS, ["funcal_sample", "funcal_dac"], wires=True)[-2:] == ["cwx x 0 12f", "cwin vin 0 5f"]
