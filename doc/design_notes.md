@@ -130,3 +130,25 @@ The dc runs hold three ngspice processes each, so their CPU time is about twice 
 
 ## Sampled noise taken at the wrong node
 The model's first estimate of the sampled noise was .noise at VS, the node between the input switch and the bottom-plate switches, and gave 435 uV at tt, five times the kT/C of the 32-unit array. VS carries little capacitance of its own, so its noise over all frequencies is large, but the conversion keeps only P's charge at the instant that its reset opens, which the bottom plates filter. The bench now forms that charge from the node voltages with a noiseless behavioural source (the DAC's weights on P, X and each bottom plate, referred to the input), and its .noise gives 82 uV at tt, the kT/C of about 620 fF (`signoff sim signoff/funcal.toml linearity --corner tt --samples 0`).
+
+## The DAC block on the DAC core
+The model's DAC block ran its 17 us transient on the whole analog core and took about 26 s of ngspice CPU, more than half of every model run. It now runs two transients of blocks taken from `funcal_analog` with the kit gates that drive them. The sixteen Cc codes run 16 us on the DAC core alone, because the charge balance at X takes in the measured step at P, so P's load drops out of Cp1 and the Cc steps. P's reset step and bit 9 then run 1 us on the DAC core with the comparator and the bias at P, powered through their own drivers at trim 32 with the clock low, and with the level's wire loads on P and VS, because Cp2 and P's reset injection depend on the comparator's input. A single transient of the loaded core through every step had been tried first and took 25.4 s against 27.2 s for the whole core (tt, mismatch sample 1), because the comparator and bias hold 180 of the 225 transistors of the leaf cells and ngspice's cost follows the device count, not what moves. The DAC core's range bench runs the same block with nothing at P and gave the same figures as before at all three corners (`signoff sim signoff/funcal_dac.toml dac --corner tt,ss_cold,ff_hot`).
+
+A mismatch sample draws its devices in the order of the deck. Both transients therefore place the DAC and its drivers first, and the block fails if the two print different MIMs. The DAC of a sample is now drawn as in the range bench at the same seed, no longer as in the whole core, where 32 gates and the sampling switch precede it. Without mismatch the linearity bench gave every figure as before at tt, ss_cold and ff_hot except offset_mv, which moved by 0.3, 0.7 and 0.3 uV, and cp2_units at ff_hot by 0.0001 (`python3 benches/linearity.py` with the nominal header and netlist of each sndr run below). The sndr bench gave 60.829, 61.069 and 60.193 dB against 60.829, 61.072 and 60.183 dB at tt, ss_cold and ff_hot (`signoff sim signoff/funcal.toml sndr --corner tt,ss_cold,ff_hot -j 2`). At the two mismatch samples of `signoff sim signoff/funcal.toml linearity --corner tt,ss_cold,ff_hot --samples 2 -j 2` the DAC's figures moved with the new draw (before / after):
+
+| Figure | tt 1 | tt 2 | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
+|---|---|---|---|---|---|---|
+| inl_after_lsb | 0.1769 / 0.2031 | 0.2500 / 0.2820 | 0.1622 / 0.2973 | 0.2500 / 0.2695 | 0.1813 / 0.2500 | 0.2798 / 0.3031 |
+| inl_before_lsb | 0.2347 / 0.2558 | 0.3616 / 0.3031 | 0.2894 / 0.2720 | 0.3988 / 0.3203 | 0.1799 / 0.2424 | 0.3000 / 0.2978 |
+| unit_sigma_pct | 0.1499 / 0.1555 | 0.1460 / 0.1440 | 0.1455 / 0.1510 | 0.1417 / 0.1398 | 0.1546 / 0.1604 | 0.1505 / 0.1485 |
+| inl_sigma_lsb | 0.1357 / 0.1408 | 0.1321 / 0.1304 | 0.1317 / 0.1366 | 0.1283 / 0.1266 | 0.1399 / 0.1451 | 0.1362 / 0.1344 |
+| cal_pred | 7.733 / 7.034 | 7.330 / 7.530 | 7.457 / 6.634 | 7.081 / 7.270 | 7.970 / 7.210 | 7.533 / 7.748 |
+| code_err_steps | 0.267 / 0.034 | 0.330 / 0.470 | 0.457 / 0.634 | 0.081 / 0.270 | 0.030 / 0.210 | 0.533 / 0.252 |
+| cp1_units | 1.3403 / 1.3359 | 1.3389 / 1.3393 | 1.1645 / 1.1608 | 1.1633 / 1.1637 | 1.5504 / 1.5468 | 1.5486 / 1.5489 |
+| cp2_units | 3.2110 / 3.2148 | 3.2233 / 3.2016 | 2.9495 / 2.9375 | 2.9429 / 2.9477 | 3.5295 / 3.5227 | 3.5391 / 3.5245 |
+| cc_step_units | 0.2097 / 0.2084 | 0.2091 / 0.2092 | 0.2281 / 0.2268 | 0.2274 / 0.2275 | 0.1907 / 0.1893 | 0.1901 / 0.1902 |
+| offset_mv | 0.6636 / 0.6606 | -3.6684 / -3.6711 | 0.6000 / 0.5969 | -3.3783 / -3.3811 | 0.2347 / 0.2321 | -4.6813 / -4.6859 |
+
+The whole core with its instances reordered so that the DAC and its drivers lead, run through the earlier single transient on the same six samples, gave the new block's Cp1, Cp2 and Cc step within 0.0001 unit, its predicted code within 0.001 step and its injection at P within 0.7 uV. The moves in the table, among them inl_after_lsb at ss_cold sample 1 by 0.135 LSB and cal_pred by up to 0.82 step, are therefore those of another draw of the DAC and not of the circuit. The comparator's threshold, trim step and noise come from their own decks and did not change.
+
+Run side by side with `/usr/bin/time` on the decks of those six run folders, the old block took 24.8 to 31.0 s of CPU (26.5 s on average) and the new one 10.3 to 12.6 s (11.2 s), so each model run saves about 15 s. The linearity command above took 327 s of CPU before and 200 s after, and the sndr command 141 s and 102 s. With 30 linearity, 3 sndr and 3 dc runs in CI the saving is about 9 core-minutes. The dc bench's wall time is set by its transistor runs, which the change leaves alone.
