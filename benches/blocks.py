@@ -206,13 +206,67 @@ def sampling_noise(env, folder, dac):
     deck = forced_deck(env, [], [], "sample_noise", start=start, analysis=analysis)
     deck = deck.replace(".control", f"bcharge charge 0 v = {' '.join(terms)}\n.control", 1)
     sampled_noise = printed(run_ngspice(folder, "sample_noise", deck), "onoise_total")
+    return sampled_noise, reset_noise(env, folder, dac)
 
-    # in calibration the bottoms are driven and p alone is reset
+
+# a one-pole keeps 99.7 percent of its rms up to 100 corners, where its density is down to 1/100
+CORNER_SPAN = 100
+FALLEN = 50
+
+
+def reset_noise(env, folder, dac):
+    """Noise of P's charge as its reset opens in a calibration comparison, with the bottoms driven, referred to P.
+
+    The voltage at P alone keeps a floor above 1 GHz from the bottoms' drivers, which P follows through its
+    capacitors, and the charge cancels it. The comparator's input pair still couples a floor of its body network,
+    so the spectrum is integrated only to where the reset network's response has fallen (bounded_noise)."""
+    held = dac.cp2 + dac.bridge + sum(dac.msb) + dac.gain_unit + sum(dac.cross_p.values())
+    coupled = [("x", dac.bridge), *zip(funcal.MSB_BOTTOMS, dac.msb + [dac.gain_unit]), *dac.cross_p.items()]
+    terms = ["v(xanalog.p)", *(f"-{value / held:.6g}*v(xanalog.{name})" for name, value in coupled)]
     start = {"rstp": 1, "rstx": 1, "trim5": 1}
-    analysis = ["noise v(xanalog.p) vinsrc dec 20 1 1e12", "setplot noise2", "print onoise_total"]
-    reset_noise = printed(run_ngspice(folder, "reset_noise", forced_deck(env, [], [], "reset_noise", start=start,
-                                                                           analysis=analysis)), "onoise_total")
-    return sampled_noise, reset_noise
+    analysis = ["set wr_singlescale", "set wr_vecnames", "noise v(charge) vinsrc dec 20 1 1e11", "setplot noise1",
+                "wrdata reset_noise.txt onoise_spectrum"]
+    deck = forced_deck(env, [], [], "reset_noise", start=start, analysis=analysis)
+    deck = deck.replace(".control", f"bcharge charge 0 v = {' '.join(terms)}\n.control", 1)
+    run_ngspice(folder, "reset_noise", deck)
+    columns = measure.read_wrdata(folder / "reset_noise.txt")
+    return bounded_noise(measure.column(columns, "frequency"), measure.column(columns, "onoise_spectrum"))
+
+
+def bounded_noise(frequency, density):
+    """RMS of a noise density (per root hertz) from its lowest frequency to CORNER_SPAN times its corner.
+
+    The corner is where the density first falls to 1/sqrt(2) of its value at the lowest frequency, and the density
+    must have fallen to 1/FALLEN of that value at the bound, or the spectrum is not a sampling network's."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 3:
+        raise BenchError("a noise spectrum needs a frequency and a density for each of three points at least")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)):
+        raise BenchError("the noise spectrum holds a value that is not a number")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0) or np.any(density <= 0):
+        raise BenchError("the noise spectrum needs rising positive frequencies and positive densities")
+
+    log_frequency, log_density = np.log(frequency), np.log(density)
+    plateau = density[0]
+    below = np.nonzero(density < plateau / np.sqrt(2))[0]
+    if below.size == 0:
+        raise BenchError(f"the noise density never falls below {plateau / np.sqrt(2):.3g} up to {frequency[-1]:.3g} Hz")
+    index = below[0]
+    # the corner, interpolated in log-log
+    share = (np.log(plateau / np.sqrt(2)) - log_density[index - 1]) / (log_density[index] - log_density[index - 1])
+    corner = np.exp(log_frequency[index - 1] + share * (log_frequency[index] - log_frequency[index - 1]))
+    bound = CORNER_SPAN * corner
+    if bound > frequency[-1]:
+        raise BenchError(f"the spectrum ends at {frequency[-1]:.3g} Hz, short of {bound:.3g} Hz")
+    at_bound = np.exp(np.interp(np.log(bound), log_frequency, log_density))
+    if at_bound > plateau / FALLEN:
+        raise BenchError(f"the noise density is still {at_bound / plateau:.3g} of its plateau at {bound:.3g} Hz")
+
+    inside = frequency < bound
+    points = np.append(log_frequency[inside], np.log(bound))
+    power = np.append(density[inside] ** 2 * frequency[inside], at_bound ** 2 * bound)
+    # the density squared over frequency, integrated over log frequency, where a pole is smooth
+    return float(np.sqrt(np.sum(np.diff(points) * (power[1:] + power[:-1]) / 2)))
 
 
 def converter(env, folder):
