@@ -53,10 +53,10 @@ CASES = {
     "tb_reset": ["no_unknown_output_after_reset"],
 }
 
-# the product's R of 21 and the R = 15 and R = 1 of the plan and the transistor benches; tb_power_down powers
-# down at fixed times into a search of R = 15 (about 257 us), which at other R would fall elsewhere
-RUNS = [(bench, repeats) for bench in CASES for repeats in (1, 15, 21)
-        if bench != "tb_power_down" or repeats == 15]
+# the product's R of 11 and the R = 15 and R = 1 of the plan and the transistor benches; tb_power_down powers
+# down 20 us into a search, which at R = 1 has ended after 17.5 us
+RUNS = [(bench, repeats) for bench in CASES for repeats in (1, 11, 15)
+        if bench != "tb_power_down" or repeats > 1]
 
 FINISH = re.compile(r"\S+: \$finish called at \d+ \(\w+\)")
 

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module funcal_ctrl #(
-    parameter int REPEATS = 21
+    parameter int REPEATS = 11
 ) (
     input  logic       clk,
     input  logic       rst_n,

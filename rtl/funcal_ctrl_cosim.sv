@@ -3,7 +3,7 @@
 // ivlng passes at most 32 bits a port, so the output vector leaves as two ports;
 // their bits follow each other, so the d_cosim instance still lists out[38] down to out[0]
 module funcal_ctrl_cosim #(
-    parameter int REPEATS = 21
+    parameter int REPEATS = 11
 ) (
     input  logic [10:0] in,
     output logic [38:32] out_high,

@@ -171,8 +171,8 @@ def test_code_spread_floors_without_noise_and_rounds_with_it():
 
 def test_controller_repeats_is_read_from_the_rtl(tmp_path):
     source = tmp_path / "ctrl.sv"
-    source.write_text("module m #(\n    parameter int REPEATS = 21\n) ();\nendmodule\n")
-    assert funcal.controller_repeats(source) == 21
+    source.write_text("module m #(\n    parameter int REPEATS = 11\n) ();\nendmodule\n")
+    assert funcal.controller_repeats(source) == 11
     source.write_text("module m ();\nendmodule\n")
     with pytest.raises(funcal.ModelError):
         funcal.controller_repeats(source)

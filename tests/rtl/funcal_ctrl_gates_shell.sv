@@ -2,7 +2,7 @@
 
 // the synthesised netlist under the rtl's name and ports, for gate-level runs of the testbenches
 module funcal_ctrl #(
-    parameter int REPEATS = 21
+    parameter int REPEATS = 11
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -28,7 +28,7 @@ module funcal_ctrl #(
 
   wire gclk;
 
-  initial if (REPEATS != 21) $fatal(1, "the netlist is synthesised with 21 repeats, not %0d", REPEATS);
+  initial if (REPEATS != 11) $fatal(1, "the netlist is synthesised with 11 repeats, not %0d", REPEATS);
 
   funcal_ctrl_gates gates (
       .clk(clk),

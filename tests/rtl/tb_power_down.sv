@@ -14,7 +14,9 @@ module tb_power_down;
   bit seen;
   realtime release_time;
   realtime first_valid;
+  // points of a search at R = 15 (about 257 us), scaled to the bench's R so that each falls in the same step
   real delays_us[0:5] = '{3.0, 20.0, 60.0, 150.0, 190.0, 230.0};
+  real delay_us;
   real alignments[0:2] = '{0.02, 0.5, 0.98};
 
   always @(posedge dut.gclk) gated_edges++;
@@ -72,15 +74,16 @@ module tb_power_down;
     for (int i = 0; i < 6; i++) begin
       pulse_cal();
       wait (busy);
-      #(delays_us[i] * 1000.0);
-      check(busy, $sformatf("search still running %0.0f us in", delays_us[i]));
+      delay_us = delays_us[i] * REPEATS / 15.0;
+      #(delay_us * 1000.0);
+      check(busy, $sformatf("search still running %0.1f us in", delay_us));
       power_down(0.7, 5.0);
       check(!busy && calok && cc == good_cc && trim == good_trim,
-            $sformatf("power-down %0.0f us into search: codes kept", delays_us[i]));
+            $sformatf("power-down %0.1f us into search: codes kept", delay_us));
       power_up(0.5);
       cycles(2 * 14);
       check(!busy && calok && cc == good_cc && trim == good_trim,
-            $sformatf("power-down %0.0f us into search: no recalibration", delays_us[i]));
+            $sformatf("power-down %0.1f us into search: no recalibration", delay_us));
     end
     end_case();
 
