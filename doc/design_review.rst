@@ -135,5 +135,5 @@ The plan was reviewed before design work against the specification, by reading a
    * - H4
      - The reset noise at P that the model's calibration adds (198 uV at tt) was .noise integrated from 1 Hz to 1 THz, where a floor of 0.1 to 0.7 nV/rtHz above 1 GHz added about 215 uV that no real node follows, so the estimate was about 2.6 times too high and R = 21, chosen from it, made the calibration longer than it needs.
      - Minor
-     - H4_FIX
-     - H4_COVER
+     - The reset noise is taken from P's charge, formed by a noiseless behavioural source as the sampled noise is, which cancels the drivers' floor, and integrated only to 100 times the reset network's corner, where the density must have fallen to a fiftieth of its plateau. It reads 68.1, 55.6 and 84.4 uV at tt, ss_cold and ff_hot, and the same spectrum cut at 10 GHz, 100 GHz and 1 THz gives 68.114 uV each time. With it R = 11 keeps the calibrations within one step in 99 percent of runs at every corner, so the controller's R went from 21 to 11 and a calibration from 360 to 189 us.
+     - ``tests/test_noise.py`` (a one-pole spectrum gives kT/C, a floor beyond the bound changes nothing, a spectrum that has not fallen or is garbled fails), the ``sndr`` bench's table of the code's spread against R, and the ``linearity`` bench's rows ``cal_code_far`` and ``cal_code_spread`` at R = 11.

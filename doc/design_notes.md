@@ -161,3 +161,9 @@ A mismatch sample draws its devices in the order of the deck. Both transients th
 The whole core with its instances reordered so that the DAC and its drivers lead, run through the earlier single transient on the same six samples, gave the new block's Cp1, Cp2 and Cc step within 0.0001 unit, its predicted code within 0.001 step and its injection at P within 0.7 uV. The moves in the table, among them inl_after_lsb at ss_cold sample 1 by 0.135 LSB and cal_pred by up to 0.82 step, are therefore those of another draw of the DAC and not of the circuit. The comparator's threshold, trim step and noise come from their own decks and did not change.
 
 Run side by side with `/usr/bin/time` on the decks of those six run folders, the old block took 24.8 to 31.0 s of CPU (26.5 s on average) and the new one 10.3 to 12.6 s (11.2 s), so each model run saves about 15 s. The linearity command above took 327 s of CPU before and 200 s after, and the sndr command 141 s and 102 s. With 30 linearity, 3 sndr and 3 dc runs in CI the saving is about 9 core-minutes. The dc bench's wall time is set by its transistor runs, which the change leaves alone.
+
+## Reset noise at P integrated to 1 THz
+The model's reset noise at P, which every calibration comparison adds, was .noise of P's voltage from 1 Hz to 1 THz and read 198 uV at tt. P follows the bottom-plate drivers through its capacitors, so its density kept a floor of 0.1 to 1.8 nV/rtHz above 1 GHz that no frozen charge carries, and the figure was about 2.6 times the kT/C of P. The block now forms P's charge with a noiseless behavioural source, which cancels that floor, and integrates the spectrum only to 100 times the reset network's corner, because the body network of the comparator's input device still couples a small floor of its own (about 20 uV between 10 GHz and 1 THz). It reads 68.1, 55.6 and 84.4 uV at tt, ss_cold and ff_hot (`signoff sim signoff/funcal.toml sndr --corner tt,ss_cold,ff_hot -j 2`), and the same spectrum at tt cut at 10 GHz, 100 GHz and 1 THz gives 68.114 uV each time. With the smaller noise the sndr bench's table of 200 noisy calibrations put R = 7, 7 and 11 as needed at tt, ss_cold and ff_hot, and a second run at R = 11 gave 7, 7 and 5, so a share of one percent from 200 runs moves by a step or two of R between runs. The controller's R is now 11, the largest of these, and a calibration takes 529 cycles (189 us instead of 360 us). The model's mismatch run at R = 11 kept every sample within one step (largest 0.61 step, `signoff sim signoff/funcal.toml linearity --corner tt,ss_cold,ff_hot --samples 10 -j 2`, on the design before the sampler change). The sampled noise of the conversion, formed the same way, still runs to 1 THz, where its last decade holds about 3 percent of its 82 uV at tt.
+
+## Power-down points of the controller bench at a new R
+With R = 11 the gate-level controller bench tb_power_down failed 7 checks, because its power-downs at fixed times of 190 and 230 us, chosen for a 257 us search at R = 15, came after the 189 us calibration had ended. The points now scale with R, so each falls in the same step of the search at any R from 11 up, and the logic bench runs this bench at the product's R as well as at 15.
