@@ -23,7 +23,7 @@ A conversion takes 14 cycles of CLK. The input is sampled on the bottom plates o
 
 ## Calibration
 
-A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons. The edge lies within one step above that mean, so the mean rounded up is the nearest code or one below it, and four more sets of R comparisons, both polarities at that code and at the next, decide between the two: the result moves up by one code where more than 2 R of them find the LSB array heavy. The comparator's own noise resolves the half step, so without noise the result stays at the rounded-up mean. R is 21 in the product, the smallest odd value at which no calibration of the model's noisy runs lands more than one step from the trim equation at any corner. A calibration takes 48 R + 1 cycles (1009 cycles, 360 us at R = 21).
+A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons. The edge lies within one step above that mean, so the mean rounded up is the nearest code or one below it, and four more sets of R comparisons, both polarities at that code and at the next, decide between the two: the result moves up by one code where more than 2 R of them find the LSB array heavy. The comparator's own noise resolves the half step, so without noise the result stays at the rounded-up mean. R is 11 in the product, the largest value that two runs of the model's 200 noisy calibrations at each corner asked for, so that at most one percent of calibrations land more than one step from the trim equation. A calibration takes 48 R + 1 cycles (529 cycles, 189 us at R = 11).
 
 When all three searches have found their edge, the latches take the trim and the Cc code, CALOK rises and BUSY falls. A search that never changes state keeps the old codes and clears CALOK. PD, RST_N or a change of TM aborts the calibration and keeps the old codes. CAL during power-down is held and starts after the wake count. RST_N sets the Cc code to 8 and the trim to 32, and clears CALOK.
 
