@@ -15,20 +15,21 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-The clean-clone `.ci/run` of commit 7bb398c, with an empty HOME, ended with SIGNOFF PASS on both configurations, the three planted faults of the macro and the layout fault of the DAC core caught, and 188 project tests passed. It took 25 minutes 44 seconds on 8 cores and 133.9 core-minutes of CPU (user plus sys of `time bash .ci/run`), so a 2-core machine needs about 67 minutes. The clean-clone run of commit e256dad, which only reorganised measurement code, gave every figure the same and took 28 minutes 18 seconds and 148.4 core-minutes on the same machine, so the run time varies by about a tenth from run to run and the 150 core-minutes leave little room. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit 9924ab2, with an empty HOME, ended with SIGNOFF PASS on both configurations, the four planted faults of the macro and the layout fault of the DAC core caught, and 229 project tests passed. It took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes of `time bash .ci/run`), so a 2-core machine needs about 57 minutes. Earlier clean-clone runs of the same benches varied by about a tenth from run to run on this machine. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|
-| dc_error, six DC levels after calibration | 2 LSB | 0.75 LSB (ff_hot) |
-| cal_code, calibration code against the trim equation | 1 step | 0.68 step (ff_hot) |
+| dc_error, six DC levels after calibration | 2 LSB | 0.54 LSB (tt) |
+| cal_code, calibration code against the trim equation | 1 step | 0.67 step (ff_hot) |
 | wake_up, first valid code after power-down release | 7 us | 5.71 us (ss_cold) |
-| supply_current at 200 kS/s | 100 uA | 20.21 uA (tt) |
-| inl_after_cal, ten mismatch samples a corner (model) | 1 LSB | 0.42 LSB (tt) |
-| sndr near Nyquist (model) | 56 dB | 60.18 dB (ff_hot), and the 58 dB stretch row met |
+| supply_current at 200 kS/s | 100 uA | 20.18 uA (tt) |
+| inl_after_cal, ten mismatch samples a corner (model) | 1 LSB | 0.37 LSB (ff_hot) |
+| sndr near Nyquist, with the sampling path's tracking error (model) | 56 dB | 60.34 dB (ff_hot), and the 58 dB stretch row met |
+| sampling_sndr, the sampling path alone on the same sine (project row) | 68 dB | 71.42 dB (ss_cold) |
 | model_agreement, model against transistors | 1 LSB | 1 LSB |
-| pd_current at ff_hot (stretch) | 1 uA | 2.20 uA, missed (2.51 uA with the comparator's last decision low, earlier deck on commit 3562a6d) |
+| pd_current at ff_hot (stretch) | 1 uA | 2.19 uA, missed (2.51 uA with the comparator's last decision low, earlier deck on commit 3562a6d) |
 
-Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the controller's RTL and the controller's gates with the comparator's decisions replayed, whose sum lies 0.15 percent from the whole macro with its gates (`doc/power.md`). The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics. The sampling gate and the VS switches are sized for tracking a sine near Nyquist from 1 kohm (2.5 um a unit capacitor in each VS switch), and the sndr bench applies the tracking error of a transistor run of the sampling path to every sample of its record. The calibration repeats each decision R = 11 times and takes 189 us. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), the sampling gate's pmos driven by the nmos's phase (caught by sampling_sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the controller's RTL and the controller's gates with the comparator's decisions replayed, whose sum lay 0.15 percent from the whole macro with its gates on the controller's earlier netlist (`doc/power.md`). The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
@@ -47,7 +48,7 @@ The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with
 | `make layout` | the DAC core's GDS in `build/layout/` and its picture in `doc/plots/` |
 | `make model` | prints the model's design case (Cc from the trim equation at Cp1 = 1 C, INL before and after calibration), then refits the model from its block simulations at tt, ss_cold and ff_hot and prints its six codes against the transistors' after calibration and at forced Cc codes 0 and 15, recorded in `doc/model.md` |
 | `make linearity` | the model's calibration and code-density INL and DNL at ten fixed-seed mismatch samples at each corner, recorded in `doc/linearity.md` with its plot |
-| `make sndr` | SNDR of a sine near Nyquist on the model with noise from .noise, and the calibration code's spread against R, recorded in `doc/sndr.md` with the spectrum |
+| `make sndr` | SNDR of a sine near Nyquist on the model with noise from .noise and the sampling path's tracking error from a transistor run at each corner, and the calibration code's spread against R, recorded in `doc/sndr.md` with the spectrum |
 | `make power-gates` | the power bench's two runs beside the whole macro with its controller as gates (about 45 minutes), recorded in `doc/power.md` |
 | `make flow` | the kit's stock OpenROAD flow on the controller (sky130hd, repaired at the slow and fast corners with a 5 % derate), in `build/flow/`; `make build` runs it |
 | `make crossings` | each block's shortest bench at the crossings of process, supply and temperature, recorded in `doc/crossings.md` |

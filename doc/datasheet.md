@@ -8,7 +8,7 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground |
 | VIN | analog in | 0 to VREF, driven through at most 1 kohm |
-| VREF, VCM | analog in | 1.2 V and 0.6 V |
+| VREF, VCM | analog in | 1.2 V and 0.6 V, each shown at every row through 50 ohm; VREF draws 0.27 uA on average at 200 kS/s and up to 398 fC in bit 9's trial, which its source must restore within the 178 ns before the comparison |
 | CLK | in | 2.8 MHz, 14 cycles a conversion |
 | RST_N | in | asynchronous reset, active low |
 | PD | in | power-down, active high |
@@ -20,6 +20,20 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 ## Conversion
 
 A conversion takes 14 cycles of CLK. The input is sampled on the bottom plates of the MSB array and the gain unit while P is held at VCM, and the sampling instant is the falling edge of cycle 1, where P's reset opens. Bit 9 is tried in cycle 2 and bit 0 in cycle 11. The comparator evaluates while CLK is low and the controller takes each decision at the next rising edge. DOUT changes and VALID is high in cycle 12. P is reset at the falling edge of cycle 12, before the bottom plates return to VSS in cycle 13, so it is held near VCM while they fall. X floats while its plates return, which brings it back to about 0 V, and is reset at the falling edge of cycle 13. The code is the input in LSB of VREF / 1024, rounded down.
+
+## Sampling
+
+The input passes a transmission gate (nfet_01v8_lvt 20/0.15 um and pfet_01v8_lvt 48/0.35 um) to VS, and from VS a switch pair on each MSB plate and on the gain unit, 2.5 um of each device a unit capacitor, so every plate tracks with the same time constant. The source must be at most 1 kohm. The input sees the 31 units of the MSB array and the gain unit, about 0.67 pF at tt, connected at the start of every frame with their plates at VSS, and it is tracked for 1.5 cycles (536 ns) before P's reset opens. Bottom-plate sampling keeps the switches' own charge out of the sampled charge, which P's reset freezes before the switches open.
+
+At ss and -40 C both devices of each switch conduct weakly between about 0.8 and 1.05 V, so the tracking lag changes with the input and the second harmonic dominates. The sampling path alone, tracking the SNDR record's sine (99.56 kHz, 0.586 V about VCM) from 1 kohm and read on the MSB bottoms as P's reset opens, gives the figures below (`track` bench, extracted DAC, in the run named under Performance). The model applies that run's error at each sample's phase, so the converter's SNDR includes it.
+
+| Corner | Sampler SNDR | HD2 | HD3 | Converter SNDR | Converter without the sampler's error |
+|---|---|---|---|---|---|
+| tt | 74.87 dB | -76.7 dBc | -81.0 dBc | 60.59 dB | 60.58 dB |
+| ss_cold | 71.42 dB | -73.2 dBc | -85.2 dBc | 60.82 dB | 60.99 dB |
+| ff_hot | 75.99 dB | -76.3 dBc | -94.2 dBc | 60.34 dB | 60.28 dB |
+
+The converter's two columns differ by the sampler's share and by the noise of two records with their own seeded noise, which is why the sampler's error appears to help at tt and ff_hot.
 
 ## Calibration
 
@@ -44,45 +58,46 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit 7bb398c on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit 9924ab2 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Six DC levels after calibration, worst distance from their line (dc_error) | 2 LSB | 0.54 LSB | 0 LSB | 0.75 LSB | transistors |
-| Calibration code against the trim equation (cal_code), noiseless | 1 step | 0.46 (7 for 7.46) | 0.21 (7 for 7.21) | 0.68 (7 for 7.68) | transistors, prediction from the model |
+| Six DC levels after calibration, worst distance from their line (dc_error) | 2 LSB | 0.54 LSB | 0 LSB | 0.48 LSB | transistors |
+| Calibration code against the trim equation (cal_code), noiseless | 1 step | 0.48 (7 for 7.48) | 0.25 (7 for 7.25) | 0.67 (7 for 7.67) | transistors, prediction from the model |
 | Code whose residual at P lies nearest zero | none | 7 | 7 | 8 | transistor block simulation |
 | Calibration completes (cal_complete) | 1 | 1 | 1 | 1 | transistors |
 | Model against transistors, six levels after calibration and at Cc 0 and 15 (model_agreement) | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
-| Offset after calibration, not trimmed | none | -0.44 LSB | 0 LSB | -0.18 LSB | transistors |
-| Gain error at full scale after calibration, not trimmed | none | -0.13 LSB | 0 LSB | -0.30 LSB | transistors |
-| INL after calibration, mismatch run (inl_after_cal) | 1 LSB | 0.42 LSB | 0.38 LSB | 0.41 LSB | model |
-| INL before calibration (Cc 8, trim 32), mismatch run | none | 0.38 LSB | 0.40 LSB | 0.42 LSB | model |
-| INL without Cc (Cc 0, calibrated trim), mismatch run | none | 1.50 LSB | 1.55 LSB | 1.41 LSB | model |
+| Offset after calibration, not trimmed | none | -0.44 LSB | 0 LSB | 0.21 LSB | transistors |
+| Gain error at full scale after calibration, not trimmed | none | -0.13 LSB | 0 LSB | -0.76 LSB | transistors |
+| INL after calibration, mismatch run (inl_after_cal) | 1 LSB | 0.36 LSB | 0.33 LSB | 0.37 LSB | model |
+| INL before calibration (Cc 8, trim 32), mismatch run | none | 0.35 LSB | 0.45 LSB | 0.35 LSB | model |
+| INL without Cc (Cc 0, calibrated trim), mismatch run | none | 1.48 LSB | 1.54 LSB | 1.43 LSB | model |
 | INL sigma from the unit spread (unit_mismatch) | 0.2 LSB | 0.150 LSB | 0.146 LSB | 0.155 LSB | model, kit MIM mismatch |
-| SNDR near Nyquist (sndr, sndr_stretch) | 56 dB (58 stretch) | 60.83 dB | 61.07 dB | 60.18 dB | model, noise from .noise |
+| SNDR near Nyquist (sndr, sndr_stretch) | 56 dB (58 stretch) | 60.59 dB | 60.82 dB | 60.34 dB | model, noise from .noise, tracking from the sampling path's transistors |
+| Sampling path alone, the same sine from 1 kohm (sampling_sndr) | 68 dB | 74.87 dB | 71.42 dB | 75.99 dB | transistors, extracted DAC |
 | Calibration code more than one step from the trim equation, share of samples | 0 | 0 | 0 | 0 | model |
-| Spread of the code's distance from the trim equation | 0.4 step | 0.14 step | 0.14 step | 0.19 step | model |
+| Spread of the code's distance from the trim equation | 0.4 step | 0.17 step | 0.14 step | 0.18 step | model |
 | Every search found its edge, share of samples | 1 | 1 | 1 | 1 | model |
 | Conversion error at codes 341 and 682, forced code 8 (convert_tt, convert) | 2 LSB | 1 LSB | 0 LSB | 1 LSB | transistors |
-| Lowest voltage of X over the frames and power-downs (x_floor) | at least -0.2 V | -0.092 V | -0.108 V | -0.073 V | transistors |
+| Lowest voltage of X over the frames and power-downs (x_floor) | at least -0.2 V | -0.091 V | -0.107 V | -0.072 V | transistors |
 | First valid code after power-down release (wake_up) | 7 us | | 5.71 us | | transistors |
 | Bias start-up, 2 percent (bias_startup) | 1.5 us | 0.26 us | 0.33 us | 0.21 us | transistors |
-| Sampling error at the sampling instant (sampling_settle) | 0.5 LSB | 0.00005 LSB | 0.00006 LSB | 0.0012 LSB | transistors |
+| Sampling error at the sampling instant (sampling_settle) | 0.5 LSB | 0.00005 LSB | 0.0003 LSB | 0.0012 LSB | transistors |
 | Inputs 50 mV beyond either end (outside_range) | 0 codes | | 0 | 0 | transistors |
 | Conversion after an input beyond the range (after_outside_range) | 2 LSB | | 0 LSB | 1 LSB | transistors |
 | Codes 13 and 2 kept through power-down (code_memory) | 0 misread | 0 | 0 | 0 | transistors |
-| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.21 uA | | | transistors, controller as synthesised gates in a run of their own |
-| Power-down current (pd_current, stretch) | 1 uA | | | 2.20 uA, missed | transistors, controller as synthesised gates |
+| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.18 uA | | | transistors, controller as synthesised gates in a run of their own |
+| Power-down current (pd_current, stretch) | 1 uA | | | 2.19 uA, missed | transistors, controller as synthesised gates |
 | Controller bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus |
-| Routed controller: violations, worst setup and hold slack (flow_drc, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 66.4 ns, 0.17 ns | | | stock OpenROAD flow, slow and fast corners, 5 % derate |
+| Routed controller: violations, worst setup and hold slack (flow_drc, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 69.3 ns, 0.17 ns | | | stock OpenROAD flow, slow and fast corners, 5 % derate |
 
-The supply current at tt divides into 13.58 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.24 uA of reference charge and 6.40 uA in the controller's gates. The power bench measures it in two runs over the same frame period: the analog core and the reference with the controller's RTL, and the controller's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. Their sum lies 0.15 percent below the whole macro simulated with its gates in one run, 20.24 uA (`make power-gates`, recorded in `doc/power.md`). In power-down at ff_hot 1.82 uA leaks in the controller and 0.38 uA in the analog core and switch drivers. The comparator's output latch keeps its last decision through power-down, and with that decision low the analog share is 0.70 uA and the total 2.51 uA (the earlier power-down deck, which entered power-down after a comparison at the sampling instant, rerun on commit 3562a6d). The power-down bench starts in power-down from reset, where the only comparison comes out high, so it measures the lower figure. The stretch row stays missed either way while the controller is powered.
+The supply current at tt divides into 13.66 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.27 uA of reference charge and 6.25 uA in the controller's gates. The power bench measures it in two runs over the same frame period: the analog core and the reference with the controller's RTL, and the controller's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. With the controller's earlier netlist (R = 21) their sum lay 0.15 percent below the whole macro simulated with its gates in one run, 20.24 uA (`make power-gates`, recorded in `doc/power.md`); that comparison was not rerun with the present netlist. In power-down at ff_hot 1.81 uA leaks in the controller and 0.38 uA in the analog core and switch drivers. The comparator's output latch keeps its last decision through power-down, and with that decision low the analog share is 0.70 uA and the total 2.51 uA (the earlier power-down deck, which entered power-down after a comparison at the sampling instant, rerun on commit 3562a6d). The power-down bench starts in power-down from reset, where the only comparison comes out high, so it measures the lower figure. The stretch row stays missed either way while the controller is powered.
 
 ![Supply current at tt](plots/supply_split.png)
 
 The power benches simulate the synthesised netlist, which has no clock tree, because the routed one did not fit CI's time. In the routed controller at tt (`make flow-power`, OpenROAD's report_power with its default activity, which is far above a real frame's) the clock tree is 19 percent of the gates' power (28 clkbuf_4 cells), the clock gates 1 percent, the port buffers 6 percent and the repair buffers 7 percent, and the flow inserted no hold buffers.
 
-The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). A transient has no noise, so the rounding step, which relies on the comparator's noise to decide the half step, keeps the lower code, and these codes are those of a noiseless calibration. Their margin against the row's one step is 0.54, 0.79 and 0.32 step at tt, ss_cold and ff_hot. At ff_hot the residual at P, from the same run's DAC block simulation, is +0.169 mV at code 7 and -0.080 mV at code 8, so code 8 is the nearer one, which the noisy calibration of the model reaches: over the mismatch run its distance from the trim equation has a spread of 0.14, 0.14 and 0.19 step and never exceeds one step. The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). The model's records are in `doc/linearity.md` (every sample, with the INL and DNL of the worst one), `doc/sndr.md` (SNDR, the noise estimates and the calibration code against R) `doc/model.md` (the six codes of the model against the transistors) and `doc/power.md` (the supply current's two runs against the whole gate-level macro), each naming its run, and the records of earlier sweeps in `doc/cal_mismatch.md` and `doc/crossings.md`.
+The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). A transient has no noise, so the rounding step, which relies on the comparator's noise to decide the half step, keeps the lower code, and these codes are those of a noiseless calibration. Their margin against the row's one step is 0.52, 0.75 and 0.33 step at tt, ss_cold and ff_hot. At ff_hot the residual at P, from the same run's DAC block simulation, is +0.192 mV at code 7 and -0.092 mV at code 8, so code 8 is the nearer one, which the noisy calibration of the model reaches: over the mismatch run its distance from the trim equation has a spread of 0.17, 0.14 and 0.18 step and never exceeds one step. The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). The model's records are in `doc/linearity.md` (every sample, with the INL and DNL of the worst one), `doc/sndr.md` (SNDR, the noise estimates and the calibration code against R) `doc/model.md` (the six codes of the model against the transistors) and `doc/power.md` (the supply current's two runs against the whole gate-level macro), each naming its run, and the records of earlier sweeps in `doc/cal_mismatch.md` and `doc/crossings.md`.
 
 ![INL and DNL before and after calibration](plots/linearity.png)
 
@@ -95,12 +110,13 @@ The long records (INL over the mismatch run, SNDR with noise, the calibration co
 | Parameter | Block simulation |
 |---|---|
 | unit, bridge, each bit's capacitance | every MIM of the extracted DAC as the run's sample draws it, plus the extraction's wiring between its nets |
-| Cp1 and what each Cc code adds at X | a transient of the analog core with the LSB array stepped at each of the 16 Cc codes, P and X floating |
-| Cp2 | bit 9 stepped with X held at VSS |
+| Cp1 and what each Cc code adds at X | a transient of the DAC core with its drivers, the LSB array stepped at each of the 16 Cc codes, P and X floating |
+| Cp2 and P's own step as its reset opens | bit 9 stepped with X held at VSS, on the DAC core with its drivers and the comparator and bias at P |
 | comparator threshold and trim step | the trim bench's bisection at trim codes 32, 0 and 63, less P's own step as its reset opens |
 | comparator noise | .noise of the preamplifier's output over all frequencies, referred to P by its low-frequency gain |
 | sampled noise | .noise of P's charge at the instant that its reset opens, formed from the node voltages by a noiseless behavioural source, referred to the input |
-| reset noise in calibration | .noise at P with its reset closed and the bottom plates driven |
+| reset noise in calibration | .noise of P's charge with its reset closed and the bottom plates driven, integrated to 100 times the reset network's corner |
+| tracking error of the sampling path | a transient of the sampling gate and the DAC core with their drivers tracking the record's sine through 1 kohm at the run's corner (the `track` bench), read on the MSB bottoms as P's reset opens, as a Fourier series in the sine's phase |
 
 ngspice's transient is noiseless and it has no periodic noise analysis, so every noise figure is an estimate from .noise of a static operating point. The latch's own noise is left out of the comparator's. The unit's mismatch is that of the kit's combined models that the sign-off draws, sigma(dC/C) = 0.47 % / sqrt(W L) from CBCM data. The kit's older all-in-one library gives 2.8 % / sqrt(W L) for the same device, six times more, and none of the figures here uses it.
 
@@ -110,7 +126,7 @@ The design case, with equal units, the bridge of 9/8 C, a step of C/4 and Cp1 = 
 
 ![DAC core layout](plots/funcal_dac_layout.png)
 
-The core is 115.4 x 45.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction (Magic, capacitance only, as the sign-off extracts it) puts 48.6 fF of wiring on P and 56.7 fF on X, from the extracted netlist of the run named under Performance. The core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction and the calibration-range row). Its range bench steps the LSB array at all sixteen Cc codes on the core alone with its drivers, through the same block simulation and network solution as the model, and puts the trim equation's code at 7.46, 7.20 and 7.68 at tt, ss_cold and ff_hot, at least 7.20 steps inside the range, equal to the model's prediction in the macro at each corner (both from the run named under Performance). A line through codes 0 and 15 alone had put it at 8.20 at ff_hot, because the Cc units that are off float and the code is not linear in capacitance.
+The core is 115.4 x 47.8 um. The MSB and LSB arrays are 4 x 8 units each, placed point-symmetric with Cg and Ct as their centre units, inside one ring of dummy units whose plates are tied to VSS, with the bridge in the column between them. The Cc quarter units sit to the right, and the 41 bottom-plate, sampling, Cc and reset switches in one row below, the VS switches of the MSB plates in 2.5 um fingers, one pair a unit capacitor. P and X run on metal4 over their own arrays, and P crosses the switch row over a VSS plate between metal4 guards. Its extraction (Magic, capacitance only, as the sign-off extracts it) puts 48.8 fF of wiring on P and 57.9 fF on X, from the extracted netlist of the run named under Performance. The core alone passes its own sign-off (`signoff run signoff/funcal_dac.toml`: DRC, LVS, extraction and the calibration-range row). Its range bench steps the LSB array at all sixteen Cc codes on the core alone with its drivers, through the same block simulation and network solution as the model, and puts the trim equation's code at 7.48, 7.24 and 7.67 at tt, ss_cold and ff_hot, at least 7.24 steps inside the range, equal to the model's prediction in the macro at each corner (both from the run named under Performance). A line through codes 0 and 15 alone had put it at 8.20 at ff_hot, because the Cc units that are off float and the code is not linear in capacitance.
 
 ## Schematics
 

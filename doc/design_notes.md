@@ -167,3 +167,6 @@ The model's reset noise at P, which every calibration comparison adds, was .nois
 
 ## Power-down points of the controller bench at a new R
 With R = 11 the gate-level controller bench tb_power_down failed 7 checks, because its power-downs at fixed times of 190 and 230 us, chosen for a 257 us search at R = 15, came after the 189 us calibration had ended. The points now scale with R, so each falls in the same step of the search at any R from 11 up, and the logic bench runs this bench at the product's R as well as at 15.
+
+## CI time with the sampling path's bench
+The track bench adds about 27 s of CPU a corner, its planted fault reruns it at the three corners, and the sndr bench runs it once more at each corner, so the sampler costs about 4 core-minutes in CI. The model's DAC block on the DAC core saves about 9. The clean-clone `.ci/run` of commit 9924ab2 with an empty HOME took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes), so a 2-core machine needs about 57 minutes. The smaller repeat count changes no transistor bench's time, because those run the controller with R = 1.
