@@ -17,6 +17,8 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 | DOUT[9:0], VALID | out | result and its one-cycle strobe |
 | BUSY, CALOK | out | calibration running; the codes come from a complete calibration since reset |
 
+The reference current is the power bench's reference share at tt in the run named under Performance. The trial's charge comes from `signoff sim signoff/funcal.toml vref_charge --corner tt` on commit 90d3cc9: 398 fC at an input of 0 V, falling to 166 fC at 1.2 V. It includes restoring the charge that the VS switches leave on bit 9's plates as they open, which takes the plates about 0.19 V below VSS for a few ns.
+
 ## Conversion
 
 A conversion takes 14 cycles of CLK. The input is sampled on the bottom plates of the MSB array and the gain unit while P is held at VCM, and the sampling instant is the falling edge of cycle 1, where P's reset opens. Bit 9 is tried in cycle 2 and bit 0 in cycle 11. The comparator evaluates while CLK is low and the controller takes each decision at the next rising edge. DOUT changes and VALID is high in cycle 12. P is reset at the falling edge of cycle 12, before the bottom plates return to VSS in cycle 13, so it is held near VCM while they fall. X floats while its plates return, which brings it back to about 0 V, and is reset at the falling edge of cycle 13. The code is the input in LSB of VREF / 1024, rounded down.
