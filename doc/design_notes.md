@@ -138,7 +138,7 @@ Hand runs of the same frames on the schematic cells at ss_cold swept the sizes. 
 
 The bench shortens each frame to its tracking phase, the first trial and the guard, and sets the frame period so that 32 frames fall on equally spaced phases of the sine. The path forgets the previous frame within its tracking phase, which is hundreds of time constants long, so only the phase of each sample matters. Against 64 frames of 5 us at 31 cycles in 64 (the real frame), hand runs on the schematic cells agreed within 0.9 dB at every corner for the landed sizes and within 0.2 dB at ff_hot for the new ones. The shortened bench takes about 27 s of CPU a corner. A run at reltol 1e-6 moved the figure by 0.2 dB against the bench's 1e-5.
 
-The wider VS switches moved the DAC core's switch row about 30 um longer and 2 um taller, so the bus stack and the arrays moved up 2 um, and the X reset now follows the LSB switches instead of sitting at a fixed place that the longer row would have run into. X gains 1.2 fF of wiring and the trim equation's code moves by at most 0.04 step, to 7.48, 7.24 and 7.67 (`signoff run signoff/funcal_dac.toml`). The sampling gate's inverter and the smp and smpb drivers grew with the gates that they drive, each of which is now about 0.25 pF. The wider VS switches leave their channel charge on the plates as they open: at an input of 0 V bit 9's plate dips to about -0.19 V for about 2 ns before its VREF switch takes it up, and bit 9's trial draws up to 398 fC from VREF (`signoff sim signoff/funcal.toml vref_charge --corner tt` on commit 90d3cc9), where the landed switches drew 287 fC (the same run on the design of commit 8776856). The charge that P keeps was frozen 178 ns earlier, so the conversion does not see it, and VREF's 50 ohm source restores it within a few ns.
+The wider VS switches moved the DAC core's switch row about 30 um longer and 2 um taller, so the bus stack and the arrays moved up 2 um, and the X reset now follows the LSB switches instead of sitting at a fixed place that the longer row would have run into. X gains 1.2 fF of wiring and the trim equation's code moves by at most 0.04 step, to 7.48, 7.24 and 7.67 (`signoff run signoff/funcal_dac.toml`). The sampling gate's inverter and the smp and smpb drivers grew with the gates that they drive, each of which is now about 0.25 pF. The wider VS switches leave their channel charge on the plates as they open: at an input of 0 V bit 9's plate dips to about -0.19 V for about 2 ns before its VREF switch takes it up, and bit 9's trial draws up to 398 fC from VREF (`signoff sim signoff/funcal.toml vref_charge --corner tt` on commit 90d3cc9), where the same deck run on the design of commit 8776856 gave 287 fC. The charge that P keeps was frozen 178 ns earlier, so the conversion does not see it, and VREF's 50 ohm source restores it within a few ns.
 
 ## The DAC block on the DAC core
 The model's DAC block ran its 17 us transient on the whole analog core and took about 26 s of ngspice CPU, more than half of every model run. It now runs two transients of blocks taken from `funcal_analog` with the kit gates that drive them. The sixteen Cc codes run 16 us on the DAC core alone, because the charge balance at X takes in the measured step at P, so P's load drops out of Cp1 and the Cc steps. P's reset step and bit 9 then run 1 us on the DAC core with the comparator and the bias at P, powered through their own drivers at trim 32 with the clock low, and with the level's wire loads on P and VS, because Cp2 and P's reset injection depend on the comparator's input. A single transient of the loaded core through every step had been tried first and took 25.4 s against 27.2 s for the whole core (tt, mismatch sample 1), because the comparator and bias hold 180 of the 225 transistors of the leaf cells and ngspice's cost follows the device count, not what moves. The DAC core's range bench runs the same block with nothing at P and gave the same figures as before at all three corners (`signoff sim signoff/funcal_dac.toml dac --corner tt,ss_cold,ff_hot`).
