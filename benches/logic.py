@@ -53,8 +53,9 @@ CASES = {
     "tb_reset": ["no_unknown_output_after_reset"],
 }
 
-# the product's R of 11 and the R = 15 and R = 1 of the plan and the transistor benches; tb_power_down powers
-# down 20 us into a search, which at R = 1 has ended after 17.5 us
+# the product's R of 11 and the R = 15 and R = 1 of the plan and the transistor benches. tb_power_down places its
+# power-downs in a search of R = 15, scaled to the bench's R, and was written for searches with repeats: at R = 1
+# it fails 16 of its checks, a case that the bench does not cover
 RUNS = [(bench, repeats) for bench in CASES for repeats in (1, 11, 15)
         if bench != "tb_power_down" or repeats > 1]
 
