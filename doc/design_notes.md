@@ -136,7 +136,7 @@ The sampling bench steps the input and reads the plates 535 ns later, which any 
 
 Hand runs of the same frames on the schematic cells at ss_cold swept the sizes. The VS switches mattered more than the gate, and scaling them with their plates gained most: 2.5 um a unit for both devices and a gate of N 20 and P 48 um gave 72.1 dB where the landed sizes gave 51.6 dB. Beyond that the figure stopped rising and fell again (70.3 dB with the switches at 4 and 8 um a unit and the gate doubled). An .ac run of the path at 1.05 V showed why: with an ideal source the switches alone still lag by 0.5 ns, because the nmos is off and the pmos has little overdrive, and the 1 kohm source adds the lag of the devices' channel charge, which grows with width and changes with the input as the two channels hand over. The chosen sizes sit near that optimum. On the extracted DAC with its switches redrawn the bench gives 74.9, 71.4 and 76.0 dB at tt, ss_cold and ff_hot, with HD2 the largest harmonic at every corner (`signoff sim signoff/funcal.toml track --corner tt,ss_cold,ff_hot` on commit 101050b). In the sndr bench the sampler's error costs 0.3 dB or less (60.52 against 60.80 dB at tt, 60.75 against 61.07 at ss_cold, 60.22 against 60.37 at ff_hot, `signoff sim signoff/funcal.toml sndr` on the same commit).
 
-The bench shortens each frame to its tracking phase, the first trial and the guard, and sets the frame period so that 32 frames fall on equally spaced phases of the sine. The path forgets the previous frame within its tracking phase, which is hundreds of time constants long, so only the phase of each sample matters. Against 64 frames of 5 us at 31 cycles in 64 (the real frame), hand runs on the schematic cells agreed within 0.9 dB at every corner for the landed sizes and within 0.2 dB at ff_hot for the new ones. The shortened bench takes about 27 s of CPU a corner. A run at reltol 1e-6 moved the figure by 0.2 dB against the bench's 1e-5.
+The bench shortens each frame to its tracking phase, the first trial and the guard, and sets the frame period so that 32 frames fall on equally spaced phases of the sine. The path forgets the previous frame within its tracking phase, which is hundreds of time constants long, so only the phase of each sample matters. Against 64 frames of 5 us at 31 cycles in 64 (the real frame), hand runs on the schematic cells agreed within 0.9 dB at every corner for the landed sizes and within 0.2 dB at ff_hot for the new ones. The shortened bench takes about 27 s of CPU a corner. A run at reltol 1e-6 moved the figure by 0.2 dB against the bench's 1e-5. The bench reads the bottoms alone, while P's reset carries the array's tracking current, so P sits up to 3.2 mV below and 1.5 mV above VCM at the sampling instants at ss_cold. Counting P's own deviation in the sampled charge moved the figure from 71.6 to 71.9 dB (the ss_cold deck of the clean-clone CI of 9924ab2, rerun by hand with P saved), so the bench leaves it out. The model benches do not run with `--schematic`, because the DAC block's capacitance probes name the extracted MIMs (tried with the sndr bench at ss_cold).
 
 The wider VS switches moved the DAC core's switch row about 30 um longer and 2 um taller, so the bus stack and the arrays moved up 2 um, and the X reset now follows the LSB switches instead of sitting at a fixed place that the longer row would have run into. X gains 1.2 fF of wiring and the trim equation's code moves by at most 0.04 step, to 7.48, 7.24 and 7.67 (`signoff run signoff/funcal_dac.toml`). The sampling gate's inverter and the smp and smpb drivers grew with the gates that they drive, each of which is now about 0.25 pF. The wider VS switches leave their channel charge on the plates as they open: at an input of 0 V bit 9's plate dips to about -0.19 V for about 2 ns before its VREF switch takes it up, and bit 9's trial draws up to 398 fC from VREF (`signoff sim signoff/funcal.toml vref_charge --corner tt` on commit 90d3cc9), where the same deck run on the design of commit 8776856 gave 287 fC. The charge that P keeps was frozen 178 ns earlier, so the conversion does not see it, and VREF's 50 ohm source restores it within a few ns.
 
