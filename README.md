@@ -15,7 +15,7 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-The clean-clone `.ci/run` of commit 9924ab2, with an empty HOME, ended with SIGNOFF PASS on both configurations, the four planted faults of the macro and the layout fault of the DAC core caught, and 229 project tests passed. It took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes of `time bash .ci/run`), so a 2-core machine needs about 57 minutes. The clean-clone run of commit 44bb454, which adds only a design bench that CI does not run, its tests, docs and plots, gave every figure the same in 21 minutes 56 seconds and 118.6 core-minutes. Earlier clean-clone runs of the same benches varied by about a tenth from run to run on this machine. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit 9924ab2, with an empty HOME, ended with SIGNOFF PASS on both configurations, the four planted faults of the macro and the layout fault of the DAC core caught, and 229 project tests passed. It took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes of `time bash .ci/run`), so a 2-core machine needs about 57 minutes. The clean-clone runs of commits 44bb454 and a57b89f, which add only a design bench that CI does not run, its tests, comments, docs and plots, gave every figure the same in 21 minutes 56 seconds and 118.6 core-minutes, and in 22 minutes 45 seconds and 125.6 core-minutes. Earlier clean-clone runs of the same benches varied by about a tenth from run to run on this machine. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|
