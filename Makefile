@@ -40,7 +40,8 @@ endif
 endif
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-RTL := rtl/funcal_ctrl.sv rtl/funcal_ctrl_cosim.sv
+RTL := rtl/funcal_ctrl.sv rtl/funcal_aon.sv
+COSIM_RTL := $(RTL) rtl/funcal_digital_cosim.sv
 
 .PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch model linearity sndr power-gates signoff test clean layout
 
@@ -102,18 +103,19 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem $<
 	test -s $@
 
-cosim: build/cosim/funcal_ctrl
+cosim: build/cosim/funcal_digital
 
-build/cosim/funcal_ctrl: $(RTL)
+build/cosim/funcal_digital: $(COSIM_RTL)
 	mkdir -p build/cosim
-	iverilog -g2012 -P funcal_ctrl_cosim.REPEATS=1 -s funcal_ctrl_cosim -o $@ $(RTL)
+	iverilog -g2012 -P funcal_digital_cosim.REPEATS=1 -s funcal_digital_cosim -o $@ $(COSIM_RTL)
 
-synth: build/synth/funcal_ctrl_gates.spice
+# the controller and the always-on logic are synthesised apart, since they sit on different supplies
+synth: build/synth/funcal_ctrl_gates.spice build/synth/funcal_aon_gates.spice
 
-build/synth/funcal_ctrl_gates.spice: rtl/funcal_ctrl.sv flow/synth.tcl flow/gates_to_spice.py
+build/synth/%_gates.spice: rtl/%.sv flow/synth.tcl flow/gates_to_spice.py
 	mkdir -p build/synth
-	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c flow/synth.tcl
-	$(PYTHON) flow/gates_to_spice.py --verilog build/synth/funcal_ctrl_gates.v --spice $@
+	FUNCAL_TOP=$* TMPDIR=/tmp yosys -q -l build/synth/$*_yosys.log -c flow/synth.tcl
+	$(PYTHON) flow/gates_to_spice.py --verilog build/synth/$*_gates.v --spice $@
 
 conv: build
 	signoff sim $(CONFIG) conv1 --corner $(corner_name) $(at_temp) --at vin=$(VIN)

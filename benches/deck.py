@@ -67,8 +67,8 @@ def common_lines(env):
 
 
 def controller():
-    rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_ctrl"', '"funcal_ctrl"')
-    if '"funcal_ctrl"' not in rtl:
+    rtl = (ROOT / "benches/funcal_rtl.inc").read_text().replace('"$ROOT/build/cosim/funcal_digital"', '"funcal_digital"')
+    if '"funcal_digital"' not in rtl:
         raise BenchError("benches/funcal_rtl.inc no longer names the cosim build as expected")
     return rtl
 
@@ -76,17 +76,17 @@ def controller():
 def macro_lines(env):
     """The macro with the controller in d_cosim, its pins driven as the other benches drive them.
 
-    The deck's folder needs a link funcal_ctrl to the cosim build (link_controller)."""
+    The deck's folder needs a link funcal_digital to the cosim build (link_controller)."""
     return [*common_lines(env), controller(), f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(),
             "xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3",
             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl"]
 
 
 def link_controller(folder):
-    link = Path(folder) / "funcal_ctrl"
+    link = Path(folder) / "funcal_digital"
     if link.is_symlink() or link.exists():
         link.unlink()
-    link.symlink_to(ROOT / "build/cosim/funcal_ctrl")
+    link.symlink_to(ROOT / "build/cosim/funcal_digital")
 
 
 def lsb_all(level):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = ROOT / "rtl" / "funcal_ctrl.sv"
+DIGITAL = [CONTROLLER, ROOT / "rtl" / "funcal_aon.sv", ROOT / "rtl" / "funcal_digital.sv"]
 BENCHES = ROOT / "tests" / "rtl"
 MODEL = BENCHES / "funcal_analog_model.sv"
 COMPILE_SECONDS = 120
@@ -34,6 +35,18 @@ CASES = {
         "first_conversion_after_wake",
         "cal_during_power_down",
         "x_reset_after_plates_return_at_entry",
+    ],
+    "tb_power_domain": [
+        "stored_codes_at_first_frame",
+        "pd_at_every_step_of_entry",
+        "pd_pulse_shorter_than_entry",
+        "pd_at_every_step_of_wake",
+        "pd_raised_during_ramp",
+        "cal_held_high_across_wake",
+        "tm_change_while_asleep",
+        "rst_n_while_asleep",
+        "power_on_with_pd_high",
+        "domain_order",
     ],
     "tb_search_faults": [
         "reset_during_search",
@@ -102,7 +115,7 @@ def simulate(image, folder):
 def run_bench(bench, repeats, folder):
     folder = Path(folder)
     image = folder / f"{bench}_r{repeats}.vvp"
-    compile_sources([CONTROLLER, MODEL, BENCHES / f"{bench}.sv"], bench, {"REPEATS": repeats}, image)
+    compile_sources([*DIGITAL, MODEL, BENCHES / f"{bench}.sv"], bench, {"REPEATS": repeats}, image)
     output = simulate(image, folder)
     (folder / f"{bench}_r{repeats}.log").write_text(output)
     return output

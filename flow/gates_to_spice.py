@@ -5,18 +5,7 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SUBCKT = "funcal_ctrl_gates"
-BUSES = {"tm": 2, "tcode": 4, "dout": 10, "dm": 5, "dl": 6, "cc": 4, "trim": 6}
-PORTS = (
-    ["clk", "rst_n", "pd", "cal", "tm0", "tm1", "tcode0", "tcode1", "tcode2", "tcode3", "cmp"]
-    + [f"dout{i}" for i in range(10)]
-    + ["valid", "busy", "calok", "smp", "rstp", "rstx"]
-    + [f"dm{i}" for i in range(5)]
-    + [f"dl{i}" for i in range(6)]
-    + [f"cc{i}" for i in range(4)]
-    + [f"trim{i}" for i in range(6)]
-    + ["clk_cmp", "pda", "VDD", "VSS"]
-)
+PORT = re.compile(r"^\s*(input|output)\s+(\\?\w+)(?:\[(\d+)\])?\s*;", re.M)
 SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*?)\);", re.S | re.M)
@@ -33,18 +22,31 @@ def kit_pin_orders(spice_path):
     return orders
 
 
-def node_name(net):
+def module_ports(text):
+    """The module's name and its port bits in declaration order, a bus bit named as its bus with the index."""
+    header = re.search(r"^module\s+(\w+)\s*\(", text, re.M)
+    if not header:
+        sys.exit("the netlist holds no module")
+    ports = [f"{name.lstrip(chr(92))}{index or ''}" for _, name, index in PORT.findall(text)]
+    if not ports:
+        sys.exit("the module declares no ports")
+    return header.group(1), ports
+
+
+def node_name(net, ports):
     net = net.lstrip("\\").strip()
     match = re.fullmatch(r"(\w+)\[(\d+)\]", net)
-    if match and match.group(1) in BUSES:
+    if match and f"{match.group(1)}{match.group(2)}" in ports:
         return f"{match.group(1)}{match.group(2)}"
-    if net in PORTS:
+    if net in ports:
         return net
     return "n" + re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
 def convert(verilog_path, spice_path, kit_spice_path):
     text = pathlib.Path(verilog_path).read_text()
+    module, ports = module_ports(text)
+    subckt = f"{module}_gates"
     orders = kit_pin_orders(kit_spice_path)
     body = text[text.index(");") + 2:]
 
@@ -63,25 +65,25 @@ def convert(verilog_path, spice_path, kit_spice_path):
             if pin in SUPPLIES:
                 nodes.append(SUPPLIES[pin])
             elif pin in pins:
-                nodes.append(node_name(pins[pin]))
+                nodes.append(node_name(pins[pin], ports))
             else:
-                nodes.append(f"nopen_{node_name(name)[1:]}_{pin}")
+                nodes.append(f"nopen_{node_name(name, ports)[1:]}_{pin}")
         seen_nodes.update(nodes)
-        lines.append(f"X{node_name(name)[1:]} {' '.join(nodes)} {cell}")
+        lines.append(f"X{node_name(name, ports)[1:]} {' '.join(nodes)} {cell}")
         cells[cell] = cells.get(cell, 0) + 1
 
     if len(lines) != len(re.findall(r"^\s*sky130_fd_sc_hd__\w+\s", body, re.M)):
         sys.exit("some cell instances were not parsed")
-    missing = [port for port in PORTS if port not in seen_nodes]
+    missing = [port for port in ports if port not in seen_nodes]
     if missing:
         sys.exit(f"ports without a connection: {missing}")
 
     header = [
-        f"* {SUBCKT}: funcal_ctrl synthesised to sky130_fd_sc_hd, {len(lines)} cells",
-        f".subckt {SUBCKT} {' '.join(PORTS)}",
+        f"* {subckt}: {module} synthesised to sky130_fd_sc_hd, {len(lines)} cells",
+        f".subckt {subckt} {' '.join(ports + ['VDD', 'VSS'])}",
     ]
     pathlib.Path(spice_path).parent.mkdir(parents=True, exist_ok=True)
-    pathlib.Path(spice_path).write_text("\n".join(header + lines + [f".ends {SUBCKT}", ""]))
+    pathlib.Path(spice_path).write_text("\n".join(header + lines + [f".ends {subckt}", ""]))
     return len(lines), cells
 
 

@@ -4,16 +4,18 @@ module funcal_ctrl #(
     parameter int REPEATS = 11
 ) (
     input  logic       clk,
-    input  logic       rst_n,
-    input  logic       pd,
-    input  logic       cal,
+    input  logic       reset_in_n,
+    input  logic       reset_late_n,
+    input  logic       sleep_request,
+    input  logic       cal_request,
     input  logic [1:0] tm,
     input  logic [3:0] tcode,
     input  logic       cmp,
+    input  logic [3:0] stored_cc,
+    input  logic [5:0] stored_trim,
     output logic [9:0] dout,
     output logic       valid,
     output logic       busy,
-    output logic       calok,
     output logic       smp,
     output logic       rstp,
     output logic       rstx,
@@ -22,7 +24,9 @@ module funcal_ctrl #(
     output logic [3:0] cc,
     output logic [5:0] trim,
     output logic       clk_cmp,
-    output logic       pda
+    output logic       store,
+    output logic       calok,
+    output logic       parked
 );
 
   localparam int COUNT_WIDTH = $clog2(REPEATS + 1);
@@ -32,8 +36,7 @@ module funcal_ctrl #(
   localparam logic [2:0] POWER_ENTER = 3'd1;
   localparam logic [2:0] POWER_PARK = 3'd2;
   localparam logic [2:0] POWER_SLEEP = 3'd3;
-  localparam logic [2:0] POWER_WAIT = 3'd4;
-  localparam logic [2:0] POWER_WAKE = 3'd5;
+  localparam logic [2:0] POWER_WAKE = 3'd4;
 
   localparam logic [1:0] PHASE_CONVERT = 2'd0;
   localparam logic [1:0] PHASE_TRIM = 2'd1;
@@ -47,40 +50,20 @@ module funcal_ctrl #(
 
   localparam logic [3:0] LAST_CYCLE = 4'd13;
 
-  // the ungated and the gated registers meet only across opposite edges, and each reset is released
-  // on the edge that its registers do not use, so the netlist is free of races without a clock tree;
-  // for this the gated registers read the power state and never pd_s
-
-  // reset synchroniser
-  logic [1:0] reset_sync;
-  logic       reset_n;
-  logic       reset_late_n;
-
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) reset_sync <= 2'b00;
-    else reset_sync <= {reset_sync[0], 1'b1};
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) reset_late_n <= 1'b0;
-    else reset_late_n <= reset_n;
+  // the always-on logic releases reset_in_n at a falling edge and reset_late_n at the next rising edge,
+  // and the gated registers read the power state and never sleep_request, so the netlist is free of races
+  // without a clock tree
+  logic reset_n;
+  logic pd_s;
 
 `ifdef SYNTHESIS
-  // the reset reaches over a hundred pins, so it gets a strong buffer in place of the flop's own output
-  sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_sync[1]), .X(reset_n));
+  // the reset reaches over a hundred pins, so it gets a strong buffer
+  sky130_fd_sc_hd__buf_8 reset_buffer (.A(reset_in_n), .X(reset_n));
 `else
-  assign reset_n = reset_sync[1];
+  assign reset_n = reset_in_n;
 `endif
 
-  // pd synchroniser
-  logic [1:0] pd_sync;
-  logic       pd_s;
-
-  always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) pd_sync <= 2'b00;
-    else pd_sync <= {pd_sync[0], pd};
-
-  assign pd_s = pd_sync[1];
-  assign pda = pd_s;
+  assign pd_s = sleep_request;
 
   // power state, falling edge
   logic [2:0] power;
@@ -92,31 +75,14 @@ module funcal_ctrl #(
         POWER_RUN:   if (pd_s) power <= POWER_ENTER;
         POWER_ENTER: power <= POWER_PARK;
         POWER_PARK:  power <= POWER_SLEEP;
-        POWER_SLEEP: if (!pd_s) power <= POWER_WAIT;
-        POWER_WAIT:  power <= pd_s ? POWER_SLEEP : POWER_WAKE;
+        POWER_SLEEP: if (!pd_s) power <= POWER_WAKE;
         default:     power <= pd_s ? POWER_ENTER : POWER_RUN;
       endcase
 
-  // cal request, falling edge
-  logic [2:0] cal_sync;
-  logic       cal_rise;
-  logic       cal_pending;
-  logic       frame_ended;
-  logic       frame_boundary;
-  logic       cal_take;
+  assign parked = power == POWER_SLEEP;
 
-  assign cal_rise = cal_sync[1] & ~cal_sync[2];
-
-  // a request that arrives in power-down waits here for the first frame boundary
-  always_ff @(negedge clk or negedge reset_late_n)
-    if (!reset_late_n) begin
-      cal_sync    <= 3'b000;
-      cal_pending <= 1'b0;
-    end else begin
-      cal_sync <= {cal_sync[1:0], cal};
-      if (cal_rise && !busy) cal_pending <= 1'b1;
-      else if (frame_ended) cal_pending <= 1'b0;
-    end
+  logic frame_boundary;
+  logic cal_take;
 
   // clock gates
   logic gate_enable;
@@ -124,7 +90,7 @@ module funcal_ctrl #(
   logic comparing;
   logic compare_enable;
 
-  assign gate_enable = power != POWER_SLEEP && power != POWER_WAIT;
+  assign gate_enable = power != POWER_SLEEP;
   assign compare_enable = comparing && !pd_s;
 
 `ifdef SYNTHESIS
@@ -151,8 +117,7 @@ module funcal_ctrl #(
 `endif
 
   // gated state
-  logic [1:0]             tm_meta;
-  logic [1:0]             tm_s;
+  logic                   fresh;
   logic [3:0]             tcode_meta;
   logic [3:0]             tcode_s;
   logic [1:0]             phase;
@@ -160,8 +125,6 @@ module funcal_ctrl #(
   logic [1:0]             frame_mode;
   logic [9:0]             sar;
   logic [1:0]             force_count;
-  logic [3:0]             cc_code;
-  logic [5:0]             trim_code;
   logic [2:0]             bit_index;
   logic                   polarity;
   logic [1:0]             step;
@@ -187,7 +150,7 @@ module funcal_ctrl #(
   assign rstx = rstx_early & !rstx_released;
 
   assign frame_boundary = phase == PHASE_CONVERT && cycle == LAST_CYCLE && power == POWER_RUN;
-  assign cal_take = frame_boundary && cal_pending && tm_s == TM_NORMAL;
+  assign cal_take = frame_boundary && cal_request && tm == TM_NORMAL;
 
   // decisions
   logic [COUNT_WIDTH:0] vote_total;
@@ -284,8 +247,7 @@ module funcal_ctrl #(
 
   always_ff @(posedge gclk or negedge reset_n)
     if (!reset_n) begin
-      tm_meta      <= 2'b00;
-      tm_s         <= 2'b00;
+      fresh        <= 1'b1;
       tcode_meta   <= 4'd0;
       tcode_s      <= 4'd0;
       phase        <= PHASE_CONVERT;
@@ -293,8 +255,7 @@ module funcal_ctrl #(
       frame_mode   <= TM_NORMAL;
       sar          <= 10'd0;
       force_count  <= 2'd0;
-      cc_code      <= 4'd8;
-      trim_code    <= 6'd32;
+      store        <= 1'b0;
       calok        <= 1'b0;
       busy         <= 1'b0;
       dout         <= 10'd0;
@@ -307,7 +268,6 @@ module funcal_ctrl #(
       rstp_early   <= 1'b1;
       rstx_early   <= 1'b1;
       comparing    <= 1'b0;
-      frame_ended  <= 1'b0;
       bit_index    <= 3'd0;
       polarity     <= 1'b0;
       step         <= 2'd0;
@@ -324,20 +284,24 @@ module funcal_ctrl #(
       b_seen       <= 2'b00;
       aborted      <= 1'b0;
     end else begin
-      tm_meta     <= tm;
-      tm_s        <= tm_meta;
       tcode_meta  <= tcode;
       tcode_s     <= tcode_meta;
       valid       <= 1'b0;
+      store       <= 1'b0;
       comparing   <= power == POWER_RUN;
-      frame_ended <= frame_boundary;
-      if (tm_s != TM_FORCE) force_count <= 2'd0;
+      if (tm != TM_FORCE) force_count <= 2'd0;
+
+      // the first frame after reset takes its mode from the synchronised pins at once
+      if (fresh) begin
+        fresh      <= 1'b0;
+        frame_mode <= tm;
+      end
 
       if (power == POWER_WAKE) begin
-        // first frame after the wake count
+        // first frame after a power-down request that ended before the controller was switched off
         phase      <= PHASE_CONVERT;
         cycle      <= 4'd0;
-        frame_mode <= tm_s;
+        frame_mode <= tm;
         smp        <= 1'b1;
         dm         <= 5'd0;
         dl         <= 6'd0;
@@ -350,8 +314,8 @@ module funcal_ctrl #(
         smp        <= 1'b0;
         dm         <= 5'd0;
         dl         <= 6'd0;
-        cc         <= cc_code;
-        trim       <= trim_code;
+        cc         <= stored_cc;
+        trim       <= stored_trim;
         rstp_early <= 1'b1;
         rstx_early <= 1'b1;
       end else if (power != POWER_RUN) begin
@@ -378,22 +342,23 @@ module funcal_ctrl #(
                 cycle <= LAST_CYCLE;
                 dm    <= 5'd0;
                 dl    <= 6'd0;
-                trim  <= trim_code;
-                if (tm_s == TM_FORCE && force_count == 2'd2) begin
-                  cc_code <= tcode_s;
-                  cc      <= tcode_s;
-                  calok   <= 1'b0;
+                trim  <= stored_trim;
+                if (tm == TM_FORCE && force_count == 2'd2) begin
+                  cc    <= tcode_s;
+                  store <= 1'b1;
+                  calok <= 1'b0;
                 end else begin
-                  cc <= cc_code;
+                  cc <= stored_cc;
                 end
               end
 
               LAST_CYCLE: begin
-                frame_mode <= tm_s;
-                if (tm_s == TM_FORCE && force_count != 2'd2) force_count <= force_count + 2'd1;
+                frame_mode <= tm;
+                if (tm == TM_FORCE && force_count != 2'd2) force_count <= force_count + 2'd1;
                 if (cal_take) begin
                   phase        <= PHASE_TRIM;
                   busy         <= 1'b1;
+                  cc           <= stored_cc;
                   step         <= 2'd0;
                   bit_index    <= 3'd5;
                   trim_work    <= 6'b100000;
@@ -407,6 +372,7 @@ module funcal_ctrl #(
                   b_seen       <= 2'b00;
                   aborted      <= 1'b0;
                 end else begin
+                  busy  <= 1'b0;
                   cycle <= 4'd0;
                   smp   <= 1'b1;
                 end
@@ -425,7 +391,7 @@ module funcal_ctrl #(
                 if (cycle == 4'd11) begin
                   valid <= 1'b1;
                   case (frame_mode)
-                    TM_READBACK: dout <= {trim_code, cc_code};
+                    TM_READBACK: dout <= {stored_trim, stored_cc};
                     TM_COMPARE:  dout <= {9'd0, sar[9]};
                     default:     dout <= next_sar;
                   endcase
@@ -435,7 +401,7 @@ module funcal_ctrl #(
           end
 
           PHASE_TRIM: begin
-            if (tm_s != TM_NORMAL) begin
+            if (tm != TM_NORMAL) begin
               phase      <= PHASE_FINISH;
               aborted    <= 1'b1;
               rstp_early <= 1'b1;
@@ -474,7 +440,7 @@ module funcal_ctrl #(
           end
 
           PHASE_CC: begin
-            if (tm_s != TM_NORMAL) begin
+            if (tm != TM_NORMAL) begin
               phase      <= PHASE_FINISH;
               aborted    <= 1'b1;
               rstp_early <= 1'b1;
@@ -557,22 +523,23 @@ module funcal_ctrl #(
           end
 
           default: begin
-            // resets are up since the last edge, so the plates may return
+            // resets are up since the last edge, so the plates may return; busy stays up through the
+            // guard cycle, so that the analog sees the new codes while they are stored
             phase <= PHASE_CONVERT;
             cycle <= LAST_CYCLE;
-            busy  <= 1'b0;
             dm    <= 5'd0;
             dl    <= 6'd0;
+            // the codes go to the always-on latches with a store, which an aborted search leaves out
             if (!aborted && (&trim_seen) && (&a_seen) && (&b_seen)) begin
-              trim_code <= trim_work;
-              cc_code   <= cc_result;
-              trim      <= trim_work;
-              cc        <= cc_result;
-              calok     <= 1'b1;
+              trim  <= trim_work;
+              cc    <= cc_result;
+              store <= 1'b1;
+              calok <= 1'b1;
             end else begin
-              trim <= trim_code;
-              cc   <= cc_code;
-              if (!aborted) calok <= 1'b0;
+              trim  <= stored_trim;
+              cc    <= stored_cc;
+              store <= !aborted;
+              calok <= 1'b0;
             end
           end
         endcase

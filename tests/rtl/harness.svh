@@ -20,18 +20,70 @@ logic [3:0] cc;
 logic [5:0] trim;
 logic       clk_cmp;
 logic       pda;
+logic       sleep;
 
 integer failures = 0;
 integer case_failures = 0;
 string  case_name = "";
 
-funcal_ctrl #(
+funcal_digital #(
     .REPEATS(REPEATS)
 ) dut (
     .clk(clk), .rst_n(rst_n), .pd(pd), .cal(cal), .tm(tm), .tcode(tcode), .cmp(cmp),
     .dout(dout), .valid(valid), .busy(busy), .calok(calok), .smp(smp), .rstp(rstp),
-    .rstx(rstx), .dm(dm), .dl(dl), .cc(cc), .trim(trim), .clk_cmp(clk_cmp), .pda(pda)
+    .rstx(rstx), .dm(dm), .dl(dl), .cc(cc), .trim(trim), .clk_cmp(clk_cmp), .pda(pda), .sleep(sleep)
 );
+
+// the switched supply: every controller output is unknown from 100 ns after the header opens until
+// 300 ns after it closes, so that only isolation keeps the always-on outputs known
+localparam real RAIL_FALL = 100.0;
+localparam real RAIL_RISE = 300.0;
+
+logic rail_off = 1'b0;
+integer header_openings = 0;
+
+always @(posedge sleep) header_openings++;
+
+always @(sleep) begin
+  if (sleep) #(RAIL_FALL) begin
+    if (sleep) rail_off = 1'b1;
+  end else #(RAIL_RISE) begin
+    if (!sleep) rail_off = 1'b0;
+  end
+end
+
+always @(rail_off)
+  if (rail_off) begin
+    force dut.ctrl_dout = 'x;
+    force dut.ctrl_valid = 'x;
+    force dut.ctrl_busy = 'x;
+    force dut.ctrl_smp = 'x;
+    force dut.ctrl_rstp = 'x;
+    force dut.ctrl_rstx = 'x;
+    force dut.ctrl_dm = 'x;
+    force dut.ctrl_dl = 'x;
+    force dut.ctrl_cc = 'x;
+    force dut.ctrl_trim = 'x;
+    force dut.ctrl_clk_cmp = 'x;
+    force dut.ctrl_store = 'x;
+    force dut.ctrl_calok = 'x;
+    force dut.ctrl_parked = 'x;
+  end else begin
+    release dut.ctrl_dout;
+    release dut.ctrl_valid;
+    release dut.ctrl_busy;
+    release dut.ctrl_smp;
+    release dut.ctrl_rstp;
+    release dut.ctrl_rstx;
+    release dut.ctrl_dm;
+    release dut.ctrl_dl;
+    release dut.ctrl_cc;
+    release dut.ctrl_trim;
+    release dut.ctrl_clk_cmp;
+    release dut.ctrl_store;
+    release dut.ctrl_calok;
+    release dut.ctrl_parked;
+  end
 
 funcal_analog_model analog (
     .clk_cmp(clk_cmp), .smp(smp), .rstp(rstp), .rstx(rstx), .dm(dm), .dl(dl), .cc(cc),

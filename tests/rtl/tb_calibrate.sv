@@ -40,12 +40,12 @@ module tb_calibrate;
       end_case();
     end
 
-    // x is reset after every trim decision but the last and once in each comparison of
-    // polarity a, never in polarity b
+    // x is reset after every trim decision but the last, once in each comparison of polarity a,
+    // never in polarity b, and once in the guard cycle that ends the calibration with busy still high
     begin_case("x_reset_after_plates_return");
     check_x_order(6 * 12 * REPEATS);
-    check(busy_x_resets == 6 * (12 * REPEATS - 1),
-          $sformatf("%0d x resets while busy, %0d expected", busy_x_resets, 6 * (12 * REPEATS - 1)));
+    check(busy_x_resets == 6 * 12 * REPEATS,
+          $sformatf("%0d x resets while busy, %0d expected", busy_x_resets, 6 * 12 * REPEATS));
     end_case();
 
     begin_case("conversion_after_calibration");

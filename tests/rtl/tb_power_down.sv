@@ -19,19 +19,23 @@ module tb_power_down;
   real delay_us;
   real alignments[0:2] = '{0.02, 0.5, 0.98};
 
-  always @(posedge dut.gclk) gated_edges++;
+  // the controller's edges count only while its rail is up, the always-on logic's always
+  always @(posedge dut.ctrl.gclk) if (!rail_off) gated_edges++;
+  always @(posedge dut.aon.logic_part.gclk) gated_edges++;
+  always @(posedge dut.aon.logic_part.gclk_fall) gated_edges++;
   always @(posedge clk_cmp) compare_edges++;
 
   // power-down from a rising edge plus a fraction of a period, held for the given time
   task automatic power_down(input real fraction, input real hold_us);
     after_edge(fraction);
     pd = 1'b1;
-    cycles(6);
+    cycles(10);
     gated_edges = 0;
     compare_edges = 0;
     check(pda && !clk_cmp && rstp && rstx && !smp && dm == 0 && dl == 0 && !busy,
           "power-down state: pda, resets high, plates low, comparator clock stopped");
-    #(hold_us * 1000.0 - 6 * PERIOD);
+    check(sleep && rail_off, "header open and controller rail off");
+    #(hold_us * 1000.0 - 10 * PERIOD);
     check(gated_edges == 0, $sformatf("%0d register clock edges in power-down", gated_edges));
     check(compare_edges == 0, $sformatf("%0d comparator clock edges in power-down", compare_edges));
   endtask
@@ -93,12 +97,13 @@ module tb_power_down;
       power_up(alignments[i]);
       $display("release %0.2f period after an edge: first valid %0.3f us later", alignments[i],
                (first_valid - release_time) / 1000.0);
-      // fourth edge starts the frame, so valid comes 15 to 16 periods after the release
-      check(first_valid - release_time > 15 * PERIOD && first_valid - release_time <= 16 * PERIOD + 1,
+      // the synchroniser ends at the second falling edge and the controller starts two rising edges
+      // later, so valid comes 14.5 to 15 periods after the release
+      check(first_valid - release_time > 14 * PERIOD && first_valid - release_time <= 15 * PERIOD + 10,
             $sformatf("first valid %0.3f us after release", (first_valid - release_time) / 1000.0));
       if (alignments[i] == 0.5)
-        check(first_valid - release_time >= 5400 && first_valid - release_time <= 5700,
-              "mid-period release outside 5.4 to 5.7 us");
+        check(first_valid - release_time >= 5100 && first_valid - release_time <= 5400,
+              "mid-period release outside 5.1 to 5.4 us");
     end
     end_case();
 

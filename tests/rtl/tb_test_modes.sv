@@ -16,7 +16,7 @@ module tb_test_modes;
 
   // outside calibration the cc code may move only at the start of the guard cycle
   always @(cc)
-    if (!busy && rst_n && dut.phase == 2'd0 && dut.cycle != 4'd13) misplaced_changes++;
+    if (!busy && rst_n && dut.ctrl.phase == 2'd0 && dut.ctrl.cycle != 4'd13) misplaced_changes++;
 
   always @(posedge valid) valid_count++;
 
@@ -42,7 +42,7 @@ module tb_test_modes;
     cycles(24);
     tm = 2'b11;
     frames(4);
-    check(cc == good_cc && dut.cc_code == good_cc && calok,
+    check(cc == good_cc && dut.aon.stored_cc == good_cc && calok,
           $sformatf("cc %0d after a short pass through 01 (was %0d)", cc, good_cc));
     end_case();
 
@@ -79,7 +79,7 @@ module tb_test_modes;
     frames(1);
     check(cc == good_cc && calok, "forced code loaded after one frame");
     frames(2);
-    check(cc == 13 && dut.cc_code == 13 && !calok, $sformatf("forced code: cc %0d, calok %b", cc, calok));
+    check(cc == 13 && dut.aon.stored_cc == 13 && !calok, $sformatf("forced code: cc %0d, calok %b", cc, calok));
     // a mid-frame change of tcode reaches cc only in the guard cycle
     after_edge(0.5);
     tcode = 4'd2;
@@ -109,7 +109,7 @@ module tb_test_modes;
       pulse_cal();
       wait (busy);
       #((i == 0 ? 20.0 : 42.0) * REPEATS * PERIOD);
-      check(dut.rounding == (i == 1), $sformatf("rounding %b at the abort", dut.rounding));
+      check(dut.ctrl.rounding == (i == 1), $sformatf("rounding %b at the abort", dut.ctrl.rounding));
       tm = 2'b10;
       cycles(6);
       check(!busy && calok && cc == good_cc && trim == good_trim,
