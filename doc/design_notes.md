@@ -113,7 +113,7 @@ The power-down bench now starts in power-down from reset and read 2.20 uA at ff_
 ## Power-down leakage of the comparator's latch and output
 With its pins held at the controller's isolation clamps, the analog core drew 377 nA in power-down at ff_hot with the comparator's last decision high and 698 nA with it low, of which the comparator took 356 and 677 nA and the kit drivers 20.9 nA (`signoff sim signoff/funcal.toml pd_core --corner ff_hot`). The earlier reading that the kit gates set the analog share was therefore wrong. The devices that leaked were minimum-length standard-Vt PMOS, which at ff and 125 C leak 15 nA at W = 0.42 um and 145 to 375 nA at 0.84 to 2 um: the StrongARM's tail switch (179 nA in both states, through the reset devices), the output inverter (321 nA with the output low), the first output stage and its dummy load (145 nA, one of them in each state) and the SR latch (31 nA). These devices are now hvt, each widened to the on-current that its standard-Vt device had at ss_cold (tail 2.8 um, SR latch 0.64 um, first stage and dummy 1.2 um, output 2.4 um), and each leaks under 1 nA. The same command now reads 25.3 nA with the decision high and 25.4 nA with it low, of which the comparator takes 3.7 and 3.8 nA and the kit drivers 20.9 nA, and the stored trim and Cc codes move it by under 0.2 nA (trim 0 to 63, Cc 0 to 15). Because the two states now leak alike, the latch is left to keep its last decision rather than forced in power-down.
 
-The change moved the comparator's thresholds at tt by at most 8 uV, one step of the bench's search (`signoff sim signoff/funcal.toml comp_trim --corner tt`), the model's comparator noise at ff_hot from 153.23 to 153.43 uV and its SNDR from 60.339 to 60.321 dB (`signoff sim signoff/funcal.toml sndr --corner ff_hot`). The conversion at ss_cold and the wake-up (5.71 us) read as before (`conv` and `wake` at ss_cold).
+The change moved the comparator's thresholds at tt by at most 8 uV, one step of the bench's search (`signoff sim signoff/funcal.toml comp_trim --corner tt`), the model's comparator noise at ff_hot from 153.23 to 153.43 uV and its SNDR from 60.339 to 60.321 dB (`signoff sim signoff/funcal.toml sndr --corner ff_hot`). The supply current at tt went from 20.179 to 20.198 uA (`signoff sim signoff/funcal.toml power --corner tt`). The conversion at ss_cold and the wake-up (5.71 us) read as before (`conv` and `wake` at ss_cold).
 
 ## Supply current in two runs
 The gate-level macro run took 47 minutes of CPU at tt, 5 minutes a simulated microsecond, because 803 kit cells make 45,000 equations and every clock edge takes about 50 steps under trtol = 1 at about 0.3 s each. The power bench now runs the analog core with the RTL controller (1.4 minutes) and the gates alone with the comparator's transitions replayed through its own buffer and steps of up to 10 ns between edges (15 minutes). The two runs gave 20.21 uA at tt (13.58 uA analog core and drivers, 0.24 uA reference, 6.40 uA controller) against 20.24 uA for the whole macro, 0.15 percent apart (recorded by `make power-gates` in `doc/power.md`). The power-down bench's gates take 10 ns steps too: at ff_hot they read 2.197 uA against 2.205 uA at 1 ns, in 11 instead of 23 minutes.
