@@ -1,8 +1,4 @@
-"""Power-down current of the analog core alone, share by share, with its pins held at the isolation clamps.
-
-Each run takes one comparison that leaves the comparator's output latch high or low, then holds every pin at the
-level that the controller's isolation cells give it in power-down, and averages each share's current over two
-halves of a window after the core has settled."""
+"""Power-down current of the analog core alone, share by share, with its pins held at the isolation clamps."""
 
 import argparse
 import re
