@@ -141,7 +141,7 @@ def test_mode(folder, vdd, vref):
 
 def power(folder, vdd, vref):
     columns = measure.read_wrdata(folder / "power.txt")
-    found = measure.conversions(columns, vdd, sample_name="v(rstp)")
+    found = measure.conversions(columns, vdd, sample_name="v(xdut.rstp)")
     if not found:
         raise measure.MeasureError("the gate-level controller strobed no conversion")
     worst, _ = measure.conversion_error(found, vref)

@@ -44,47 +44,49 @@ about [ctrl_dout0_d ctrl_dout1_d ctrl_dout2_d ctrl_dout3_d ctrl_dout4_d ctrl_dou
 + ctrl_trim1 ctrl_trim2 ctrl_trim3 ctrl_trim4 ctrl_trim5 ctrl_clk_cmp ctrl_store ctrl_calok ctrl_parked
 + isolate dout_open calok cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 pda sleep] funcal_to_analog
 
-* isolation: low clamps, high clamps and the held result, as the always-on netlist has them
-xiso_valid ctrl_valid isolate vss vss vdd vdd valid sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_busy ctrl_busy isolate vss vss vdd vdd busy sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_smp ctrl_smp isolate vss vss vdd vdd smp sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm0 ctrl_dm0 isolate vss vss vdd vdd dm0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm1 ctrl_dm1 isolate vss vss vdd vdd dm1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm2 ctrl_dm2 isolate vss vss vdd vdd dm2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm3 ctrl_dm3 isolate vss vss vdd vdd dm3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm4 ctrl_dm4 isolate vss vss vdd vdd dm4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl0 ctrl_dl0 isolate vss vss vdd vdd dl0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl1 ctrl_dl1 isolate vss vss vdd vdd dl1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl2 ctrl_dl2 isolate vss vss vdd vdd dl2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl3 ctrl_dl3 isolate vss vss vdd vdd dl3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl4 ctrl_dl4 isolate vss vss vdd vdd dl4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl5 ctrl_dl5 isolate vss vss vdd vdd dl5 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc0 ctrl_cc0 isolate vss vss vdd vdd held_cc0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc1 ctrl_cc1 isolate vss vss vdd vdd held_cc1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc2 ctrl_cc2 isolate vss vss vdd vdd held_cc2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc3 ctrl_cc3 isolate vss vss vdd vdd held_cc3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim0 ctrl_trim0 isolate vss vss vdd vdd held_trim0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim1 ctrl_trim1 isolate vss vss vdd vdd held_trim1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim2 ctrl_trim2 isolate vss vss vdd vdd held_trim2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim3 ctrl_trim3 isolate vss vss vdd vdd held_trim3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim4 ctrl_trim4 isolate vss vss vdd vdd held_trim4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim5 ctrl_trim5 isolate vss vss vdd vdd held_trim5 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_clk_cmp ctrl_clk_cmp isolate vss vss vdd vdd clk_cmp sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_store ctrl_store isolate vss vss vdd vdd held_store sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_calok ctrl_calok isolate vss vss vdd vdd held_calok sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_rstp ctrl_rstp isolate vss vss vdd vdd rstp sky130_fd_sc_hd__lpflow_inputiso1p_1
-xiso_rstx ctrl_rstx isolate vss vss vdd vdd rstx sky130_fd_sc_hd__lpflow_inputiso1p_1
-xiso_held_parked ctrl_parked isolate vss vss vdd vdd held_parked sky130_fd_sc_hd__lpflow_inputiso1p_1
-xhold_dout0 ctrl_dout0 dout_open vss vss vdd vdd dout0 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout1 ctrl_dout1 dout_open vss vss vdd vdd dout1 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout2 ctrl_dout2 dout_open vss vss vdd vdd dout2 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout3 ctrl_dout3 dout_open vss vss vdd vdd dout3 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout4 ctrl_dout4 dout_open vss vss vdd vdd dout4 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout5 ctrl_dout5 dout_open vss vss vdd vdd dout5 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout6 ctrl_dout6 dout_open vss vss vdd vdd dout6 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout7 ctrl_dout7 dout_open vss vss vdd vdd dout7 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout8 ctrl_dout8 dout_open vss vss vdd vdd dout8 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout9 ctrl_dout9 dout_open vss vss vdd vdd dout9 sky130_fd_sc_hd__lpflow_inputisolatch_1
+* isolation: low clamps, high clamps and the held result, as the always-on netlist has them, on a supply
+* of their own so that the power bench can count them with the always-on gates
+viso vdd vdd_iso 0
+xiso_valid ctrl_valid isolate vss vss vdd_iso vdd_iso valid sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_busy ctrl_busy isolate vss vss vdd_iso vdd_iso busy sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_smp ctrl_smp isolate vss vss vdd_iso vdd_iso smp sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dm0 ctrl_dm0 isolate vss vss vdd_iso vdd_iso dm0 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dm1 ctrl_dm1 isolate vss vss vdd_iso vdd_iso dm1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dm2 ctrl_dm2 isolate vss vss vdd_iso vdd_iso dm2 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dm3 ctrl_dm3 isolate vss vss vdd_iso vdd_iso dm3 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dm4 ctrl_dm4 isolate vss vss vdd_iso vdd_iso dm4 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl0 ctrl_dl0 isolate vss vss vdd_iso vdd_iso dl0 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl1 ctrl_dl1 isolate vss vss vdd_iso vdd_iso dl1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl2 ctrl_dl2 isolate vss vss vdd_iso vdd_iso dl2 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl3 ctrl_dl3 isolate vss vss vdd_iso vdd_iso dl3 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl4 ctrl_dl4 isolate vss vss vdd_iso vdd_iso dl4 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_dl5 ctrl_dl5 isolate vss vss vdd_iso vdd_iso dl5 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_cc0 ctrl_cc0 isolate vss vss vdd_iso vdd_iso held_cc0 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_cc1 ctrl_cc1 isolate vss vss vdd_iso vdd_iso held_cc1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_cc2 ctrl_cc2 isolate vss vss vdd_iso vdd_iso held_cc2 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_cc3 ctrl_cc3 isolate vss vss vdd_iso vdd_iso held_cc3 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim0 ctrl_trim0 isolate vss vss vdd_iso vdd_iso held_trim0 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim1 ctrl_trim1 isolate vss vss vdd_iso vdd_iso held_trim1 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim2 ctrl_trim2 isolate vss vss vdd_iso vdd_iso held_trim2 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim3 ctrl_trim3 isolate vss vss vdd_iso vdd_iso held_trim3 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim4 ctrl_trim4 isolate vss vss vdd_iso vdd_iso held_trim4 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_trim5 ctrl_trim5 isolate vss vss vdd_iso vdd_iso held_trim5 sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_clk_cmp ctrl_clk_cmp isolate vss vss vdd_iso vdd_iso clk_cmp sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_store ctrl_store isolate vss vss vdd_iso vdd_iso held_store sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_held_calok ctrl_calok isolate vss vss vdd_iso vdd_iso held_calok sky130_fd_sc_hd__lpflow_isobufsrc_1
+xiso_rstp ctrl_rstp isolate vss vss vdd_iso vdd_iso rstp sky130_fd_sc_hd__lpflow_inputiso1p_1
+xiso_rstx ctrl_rstx isolate vss vss vdd_iso vdd_iso rstx sky130_fd_sc_hd__lpflow_inputiso1p_1
+xiso_held_parked ctrl_parked isolate vss vss vdd_iso vdd_iso held_parked sky130_fd_sc_hd__lpflow_inputiso1p_1
+xhold_dout0 ctrl_dout0 dout_open vss vss vdd_iso vdd_iso dout0 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout1 ctrl_dout1 dout_open vss vss vdd_iso vdd_iso dout1 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout2 ctrl_dout2 dout_open vss vss vdd_iso vdd_iso dout2 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout3 ctrl_dout3 dout_open vss vss vdd_iso vdd_iso dout3 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout4 ctrl_dout4 dout_open vss vss vdd_iso vdd_iso dout4 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout5 ctrl_dout5 dout_open vss vss vdd_iso vdd_iso dout5 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout6 ctrl_dout6 dout_open vss vss vdd_iso vdd_iso dout6 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout7 ctrl_dout7 dout_open vss vss vdd_iso vdd_iso dout7 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout8 ctrl_dout8 dout_open vss vss vdd_iso vdd_iso dout8 sky130_fd_sc_hd__lpflow_inputisolatch_1
+xhold_dout9 ctrl_dout9 dout_open vss vss vdd_iso vdd_iso dout9 sky130_fd_sc_hd__lpflow_inputisolatch_1
 
 afinelate ctrl_clk_cmp_d fine_n fine_late
 afineedge [ctrl_clk_cmp_d fine_n] fine0 fine_edge

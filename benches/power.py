@@ -1,9 +1,10 @@
 """Supply current at 200 kS/s from two transistor runs whose shares add up.
 
-The first runs the analog core and the reference with the controller's RTL, and measures their current over one
-frame period. The second runs the controller's gates as kit transistors, loaded by the gates that it drives in the
-macro, with the comparator's decisions of the first run replayed through the macro's own buffer, and measures the
-controller's current over the same period.
+The first runs the analog core and the reference with the logic's RTL, and measures their current over one frame
+period, less that of the isolation cells. The second runs the controller on VDDC behind the power switch and the
+always-on logic as kit transistors, loaded by the gates that they drive in the macro, with the comparator's decisions
+of the first run replayed through the macro's own buffer, and measures the header's and the always-on logic's current
+over the same period, and VDDC's droop.
 """
 
 import sys
@@ -35,14 +36,16 @@ def pin_sources():
 
 
 def analog_deck(env):
-    """The macro with its controller in d_cosim; vcm may sink, so its magnitude counts."""
+    """The macro with its logic in d_cosim; vcm may sink, so its magnitude counts, and the isolation cells,
+    which the gate run counts, are taken out."""
     probes = ["v(xdut.rstp)", "v(xdut.xanalog.cmp_a)", *FRAME_PROBES]
     lines = ["* funcal analog core and reference at 200 ks/s", *macro_lines(env), *pin_sources(),
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save i(vsupply) i(vrefsrc) i(vcmsrc) {' '.join(probes)}", f"tran 2n {WINDOW[1] + 5e-9:.9g}",
-             average_lines("i_analog", "i(vsupply)"), average_lines("i_ref", "i(vrefsrc)"),
-             average_lines("i_cm", "i(vcmsrc)"),
-             "let analog = -i_analog * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
+             f"save i(vsupply) i(v.xdut.viso) i(vrefsrc) i(vcmsrc) {' '.join(probes)}",
+             f"tran 2n {WINDOW[1] + 5e-9:.9g}",
+             average_lines("i_analog", "i(vsupply)"), average_lines("i_iso", "i(v.xdut.viso)"),
+             average_lines("i_ref", "i(vrefsrc)"), average_lines("i_cm", "i(vcmsrc)"),
+             "let analog = (-i_analog - i_iso) * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
              'echo "idd_analog_ua = $&analog"', 'echo "iref_ua = $&reference"',
              f"wrdata analog.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -84,7 +87,7 @@ def replay_source(node, initial, found, vdd):
 
 
 def controller_loads(analog):
-    """The kit gates of the level above, which the controller drives in the macro, with its vss as node 0."""
+    """The kit gates of the analog core, which the always-on logic drives in the macro, with its vss as node 0."""
     _, lines = subckt_lines(analog, "funcal_analog")
     gates = [line.split() for line in lines if line.split()[-1].lower().startswith("sky130_fd_sc_hd__")]
     if not gates:
@@ -92,22 +95,40 @@ def controller_loads(analog):
     return [" ".join("0" if word.lower() == "vss" else word for word in words) for words in gates]
 
 
+def logic_lines(macro):
+    """The macro's controller, always-on logic and switch, each always-on part on its own supply node."""
+    _, lines = subckt_lines(macro, "funcal")
+    found = {line.split()[0].lower(): line.split() for line in lines}
+    if missing := {"xctrl", "xaon", "xswitch"} - set(found):
+        raise BenchError(f"{macro} has no {', '.join(sorted(missing))}")
+    supplies = {"xaon": "vdd_aon", "xswitch": "vdd_header", "xctrl": "vdd"}
+    result = []
+    for name in ("xctrl", "xaon", "xswitch"):
+        words = found[name]
+        result.append(" ".join(supplies[name] if word.lower() == "vdd" else "0" if word.lower() == "vss" else word
+                               for word in words))
+    return result
+
+
 def gate_deck(env, replay):
-    probes = ["v(rstp)", *FRAME_PROBES]
-    lines = ["* funcal controller gates at 200 ks/s with the comparator's decisions replayed",
-             f'.include "{env["header"]}"', f'.include "{KIT_CELLS}"', f'.include "{ROOT / "build/synth/funcal_ctrl_gates.spice"}"',
+    probes = ["v(rstp)", "v(vddc)", *FRAME_PROBES]
+    lines = ["* funcal controller and always-on gates at 200 ks/s with the comparator's decisions replayed",
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
+             *(f'.include "{ROOT / "build/synth" / name}"' for name in ("funcal_ctrl_gates.spice",
+                                                                         "funcal_aon_gates.spice")),
              f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), *pin_sources(),
-             "xctrl clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp",
-             "+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok",
-             "+ smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3",
-             "+ trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd_ctrl 0 funcal_ctrl_gates",
-             "vctrlsupply vdd_ctrl 0 {vdd}", *controller_loads(ROOT / "spice/funcal_analog.spice"), replay,
+             *logic_lines(ROOT / "spice/funcal.spice"), "vheader vdd vdd_header 0", "vaon vdd vdd_aon 0",
+             *controller_loads(ROOT / "spice/funcal_analog.spice"), replay,
              # trtol=1 keeps the step within its truncation-error estimate across clock edges; at the default of 7
              # a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
              ".option klu trtol=1",
-             ".control", "set wr_singlescale", "set wr_vecnames", f"save i(vctrlsupply) {' '.join(probes)}",
-             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vctrlsupply)"),
-             "let ctrl = -i_ctrl * 1e6", 'echo "idd_ctrl_ua = $&ctrl"',
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"save i(vheader) i(vaon) {' '.join(probes)}",
+             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vheader)"),
+             average_lines("i_aon", "i(vaon)"),
+             f"meas tran vddc_low min v(vddc) from={WINDOW[0]:.9g} to={WINDOW[1]:.9g}",
+             "let ctrl = i_ctrl * 1e6", "let aon = i_aon * 1e6", f"let droop = ({env['vdd']} - vddc_low) * 1e3",
+             'echo "idd_ctrl_ua = $&ctrl"', 'echo "idd_aon_ua = $&aon"', 'echo "vddc_droop_mv = $&droop"',
              f"wrdata gates.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -139,7 +160,7 @@ def main():
         replay = replay_source("cmp_a", int(comparator[0] > vdd / 2), found, vdd)
 
         log = run_ngspice(folder, "gates", gate_deck(env, replay))
-        controller = printed(log, "idd_ctrl_ua")
+        controller, aon, droop = printed(log, "idd_ctrl_ua"), printed(log, "idd_aon_ua"), printed(log, "vddc_droop_mv")
         gate_code = frame_code(measure.read_wrdata(folder / "gates.txt"), vdd, vref, "v(rstp)")
         if gate_code != code:
             raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
@@ -151,7 +172,9 @@ def main():
     print(f"idd_analog_ua = {analog:.4f}")
     print(f"iref_ua = {reference:.4f}")
     print(f"idd_ctrl_ua = {controller:.4f}")
-    print(f"idd_ua = {analog + reference + controller:.4f}")
+    print(f"idd_aon_ua = {aon:.4f}")
+    print(f"vddc_droop_mv = {droop:.2f}")
+    print(f"idd_ua = {analog + reference + controller + aon:.4f}")
     return 0
 
 

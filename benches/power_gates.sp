@@ -1,19 +1,16 @@
-funcal supply current at 200 ks/s, controller as gates
+funcal supply current at 200 ks/s, controller and always-on logic as gates
 .param vdd=1.8 vref=1.2 vcm=0.6
 .param tclk={1/2.8e6}
 .include pins.inc
 .include fine_steps.inc
 .include ../spice/funcal_analog.spice
+.include ../spice/funcal.spice
 .include ../build/synth/funcal_ctrl_gates.spice
+.include ../build/synth/funcal_aon_gates.spice
 
-* analog core and controller as in the macro, each from its own supply
-xctrl clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp
-+ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok
-+ smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3
-+ trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd_ctrl 0 funcal_ctrl_gates
-xanalog vin vref vcm cmp smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5
-+ cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda vdd 0 funcal_analog
-vctrlsupply vdd_ctrl 0 {vdd}
+* the macro as built: the controller on vddc behind the power switch, everything else on vdd
+xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal
 
 * mid-range input, normal mode
 vinput vin_s 0 {603.5*1.2/1024}
@@ -38,21 +35,17 @@ vtc3 tc3_s 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vsupply) i(vctrlsupply) i(vrefsrc) i(vcmsrc) v(vin_s) v(rstp) v(valid)
+save i(vsupply) i(vrefsrc) i(vcmsrc) v(vin_s) v(xdut.rstp) v(valid)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 tran 1n 7.15u
 meas tran i_analog avg i(vsupply) from=2.142857u to=7.142857u
-meas tran i_ctrl avg i(vctrlsupply) from=2.142857u to=7.142857u
 meas tran i_ref avg i(vrefsrc) from=2.142857u to=7.142857u
 meas tran i_cm avg i(vcmsrc) from=2.142857u to=7.142857u
 let analog = -i_analog * 1e6
-let ctrl = -i_ctrl * 1e6
 let reference = (-i_ref + abs(i_cm)) * 1e6
-let idd = analog + ctrl + reference
+let idd = analog + reference
 echo "idd_ua = $&idd"
-echo "idd_analog_ua = $&analog"
 echo "iref_ua = $&reference"
-echo "idd_ctrl_ua = $&ctrl"
-wrdata power.txt v(vin_s) v(rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
+wrdata power.txt v(vin_s) v(xdut.rstp) v(valid) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9)
 .endc
 .end

@@ -208,8 +208,11 @@ def plot_spectrum(run, path):
 # supply current: the two runs of the power bench against the whole gate-level macro
 
 AGREEMENT = 0.05
-SHARES = [("analog core and drivers", "idd_analog_ua"), ("reference", "iref_ua"), ("controller gates", "idd_ctrl_ua"),
+SHARES = [("analog core and drivers", "idd_analog_ua"), ("reference", "iref_ua"),
+          ("controller gates through the header", "idd_ctrl_ua"), ("always-on logic and isolation", "idd_aon_ua"),
           ("total", "idd_ua")]
+# the whole macro runs from one supply, so it gives the total alone
+WHOLE = ["idd_ua", "frame_code"]
 
 
 def power(folder, command):
@@ -222,7 +225,8 @@ def power(folder, command):
                 if error:
                     raise RecordError(f"the {bench} run at {corner} failed: {error}")
                 values.update(more)
-            missing = [name for _, name in SHARES if name not in values]
+            wanted = [name for _, name in SHARES] if bench == "power" else WHOLE
+            missing = [name for name in wanted if name not in values]
             if missing:
                 raise RecordError(f"the {bench} run at {corner} printed no {', '.join(missing)}")
             found[bench] = values
@@ -234,15 +238,17 @@ def power(folder, command):
     lines = ["# Supply current: the power bench against the whole gate-level macro", "", provenance(command), "",
              "The power bench measures the supply current at 200 kS/s and tt in two transistor runs over the same frame "
              "period (cycles 6 to 20 after a reset released at 0.2 us, an input at code 603). The first runs the analog "
-             "core and the reference with the controller's RTL through d_cosim. The second runs the controller's "
-             "synthesised gates as kit transistors, loaded by the gates that they drive in the macro, with the "
+             "core and the reference with the logic's RTL through d_cosim. The second runs the controller's and the "
+             "always-on logic's synthesised gates as kit transistors, the controller behind the power switch, loaded "
+             "by the gates that they drive in the macro, with the "
              "comparator's transitions of the first run replayed through the macro's own buffer, no fine time steps "
              "around the comparator and steps of up to 10 ns between clock edges. The whole macro with the gates, as the "
              "power bench ran it before it was split, is the reference: every block as transistors in one run, with "
              "fine time steps after every falling clock edge and a 1 ns maximum step.", "",
              "| Share (uA) | Power bench (two runs) | Whole macro (one run) |", "|---|---|---|"]
     for label, name in SHARES:
-        lines.append(f"| {label} | {split[name]:.3f} | {whole[name]:.3f} |")
+        lines.append(f"| {label} | {split[name]:.3f} | {whole[name]:.3f} |" if name in whole else
+                     f"| {label} | {split[name]:.3f} | |")
     verdict = "within" if agrees else "outside"
     lines += ["", f"The two runs' sum is {100 * difference:+.2f} percent from the whole macro, {verdict} the "
               f"{100 * AGREEMENT:.0f} percent that the split must hold. Both frames converted "

@@ -7,25 +7,59 @@ from funcal import controller_repeats
 from logic import BENCHES, CONTROLLER, MODEL, RUNS, compile_sources, parse, run_bench, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-COSIM = ROOT / "rtl" / "funcal_ctrl_cosim.sv"
-GATES = ROOT / "build" / "synth" / "funcal_ctrl_gates.v"
-GATES_SHELL = BENCHES / "funcal_ctrl_gates_shell.sv"
+COSIM = ROOT / "rtl" / "funcal_digital_cosim.sv"
+AON = ROOT / "rtl" / "funcal_aon.sv"
+DIGITAL = ROOT / "rtl" / "funcal_digital.sv"
+SYNTH = ROOT / "build" / "synth"
 KIT_VERILOG = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+PORT = re.compile(r"^\s*(input|output)\s+\\?(\w+)(?:\[(\d+)\])?\s*;", re.M)
 
-# benches that reach no register by name; tb_reset stays at rtl, because the comparator clock
-# gate's latch holds no known value before the first high phase of clk
-GATE_RUNS = ["tb_convert", "tb_calibrate", "tb_power_down"]
+# tb_reset stays at rtl, because the clock gates' latches hold no known value before the first phase of clk;
+# the benches reach the gated clocks and the isolation enable through the nets that synthesis keeps
+GATE_RUNS = ["tb_convert", "tb_calibrate", "tb_power_down", "tb_power_domain"]
+# the nets of the gate netlists that the benches reach by their rtl names
+PROBES = {"funcal_ctrl": {"": ["gclk"]},
+          "funcal_aon": {"": ["isolate"], "logic_part": ["logic_part.gclk", "logic_part.gclk_fall"]}}
+
+
+def shell(module, text):
+    """The gate netlist, renamed, under its rtl module's name and ports."""
+    widths = {}
+    for direction, name, index in PORT.findall(text):
+        width = int(index) + 1 if index else 0
+        widths[name] = (direction, max(width, widths.get(name, (direction, 0))[1]))
+    ports = ",\n".join(f"  {direction} logic {f'[{width - 1}:0] ' if width else ''}{name}"
+                       for name, (direction, width) in widths.items())
+    connections = ", ".join(f".\\{name}[{bit}] ({name}[{bit}])" if width else f".{name}({name})"
+                            for name, (_, width) in widths.items() for bit in (range(width) if width else [0]))
+    lines = [f"module {module} #(parameter int REPEATS = 11) (\n{ports}\n);",
+             f"  {module}_gates gates ({connections});"]
+    for scope, nets in PROBES[module].items():
+        if scope:
+            lines.append(f"  {module}_{scope} {scope} ();")
+        else:
+            lines += [f"  wire {net} = gates.{net};" for net in nets]
+    lines.append("endmodule")
+    for scope, nets in PROBES[module].items():
+        if scope:
+            # an upward reference from the probe finds the netlist instance beside it
+            lines += [f"module {module}_{scope};",
+                      *[f"  wire {net.split('.')[-1]} = gates.\\{net} ;" for net in nets], "endmodule"]
+    return "\n".join(lines) + "\n"
 
 
 def run_gate_bench(bench, folder):
-    assert GATES.exists(), f"{GATES} is missing: run make build first"
-    netlist = folder / "funcal_ctrl_gates.v"
-    text, count = re.subn(r"^module funcal_ctrl\(", "module funcal_ctrl_gates(", GATES.read_text(), count=1, flags=re.M)
-    assert count == 1, "the netlist has no module funcal_ctrl"
-    netlist.write_text(text)
+    sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v"]
+    for module in ("funcal_ctrl", "funcal_aon"):
+        gates = SYNTH / f"{module}_gates.v"
+        assert gates.exists(), f"{gates} is missing: run make build first"
+        text, count = re.subn(rf"^module {module}\(", f"module {module}_gates(", gates.read_text(), count=1, flags=re.M)
+        assert count == 1, f"the netlist has no module {module}"
+        (folder / f"{module}_gates.v").write_text(text)
+        (folder / f"{module}_shell.sv").write_text(shell(module, text))
+        sources += [folder / f"{module}_gates.v", folder / f"{module}_shell.sv"]
     image = folder / f"{bench}_gates.vvp"
-    sources = [KIT_VERILOG / "primitives.v", KIT_VERILOG / "sky130_fd_sc_hd.v", netlist, GATES_SHELL, MODEL,
-               BENCHES / f"{bench}.sv"]
+    sources += [DIGITAL, MODEL, BENCHES / f"{bench}.sv"]
     # the netlist is synthesised at the controller's default R, so the bench must expect that R
     compile_sources(sources, bench, {"REPEATS": controller_repeats(CONTROLLER)}, image, defines=["FUNCTIONAL"])
     return simulate(image, folder)
@@ -53,4 +87,4 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 
 def test_cosim_wrapper_builds_with_one_repeat(tmp_path):
-    compile_sources([COSIM, CONTROLLER], "funcal_ctrl_cosim", {"REPEATS": 1}, tmp_path / "funcal_ctrl_cosim")
+    compile_sources([COSIM, CONTROLLER, AON], "funcal_digital_cosim", {"REPEATS": 1}, tmp_path / "funcal_digital_cosim")

@@ -180,16 +180,14 @@ def test_controller_repeats_is_read_from_the_rtl(tmp_path):
 
 def power_runs(folder, split, whole, frame=604):
     """Run folders of the power bench (its command log) and of the whole gate-level macro (its deck and post logs)."""
-    shares = dict(zip(["idd_analog_ua", "iref_ua", "idd_ctrl_ua"], split))
+    shares = dict(zip(["idd_analog_ua", "iref_ua", "idd_ctrl_ua", "idd_aon_ua"], split))
     shares["idd_ua"] = sum(split)
     run = folder / "spec/power/tt"
     run.mkdir(parents=True)
     (run / "command.log").write_text(f"frame_code = {frame}\n" + "".join(f"{name} = {value}\n" for name, value in shares.items()))
     run = folder / "spec/power_gates/tt"
     run.mkdir(parents=True)
-    names = ["idd_analog_ua", "iref_ua", "idd_ctrl_ua"]
-    (run / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in zip(names, whole))
-                                 + f"idd_ua = {sum(whole)}\n")
+    (run / "run.log").write_text(f"idd_ua = {whole}\n")
     (run / "post.log").write_text(f"frame_code = {frame}\n")
 
 
@@ -201,23 +199,24 @@ def record_root(tmp_path, monkeypatch):
 
 
 def test_power_record_sums_the_split_and_compares(record_root):
-    power_runs(record_root / "runs", [13.58, 0.24, 6.40], [13.62, 0.24, 6.38])
+    power_runs(record_root / "runs", [13.58, 0.24, 6.10, 0.30], 20.24)
     record.power(record_root / "runs", "make power-gates")
     text = (record_root / "doc/power.md").read_text()
     assert "| total | 20.220 | 20.240 |" in text
+    assert "| always-on logic and isolation | 0.300 | |" in text
     assert "-0.10 percent" in text and "within the 5 percent" in text
 
 
-@pytest.mark.parametrize("split", [[13.58, 0.24, 2 * 6.40], [13.58 / 2, 0.24, 6.40]])
+@pytest.mark.parametrize("split", [[13.58, 0.24, 2 * 6.10, 0.30], [13.58 / 2, 0.24, 6.10, 0.30]])
 def test_power_record_refuses_a_split_far_from_the_whole(record_root, split):
-    power_runs(record_root / "runs", split, [13.62, 0.24, 6.38])
+    power_runs(record_root / "runs", split, 20.24)
     with pytest.raises(record.RecordError):
         record.power(record_root / "runs", "make power-gates")
     assert "outside the 5 percent" in (record_root / "doc/power.md").read_text()
 
 
 def test_power_record_without_the_whole_run_fails(record_root):
-    power_runs(record_root / "runs", [13.58, 0.24, 6.40], [13.62, 0.24, 6.38])
+    power_runs(record_root / "runs", [13.58, 0.24, 6.10, 0.30], 20.24)
     (record_root / "runs/spec/power_gates/tt/run.log").write_text("error: ngspice failed\n")
     with pytest.raises(record.RecordError):
         record.power(record_root / "runs", "make power-gates")
