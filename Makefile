@@ -1,4 +1,4 @@
-CELLS := funcal_sample funcal_dac funcal_comp funcal_bias
+CELLS := funcal_sample funcal_dac funcal_comp funcal_bias funcal_switch
 CONFIG := signoff/funcal.toml
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
