@@ -126,11 +126,25 @@ def gate_deck(env, replay):
              f"save i(vheader) i(vaon) {' '.join(probes)}",
              f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vheader)"),
              average_lines("i_aon", "i(vaon)"),
-             f"meas tran vddc_low min v(vddc) from={WINDOW[0]:.9g} to={WINDOW[1]:.9g}",
-             "let ctrl = i_ctrl * 1e6", "let aon = i_aon * 1e6", f"let droop = ({env['vdd']} - vddc_low) * 1e3",
-             'echo "idd_ctrl_ua = $&ctrl"', 'echo "idd_aon_ua = $&aon"', 'echo "vddc_droop_mv = $&droop"',
+             "let ctrl = i_ctrl * 1e6", "let aon = i_aon * 1e6",
+             'echo "idd_ctrl_ua = $&ctrl"', 'echo "idd_aon_ua = $&aon"',
              f"wrdata gates.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def droop_figures(columns, vdd, window):
+    """vdd less the lowest vddc over the window, and the output edges there, which show the controller ran."""
+    time = measure.column(columns, "time")
+    lowest = measure.lowest(time, measure.column(columns, "v(vddc)"), *window)
+    moves = 0
+    for name in columns:
+        if name.lower().startswith("v(") and name.lower() != "v(vddc)":
+            values = columns[name]
+            for rising in (True, False):
+                moves += sum(window[0] <= when <= window[1] for when in measure.edges(time, values, vdd / 2, rising))
+    if moves == 0:
+        raise measure.MeasureError("no controller output moved in the window, so it did not convert")
+    return {"droop_mv": (vdd - lowest) * 1e3, "vddc_lowest_v": lowest, "output_edges": moves}
 
 
 def frame_code(columns, vdd, vref, sample_name):
@@ -160,8 +174,10 @@ def main():
         replay = replay_source("cmp_a", int(comparator[0] > vdd / 2), found, vdd)
 
         log = run_ngspice(folder, "gates", gate_deck(env, replay))
-        controller, aon, droop = printed(log, "idd_ctrl_ua"), printed(log, "idd_aon_ua"), printed(log, "vddc_droop_mv")
-        gate_code = frame_code(measure.read_wrdata(folder / "gates.txt"), vdd, vref, "v(rstp)")
+        controller, aon = printed(log, "idd_ctrl_ua"), printed(log, "idd_aon_ua")
+        gate_columns = measure.read_wrdata(folder / "gates.txt")
+        droop = droop_figures(gate_columns, vdd, WINDOW)["droop_mv"]
+        gate_code = frame_code(gate_columns, vdd, vref, "v(rstp)")
         if gate_code != code:
             raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
     except (BenchError, measure.MeasureError) as error:
