@@ -22,8 +22,8 @@ LEVELS = [37, 219, 401, 603, 805, 987]
 FRAME = 14 * TCLK
 # sampling instants with the controller at R = 1, from the rtl's sequence: the first frame after a calibration
 # that starts at the first frame boundary, and the first frame after a code forced from reset
-AFTER_CALIBRATION = 69 * TCLK
-FORCED_FIRST = 47 * TCLK
+AFTER_CALIBRATION = 70 * TCLK
+FORCED_FIRST = 48 * TCLK
 FORCED_CODES = [0, 15]
 CALIBRATION_REPEATS = 1
 RESET_TRIM = 32

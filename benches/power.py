@@ -96,55 +96,61 @@ def controller_loads(analog):
 
 
 def logic_lines(macro):
-    """The macro's controller, always-on logic and switch, each always-on part on its own supply node."""
+    """The macro's controller and always-on logic, the controller on vdd_ctrl and the always-on gates on vdd_aon."""
     _, lines = subckt_lines(macro, "funcal")
     found = {line.split()[0].lower(): line.split() for line in lines}
-    if missing := {"xctrl", "xaon", "xswitch"} - set(found):
+    if missing := {"xctrl", "xaon"} - set(found):
         raise BenchError(f"{macro} has no {', '.join(sorted(missing))}")
-    supplies = {"xaon": "vdd_aon", "xswitch": "vdd_header", "xctrl": "vdd"}
-    result = []
-    for name in ("xctrl", "xaon", "xswitch"):
-        words = found[name]
-        result.append(" ".join(supplies[name] if word.lower() == "vdd" else "0" if word.lower() == "vss" else word
-                               for word in words))
-    return result
+    supplies = {"xaon": {"vdd": "vdd_aon"}, "xctrl": {"vddc": "vdd_ctrl"}}
+    return [" ".join(supplies[name].get(word.lower(), "0" if word.lower() == "vss" else word) for word in found[name])
+            for name in ("xctrl", "xaon")]
 
 
 def gate_deck(env, replay):
-    probes = ["v(rstp)", "v(vddc)", *FRAME_PROBES]
+    probes = ["v(rstp)", "i(vctrlsupply)", *FRAME_PROBES]
     lines = ["* funcal controller and always-on gates at 200 ks/s with the comparator's decisions replayed",
              f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
              *(f'.include "{ROOT / "build/synth" / name}"' for name in ("funcal_ctrl_gates.spice",
                                                                          "funcal_aon_gates.spice")),
              f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), *pin_sources(),
-             *logic_lines(ROOT / "spice/funcal.spice"), "vheader vdd vdd_header 0", "vaon vdd vdd_aon 0",
+             *logic_lines(ROOT / "spice/funcal.spice"), f"vctrlsupply vdd_ctrl 0 {env['vdd']}", "vaon vdd vdd_aon 0",
              *controller_loads(ROOT / "spice/funcal_analog.spice"), replay,
              # trtol=1 keeps the step within its truncation-error estimate across clock edges; at the default of 7
              # a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
              ".option klu trtol=1",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save i(vheader) i(vaon) {' '.join(probes)}",
-             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vheader)"),
+             f"save i(vaon) {' '.join(probes)}",
+             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 {GATE_MAX_STEP:.9g}", average_lines("i_ctrl", "i(vctrlsupply)"),
              average_lines("i_aon", "i(vaon)"),
-             "let ctrl = i_ctrl * 1e6", "let aon = i_aon * 1e6",
+             "let ctrl = -i_ctrl * 1e6", "let aon = i_aon * 1e6",
              'echo "idd_ctrl_ua = $&ctrl"', 'echo "idd_aon_ua = $&aon"',
              f"wrdata gates.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def droop_figures(columns, vdd, window):
-    """vdd less the lowest vddc over the window, and the output edges there, which show the controller ran."""
+def droop(columns, vdd, window):
+    """VDD less the lowest VDDC over the window, in mV."""
     time = measure.column(columns, "time")
-    lowest = measure.lowest(time, measure.column(columns, "v(vddc)"), *window)
-    moves = 0
-    for name in columns:
-        if name.lower().startswith("v(") and name.lower() != "v(vddc)":
-            values = columns[name]
-            for rising in (True, False):
-                moves += sum(window[0] <= when <= window[1] for when in measure.edges(time, values, vdd / 2, rising))
-    if moves == 0:
-        raise measure.MeasureError("no controller output moved in the window, so it did not convert")
-    return {"droop_mv": (vdd - lowest) * 1e3, "vddc_lowest_v": lowest, "output_edges": moves}
+    return (vdd - measure.lowest(time, measure.column(columns, "v(vddc)"), *window)) * 1e3
+
+
+def load_source(time, current):
+    """The controller's supply current as a piecewise-linear load on VDDC."""
+    if len(time) < 2 or len(time) != len(current):
+        raise measure.MeasureError("the controller's current holds too few samples")
+    return f"iload vddc 0 pwl({' '.join(f'{when:.12g} {-value:.6g}' for when, value in zip(time, current))})"
+
+
+def switch_deck(env, load):
+    """The power switch awake, carrying the controller's current of the gate run, for VDDC's droop."""
+    lines = ["* funcal vddc behind the header with the controller's current", f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"', f"vsupply vdd 0 {env['vdd']}", "vheader vdd vdd_header 0",
+             "xswitch 0 vddc vdd_header 0 funcal_switch", load,
+             ".control", "set wr_singlescale", "set wr_vecnames", "save v(vddc) i(vheader)",
+             f"tran 1n {WINDOW[1] + 5e-9:.9g} 0 2n", average_lines("i_header", "i(vheader)"),
+             "let header = i_header * 1e6", 'echo "idd_header_ua = $&header"',
+             "wrdata switch.txt v(vddc)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def frame_code(columns, vdd, vref, sample_name):
@@ -176,8 +182,11 @@ def main():
         log = run_ngspice(folder, "gates", gate_deck(env, replay))
         controller, aon = printed(log, "idd_ctrl_ua"), printed(log, "idd_aon_ua")
         gate_columns = measure.read_wrdata(folder / "gates.txt")
-        droop = droop_figures(gate_columns, vdd, WINDOW)["droop_mv"]
         gate_code = frame_code(gate_columns, vdd, vref, "v(rstp)")
+        load = load_source(measure.column(gate_columns, "time"), measure.column(gate_columns, "i(vctrlsupply)"))
+        log = run_ngspice(folder, "switch", switch_deck(env, load))
+        header = printed(log, "idd_header_ua")
+        vddc_droop = droop(measure.read_wrdata(folder / "switch.txt"), vdd, WINDOW)
         if gate_code != code:
             raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
     except (BenchError, measure.MeasureError) as error:
@@ -189,7 +198,8 @@ def main():
     print(f"iref_ua = {reference:.4f}")
     print(f"idd_ctrl_ua = {controller:.4f}")
     print(f"idd_aon_ua = {aon:.4f}")
-    print(f"vddc_droop_mv = {droop:.2f}")
+    print(f"idd_header_ua = {header:.4f}")
+    print(f"vddc_droop_mv = {vddc_droop:.2f}")
     print(f"idd_ua = {analog + reference + controller + aon:.4f}")
     return 0
 

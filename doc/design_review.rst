@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4, a review of the model, the drawn DAC core and CI's run time added cases F5 to F8, and a review of the converter after the CI time work, which also measured a sine through the sampling path, added cases H1 to H4. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
+The plan was reviewed before design work against the specification, by reading and arithmetic on the kit's model files. A second reading of the plan added case S1, a review of the first cut, read as netlists and as waveforms of its benches, added cases F1 to F4, a review of the model, the drawn DAC core and CI's run time added cases F5 to F8, a review of the converter after the CI time work, which also measured a sine through the sampling path, added cases H1 to H4, and a review of the plan for the controller's switched supply, by reading and arithmetic against the kit's Liberty, added cases P1 to P4 and the minor cases P5 to P10. Each finding is kept here with the fix that the design carries and the test or run that covers it. Where the covering part is not built yet, the finding's case stands in ``signoff/pending`` too.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,53 @@ The plan was reviewed before design work against the specification, by reading a
      - Minor
      - The reset noise is taken from P's charge, formed by a noiseless behavioural source as the sampled noise is, which cancels the drivers' floor, and integrated only to 100 times the reset network's corner, where the density must have fallen to a fiftieth of its plateau. It reads 68.1, 55.6 and 84.4 uV at tt, ss_cold and ff_hot, and the same spectrum cut at 10 GHz, 100 GHz and 1 THz gives 68.114 uV each time. With it R = 11 keeps the calibrations within one step in 99 percent of runs at every corner, so the controller's R went from 21 to 11 and a calibration from 360 to 189 us.
      - ``tests/test_noise.py`` (a one-pole spectrum gives kT/C, a floor beyond the bound changes nothing, a spectrum that has not fallen or is garbled fails), the ``sndr`` bench's table of the code's spread against R, and the ``linearity`` bench's rows ``cal_code_far`` and ``cal_code_spread`` at R = 11.
+   * - P1
+     - The controller's reset state drove Cc 8 and trim 32 and reloaded the stored codes only in cycle 12, after the result, so the first conversion after every wake-up ran uncalibrated: about 7 LSB off with a 3-sigma input-pair offset, which the wake bench's 2 LSB window around the code before power-down would have passed at the nominal offset.
+     - Serious
+     - The calibration code latches sit in ``funcal_aon`` and drive Cc and the trim at the analog directly. The controller's working codes pass only while BUSY is high, and BUSY stays high through the guard cycle in which the new codes are stored, so the analog never sees a code other than the stored one outside a calibration.
+     - ``tb_power_domain`` in the logic bench: an offset of -11 mV that calibrates to a trim of 54, three wake-ups whose first codes must lie within 1 LSB of the level, and a check at every clock edge that Cc and the trim at the analog equal the stored codes outside a calibration.
+   * - P2
+     - Synchroniser, ramp count, the controller's own reset synchroniser, its wake count and 12 cycles to VALID made 19.5 to 20 cycles, 7.0 to 7.1 us at ss_cold, at the 7 us limit.
+     - Serious
+     - The header closes as soon as PD falls, so VDDC ramps while PD is synchronised. ``funcal_aon`` releases the controller's two resets itself, the rising-edge registers' at a falling edge and the falling-edge registers' with isolation at the next rising edge, and the controller's wake count is gone. The first VALID comes 14.5 to 15 cycles after PD falls.
+     - The ``wake_up`` row at ss_cold, the ``first_valid_after_release`` case of ``tb_power_down`` (14.5 to 15 periods at three alignments), and the ``vddc_ramp`` row, which proves the ramp within 0.3 us at ss_cold against the sequence's allowance of 3 periods.
+   * - P3
+     - The plan's power-down budget came to 1.04 to 1.12 uA before clock power: drivers and analog at 0.40 uA where 0.70 uA was measured, about 0.3 uA for ``funcal_aon`` and its isolation, and a header sized for the clock edges' charge that would leak 0.1 to 0.35 uA.
+     - Serious
+     - The analog share's leakage was found device by device in the power-down bench of the analog core (``pd_core``): minimum-length standard-threshold PMOS devices in the comparator's latch and output stages leaked 356 or 677 nA at ff_hot, and became hvt devices widened to their old on-current, so the analog core now leaks about 25 nA in either latch state. A 25 pF MOS capacitor on VDDC carries the clock edges' charge, so the header is a 3 um hvt device, and every register of ``funcal_aon`` but the PD synchroniser is clock-gated in sleep. The isolation cells are the kit's of least leakage with their input at VSS.
+     - The ``pd_current`` row at ff_hot with each share printed apart (header, always-on logic with its isolation, drivers, comparator, bias, sampling switch, DAC, reference).
+   * - P4
+     - The gate-level power bench alone took about 40 minutes at tt, and the plan made power and pd longer and added a ramp deck with the controller's gates, about 95 core-minutes before any other bench.
+     - Serious
+     - The power-down bench starts in the settled sleep state with the switched-off controller represented by its outputs at VDDC, so it runs the always-on gates and the analog core alone. The supply current keeps its two runs, the gate run now holding the controller behind the header and ``funcal_aon``; the whole gate-level macro stays the ``make power-gates`` record.
+     - The clean-clone ``.ci/run``'s wall and CPU time, recorded in the README.
+   * - P5
+     - DOUT held its result through power-down, so a plain low clamp would have changed the port.
+     - Minor
+     - DOUT leaves through the kit's isolation latches (lpflow_inputisolatch), which hold the last result while the controller is off and follow it in reset.
+     - ``first_conversion_after_wake`` and ``power_down_20us_into_search`` in ``tb_power_down``; the reset test, which fails on any unknown output.
+   * - P6
+     - The MSB drivers' gating input is smp, which does not isolate dm, so dm would pass the off controller's levels to the plates.
+     - Minor
+     - dm[4:0] has its own low clamps, like every other controller output.
+     - ``tests/test_isolation.py``, which checks that the 40 isolation cells of the transistor benches are those of the always-on netlist, and the power-down state check of ``tb_power_down``.
+   * - P7
+     - The controller's reset cleared its TM synchroniser and frame mode, so the first frame after wake-up would ignore the test mode.
+     - Minor
+     - TM is synchronised in ``funcal_aon``, and the controller takes its frame mode from it at its first clock edge after reset.
+     - ``tm_change_while_asleep`` in ``tb_power_domain`` (readback selected during sleep, read back by the first frame), and the code-memory check of the ``conv`` bench, which sets readback with power-down.
+   * - P8
+     - A CAL pin held high across a wake-up looked like a new edge after the controller's reset and would start a 189 us calibration each time.
+     - Minor
+     - The CAL edge is caught only in ``funcal_aon``, by a flop clocked by the pin itself, so it is kept through sleep and a level is never an edge. The request is dropped while BUSY is high or outside normal mode.
+     - ``cal_held_high_across_wake`` in ``tb_power_domain``, and ``cal_during_power_down`` in ``tb_power_down``.
+   * - P9
+     - The two modules were timed apart, so the crossings between them (request, acknowledge, store strobe, codes, synchronised PD and TM, resets) were unchecked, the situation of F1.
+     - Minor
+     - Both netlists are timed in one OpenSTA run at the slow and fast corners, and every crossing is launched and captured on opposite clock edges.
+     - The ``flow_setup`` and ``flow_hold`` rows, and ``make sta`` in the build.
+   * - P10
+     - The bias was clamped off until isolation released it, and a bleeder on another net than the header's gate would fight the header during the ramp (the kit's lpflow_bleeder_1 draws about 92 uA at ff).
+     - Minor
+     - The bias and preamplifier follow the synchronised PD directly, outside isolation. The header and the bleeder are driven from one net, ``sleep``.
+     - The ``wake_up`` row and the planted fault ``bias_off_after_pd``; the ``vddc_ramp`` row's inrush figures.

@@ -93,27 +93,31 @@ def test_garbled_or_missing_waveform_fails(tmp_path):
 def droop_columns(dips, step=1e-9, end=8e-6):
     time = [index * step for index in range(int(end / step) + 1)]
     vddc = [1.8 - 0.005 - sum(depth for at, depth in dips if abs(when - at) < step / 2) for when in time]
-    toggling = [1.8 * (int(when / 357e-9) % 2) for when in time]
-    return {"time": time, "v(vddc)": vddc, "v(rstp)": toggling}
+    return {"time": time, "v(vddc)": vddc}
 
 
 @pytest.mark.parametrize("dips", [[(3e-6, 0.030), (5e-6, 0.012)], [(3e-6, 0.012), (5e-6, 0.030)]])
 def test_droop_is_the_deepest_dip_in_either_order(dips):
-    found = power.droop_figures(droop_columns(dips), 1.8, (2e-6, 7e-6))
-    assert found["droop_mv"] == pytest.approx(35.0, abs=1e-6)
-    assert found["output_edges"] > 0
+    assert power.droop(droop_columns(dips), 1.8, (2e-6, 7e-6)) == pytest.approx(35.0, abs=1e-6)
 
 
 def test_droop_outside_the_window_is_ignored():
-    found = power.droop_figures(droop_columns([(1e-6, 0.2), (3e-6, 0.01)]), 1.8, (2e-6, 7e-6))
-    assert found["droop_mv"] == pytest.approx(15.0, abs=1e-6)
+    assert power.droop(droop_columns([(1e-6, 0.2), (3e-6, 0.01)]), 1.8, (2e-6, 7e-6)) == pytest.approx(15.0, abs=1e-6)
 
 
-def test_droop_with_a_stalled_controller_fails():
+def test_droop_without_vddc_or_samples_fails():
     columns = droop_columns([(3e-6, 0.01)])
-    columns["v(rstp)"] = [0.0] * len(columns["time"])
-    with pytest.raises(measure.MeasureError, match="did not convert"):
-        power.droop_figures(columns, 1.8, (2e-6, 7e-6))
+    with pytest.raises(measure.MeasureError):
+        power.droop({"time": columns["time"]}, 1.8, (2e-6, 7e-6))
+    with pytest.raises(measure.MeasureError):
+        power.droop(columns, 1.8, (9e-6, 10e-6))
+
+
+def test_the_load_repeats_the_controller_current_as_a_sink():
+    line = power.load_source([0.0, 1e-9], [-2e-6, -5e-6])
+    assert line == "iload vddc 0 pwl(0 2e-06 1e-09 5e-06)"
+    with pytest.raises(measure.MeasureError):
+        power.load_source([0.0], [-2e-6])
 
 
 def test_ports_follow_the_subcircuit_with_their_verilog_directions():

@@ -6,15 +6,15 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 
 | Port | Direction | Description |
 |---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V, ground |
+| VDD, VSS | supply | 1.62 to 1.98 V, ground; VDD feeds the analog core, the always-on logic and the power switch |
 | VIN | analog in | 0 to VREF, driven through at most 1 kohm |
 | VREF, VCM | analog in | 1.2 V and 0.6 V, each shown at every row through 50 ohm; VREF draws 0.27 uA on average at 200 kS/s and up to 398 fC in bit 9's trial, which its source must restore within the 178 ns before the comparison |
 | CLK | in | 2.8 MHz, 14 cycles a conversion |
 | RST_N | in | asynchronous reset, active low |
-| PD | in | power-down, active high |
+| PD | in | power-down, active high; switches the controller's supply off |
 | CAL | in | a rising edge starts calibration |
 | TM[1:0], TCODE[3:0] | in | test mode and forced calibration code |
-| DOUT[9:0], VALID | out | result and its one-cycle strobe |
+| DOUT[9:0], VALID | out | result and its one-cycle strobe; DOUT holds the last result through power-down |
 | BUSY, CALOK | out | calibration running; the codes come from a complete calibration since reset |
 
 The reference current is the power bench's reference share at tt in the run named under Performance. The trial's charge comes from `signoff sim signoff/funcal.toml vref_charge --corner tt` on commit 90d3cc9: 398 fC at an input of 0 V, falling to 166 fC at 1.2 V. It includes restoring the charge that the VS switches leave on bit 9's plates as they open, which takes the plates about 0.19 V below VSS for a few ns.
@@ -39,13 +39,31 @@ The converter's two columns differ by the sampler's share and by the noise of tw
 
 ## Calibration
 
-A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons. The edge lies within one step above that mean, so the mean rounded up is the nearest code or one below it, and four more sets of R comparisons, both polarities at that code and at the next, decide between the two: the result moves up by one code where more than 2 R of them find the LSB array heavy. The comparator's own noise resolves the half step, so without noise the result stays at the rounded-up mean. R is 11 in the product, the largest value that two runs of the model's 200 noisy calibrations at each corner asked for, so that at most one percent of calibrations land more than one step from the trim equation. A calibration takes 48 R + 1 cycles (529 cycles, 189 us at R = 11).
+A rising edge of CAL in normal mode raises BUSY and starts the calibration, which runs in working registers. The comparator's 6-bit offset trim is found first, by a binary search with P reset and released exactly as in a conversion. Then two 4-bit searches over Cc run interleaved. Each compares the whole LSB array with the MSB unit of bit 5, one with the pattern rising and one with it falling, so the comparator's residual offset appears with opposite signs and cancels in the mean of the two codes. Each decision is the majority of R repeated comparisons. The edge lies within one step above that mean, so the mean rounded up is the nearest code or one below it, and four more sets of R comparisons, both polarities at that code and at the next, decide between the two: the result moves up by one code where more than 2 R of them find the LSB array heavy. The comparator's own noise resolves the half step, so without noise the result stays at the rounded-up mean. R is 11 in the product, the largest value that two runs of the model's 200 noisy calibrations at each corner asked for, so that at most one percent of calibrations land more than one step from the trim equation. A calibration holds BUSY for 48 R + 2 cycles (530 cycles, 189 us at R = 11).
 
-When all three searches have found their edge, the latches take the trim and the Cc code, CALOK rises and BUSY falls. A search that never changes state keeps the old codes and clears CALOK. PD, RST_N or a change of TM aborts the calibration and keeps the old codes. CAL during power-down is held and starts after the wake count. RST_N sets the Cc code to 8 and the trim to 32, and clears CALOK.
+When all three searches have found their edge, the controller stores the trim and the Cc code in the always-on latches, CALOK rises, and BUSY falls one cycle later, after the guard cycle. A search that never changes state keeps the old codes and clears CALOK. PD, RST_N or a change of TM aborts the calibration and keeps the old codes. Outside a calibration the analog core takes Cc and the trim from the latches, so every conversion, the first after wake-up included, runs at the stored codes. A CAL edge is caught in the always-on logic, so an edge during power-down is held and starts the calibration at the first frame boundary after wake-up, while a CAL level held across a wake-up starts nothing. An edge while BUSY is high or outside normal mode is dropped. RST_N sets the Cc code to 8 and the trim to 32, and clears CALOK.
 
 ## Power-down
 
-PD high turns the bias and the preamplifier off, stops the comparator clock, resets P, puts the bottom plates at VSS with X floating and then resets X, and gates the clock of every register but the PD synchroniser. The code latches keep their values. After PD falls, the first frame starts on the fourth rising edge of CLK, and the first VALID comes about 5.7 us after the release.
+The macro has two supply domains. The analog core, the switch drivers and the always-on logic (`funcal_aon`) are on VDD. The controller (`funcal_ctrl`) is on VDDC, an internal rail fed from VDD through a pfet_01v8_hvt header in `funcal_switch`, with a bleeder that holds VDDC at VSS while the header is open and a 25 pF MOS capacitor that carries the charge of the controller's clock edges. The always-on logic holds the PD and TM synchronisers, the power sequencer, the calibration code latches, the CAL edge capture and the kit's isolation cells on every controller output.
+
+| Domain | Supply | Content |
+|---|---|---|
+| always on | VDD | sampling switch, DAC, comparator, bias, switch drivers, `funcal_aon` with 40 isolation cells, `funcal_switch` |
+| switched | VDDC | `funcal_ctrl`: conversion, calibration search, test modes |
+
+Each controller output is clamped to its power-down value while the controller is off: the comparator clock stopped, P and X reset, the plates at VSS, the sampling switch open, VALID, BUSY and the store strobe low. DOUT leaves through isolation latches, which hold the last result. The bias and the preamplifier follow the synchronised PD directly.
+
+| Step | Entry, PD rises | Wake-up, PD falls |
+|---|---|---|
+| 1 | PD is synchronised on two falling edges | the header closes at once and VDDC ramps while PD is synchronised, the controller held in reset and isolated; the bias is released |
+| 2 | the controller resets P, takes the plates to VSS with X floating, resets X and acknowledges | one cycle of ramp allowance |
+| 3 | isolation is enabled, then both controller resets are asserted | the controller's rising-edge registers leave reset at a falling edge, its falling-edge registers and isolation at the next rising edge |
+| 4 | the header opens, the bleeder discharges VDDC, and every always-on register but the PD synchroniser stops its clock | the first frame starts at once, with the stored codes and the synchronised test mode |
+
+PD released before the controller has acknowledged returns to normal operation without opening the header, and PD raised again during the ramp puts the macro back to sleep. Power-on with PD high goes to sleep without releasing the controller. The first VALID comes 14.5 to 15 cycles after PD falls, depending on where PD falls within the clock period.
+
+POWER_DOWN_FIGURES
 
 ## Test modes
 
