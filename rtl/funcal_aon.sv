@@ -345,16 +345,30 @@ module funcal_aon_logic (
   assign store_gate = gclk_fall & store_latched;
 `endif
 
-  always_latch
-    if (!reset_late_n) begin
-      stored_cc   <= 4'd8;
-      stored_trim <= 6'd32;
-      calok       <= 1'b0;
-    end else if (store_gate) begin
-      stored_cc   <= work_cc;
-      stored_trim <= work_trim;
-      calok       <= store_calok;
+  localparam logic [10:0] RESET_CODES = {1'b0, 6'd32, 4'd8};
+
+  logic [10:0] code_in;
+  logic [10:0] code_out;
+
+  assign code_in = {store_calok, work_trim, work_cc};
+  assign {calok, stored_trim, stored_cc} = code_out;
+
+`ifdef SYNTHESIS
+  // the kit's latches with their own clear, so that the release of reset races no gate; a bit that resets
+  // high is kept inverted and read from the complementary output
+  for (genvar i = 0; i < 11; i++) begin : code_latch
+    if (RESET_CODES[i]) begin : set_bit
+      sky130_fd_sc_hd__dlrbp_1 latch (.D(!code_in[i]), .GATE(store_gate), .RESET_B(reset_late_n), .Q(),
+                                      .Q_N(code_out[i]));
+    end else begin : clear_bit
+      sky130_fd_sc_hd__dlrtp_1 latch (.D(code_in[i]), .GATE(store_gate), .RESET_B(reset_late_n), .Q(code_out[i]));
     end
+  end
+`else
+  always_latch
+    if (!reset_late_n) code_out <= RESET_CODES;
+    else if (store_gate) code_out <= code_in;
+`endif
 
   // the controller's working codes reach the analog only while it calibrates
   assign cc = busy ? work_cc : stored_cc;
