@@ -71,9 +71,14 @@ doc/plots/%_schematic.png: xschem/%.sch doc/schematic_plot.py
 # setup, hold, recovery and removal of the gates at tt, with no clock tree, before any transient
 .PHONY: sta
 
-sta: build/synth/funcal_ctrl_timing.txt
+sta: build/synth/funcal_digital_timing.txt
 
-build/synth/funcal_ctrl_timing.txt: build/synth/funcal_ctrl_gates.spice flow/sta.tcl
+# the two netlists joined at the top as rtl/funcal_digital.sv joins them, so the crossings are timed too
+build/synth/funcal_digital_gates.v: build/synth/funcal_ctrl_gates.spice build/synth/funcal_aon_gates.spice rtl/funcal_digital.sv flow/join.py
+	$(PYTHON) flow/join.py --rtl rtl/funcal_digital.sv --top funcal_digital --netlist build/synth/funcal_ctrl_gates.v \
+	  --netlist build/synth/funcal_aon_gates.v --out $@
+
+build/synth/funcal_digital_timing.txt: build/synth/funcal_digital_gates.v flow/sta.tcl flow/worst_slack.tcl flow/funcal_digital.sdc
 	sta -no_init -no_splash -exit flow/sta.tcl
 
 # the kit's stock flow runs from a folder under build/, so nothing lands in the kit's tree.
@@ -81,14 +86,23 @@ build/synth/funcal_ctrl_timing.txt: build/synth/funcal_ctrl_gates.spice flow/sta
 .PHONY: flow flow-power
 
 FLOW_RESULTS := build/flow/results/sky130hd/funcal_ctrl/base
+AON_RESULTS := build/flow_aon/results/sky130hd/funcal_aon/base
 
-flow: $(FLOW_RESULTS)/6_final.odb
+flow: $(FLOW_RESULTS)/6_final.odb $(AON_RESULTS)/6_final.odb
 
 $(FLOW_RESULTS)/6_final.odb: rtl/funcal_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/padding.tcl
 	rm -rf build/flow/logs build/flow/objects build/flow/reports build/flow/results
 	mkdir -p build/flow
 	cd build/flow && MAKEFLAGS= $(MAKE) -f $${FLOW_HOME:?needs the stock flow}/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
 	  WORK_HOME=$(CURDIR)/build/flow NUM_CORES=$(FLOW_CORES) finish >flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+	test -s $@
+
+# the always-on logic in a short run of its own, since it sits on the other supply
+$(AON_RESULTS)/6_final.odb: rtl/funcal_aon.sv flow/config_aon.mk flow/constraint_aon.sdc flow/post_cts.tcl flow/padding.tcl flow/aon_nets.tcl flow/pre_route_aon.tcl
+	rm -rf build/flow_aon
+	mkdir -p build/flow_aon
+	cd build/flow_aon && MAKEFLAGS= $(MAKE) -f $${FLOW_HOME:?needs the stock flow}/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config_aon.mk \
+	  WORK_HOME=$(CURDIR)/build/flow_aon NUM_CORES=$(FLOW_CORES) finish >flow.log 2>&1 || { tail -30 flow.log; exit 1; }
 	test -s $@
 
 # the clock tree's and the buffers' share of the routed controller's power, for the datasheet

@@ -1,42 +1,34 @@
-# one corner of the routed controller: its liberty, its extraction rules, the committed sdc
-foreach name {FLOW_ODB FLOW_LIBERTY FLOW_RC_RULES FLOW_SPEF} {
+# one corner of the routed pair, joined at the top: its liberty, each design's netlist and extracted wires,
+# the committed sdc
+foreach name {FLOW_LIBERTY FLOW_NETLISTS FLOW_TOP FLOW_SPEFS} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     puts "error: $name is not set"
     exit 1
   }
 }
+set here [file dirname [file normalize [info script]]]
 
 read_liberty $::env(FLOW_LIBERTY)
-read_db $::env(FLOW_ODB)
-
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(FLOW_RC_RULES)
-write_spef $::env(FLOW_SPEF)
-read_spef $::env(FLOW_SPEF)
+foreach netlist $::env(FLOW_NETLISTS) {
+  read_verilog $netlist
+}
+link_design $::env(FLOW_TOP)
 
 set ::clock_tree_built 1
-source [file join [file dirname [file normalize [info script]]] constraint.sdc]
+source [file join $here funcal_digital.sdc]
+source [file join $here worst_slack.tcl]
 
-# the sdc's loads come after the first reading, and are only timed right once the spef is read again
-read_spef $::env(FLOW_SPEF)
-
-set worst [dict create]
-foreach delay {max min} {
-  foreach path_end [find_timing_paths -path_delay $delay -group_path_count 10000 -endpoint_path_count 1] {
-    set role [$path_end check_role]
-    set slack [$path_end slack]
-    if {![dict exists $worst $role] || $slack < [dict get $worst $role]} {
-      dict set worst $role $slack
-    }
-  }
+# the wires between the two designs belong to the macro's own routing and carry none here
+foreach {instance spef} $::env(FLOW_SPEFS) {
+  read_spef -path $instance $spef
 }
 
-foreach role [lsort [dict keys $worst]] {
-  puts [format "%s_slack_ns = %.4f" [string map {" " _} $role] [expr {[dict get $worst $role] * 1e9}]]
-}
+set worst [worst_slacks]
+print_slacks $worst
 foreach role {setup hold} {
   if {![dict exists $worst $role]} {
-    puts "error: no $role check in the routed netlist"
+    puts "error: no $role check in the routed netlists"
     exit 1
   }
 }
+report_worst $worst

@@ -1,41 +1,22 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set report $root/build/synth/funcal_ctrl_timing.txt
+set report $root/build/synth/funcal_digital_timing.txt
 file delete -force $report
 
 read_liberty $liberty
 read_verilog $root/build/synth/funcal_ctrl_gates.v
-link_design funcal_ctrl
+read_verilog $root/build/synth/funcal_aon_gates.v
+read_verilog $root/build/synth/funcal_digital_gates.v
+link_design funcal_digital
 
-# no clock tree: the gated clock is timed through its gate cell and buffer
-create_clock -name clk -period [expr {1000.0 / 2.8}] [get_ports clk]
+source $root/flow/funcal_digital.sdc
+source $root/flow/worst_slack.tcl
+
+# no clock tree: the gated clocks are timed through their gate cells and buffers
 set_propagated_clock [all_clocks]
 
-# pins as the benches drive and load them
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports clk]
-set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports {rst_n pd cal tm* tcode* cmp}]
-set_load 0.005 [all_outputs]
-
-# the comparator decides within 100 ns of the falling edge and holds until the next one
-set_input_delay -clock clk -clock_fall -max 100 [get_ports cmp]
-set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
-
-# asynchronous pins, each taken through its own synchroniser
-set_false_path -from [get_ports {rst_n pd cal tm* tcode*}]
-
-# worst slack of each kind of check
-set worst [dict create]
-set paths [dict create]
-foreach delay {max min} {
-  foreach path_end [find_timing_paths -path_delay $delay -group_path_count 10000 -endpoint_path_count 1] {
-    set role [$path_end check_role]
-    set slack [$path_end slack]
-    if {![dict exists $worst $role] || $slack < [dict get $worst $role]} {
-      dict set worst $role $slack
-      dict set paths $role $path_end
-    }
-  }
-}
+set worst [worst_slacks]
+print_slacks $worst
 
 set failures 0
 foreach role {setup hold recovery removal} {
@@ -44,12 +25,11 @@ foreach role {setup hold recovery removal} {
     incr failures
   }
 }
-set checks [lsort [dict keys $worst]]
-foreach role $checks {
-  set slack_ns [expr {[dict get $worst $role] * 1e9}]
-  puts [format "%s_slack_ns = %.3f" [string map {" " _} $role] $slack_ns]
-  if {$slack_ns < 0} {
-    incr failures
+dict for {role parts} $worst {
+  dict for {part entry} $parts {
+    if {[lindex $entry 0] < 0} {
+      incr failures
+    }
   }
 }
 
@@ -62,23 +42,14 @@ foreach {limit count} $limits {
   incr failures $count
 }
 
-# worst path of each kind, for the record
-set channel [open $report.part w]
-foreach role $checks {
-  sta::redirect_file_begin $report.role
-  sta::set_report_path_format full
-  sta::report_path_end [dict get $paths $role]
-  sta::redirect_file_end
-  set part [open $report.role]
-  puts $channel "$role\n[read $part]"
-  close $part
-}
-close $channel
-file delete $report.role
+# worst path of each kind and part, for the record
+sta::redirect_file_begin $report.part
+report_worst $worst
+sta::redirect_file_end
 
 if {$failures > 0} {
-  file delete $report.part
-  puts "timing failed: $failures violations or missing checks"
+  file rename -force $report.part $report.failed
+  puts "timing failed: $failures violations or missing checks, paths in [file tail $report].failed"
   exit 1
 }
 file rename -force $report.part $report

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 import flow
@@ -94,19 +96,108 @@ def test_missing_corner_fails():
         flow.worst({"slow": (72.679, 0.5874)})
 
 
+# paths between the designs
+CROSSING = """path aon hold 0.2958 aon/_093_/Q aon/_112_/D
+path crossing hold {hold_first} ctrl/_1328_/Q aon/_118_/D
+path crossing removal {hold_second} aon/_100_/Q ctrl/_1262_/RESET_B
+path crossing setup 176.1109 aon/_101_/Q ctrl/_1302_/D
+path crossing recovery 177.9351 aon/_100_/Q ctrl/_1262_/RESET_B
+path ctrl setup 76.2156 cmp ctrl/_1331_/D
+"""
+
+
+def test_crossing_slack_takes_paths_between_designs():
+    setup, hold = flow.crossing_slack(CROSSING.format(hold_first=0.4628, hold_second=178.6))
+    assert setup == (176.1109, "aon/_101_/Q", "ctrl/_1302_/D")
+    assert hold == (0.4628, "ctrl/_1328_/Q", "aon/_118_/D")
+
+
+@pytest.mark.parametrize("first, second", [(0.4628, -1.5), (-1.5, 0.4628)])
+def test_crossing_slack_takes_worst_in_either_order(first, second):
+    _, hold = flow.crossing_slack(CROSSING.format(hold_first=first, hold_second=second))
+    assert hold[0] == -1.5
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "path aon hold 0.2958 aon/_093_/Q aon/_112_/D\npath crossing setup 176.1 a/Q b/D\n",
+        "path crossing setup 176.1 a/Q b/D\npath crossing hold abc a/Q b/D\n",
+        "path crossing setup 176.1 a/Q b/D\npath crossing hold nan a/Q b/D\n",
+        "path crossing setup 176.1 a/Q b/D\npath crossing hold 0.4 a/Q\n",
+        "path crossing setup 176.1 a/Q b/D\npath crossing width 0.4 a/Q b/D\n",
+        "",
+    ],
+)
+def test_missing_or_garbled_crossing_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.crossing_slack(text)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_worst_crossing_over_corners_in_either_order(swap):
+    slow = ((176.1, "a/Q", "b/D"), (0.9, "c/Q", "d/D"))
+    fast = ((177.0, "e/Q", "f/D"), (0.3, "g/Q", "h/D"))
+    per_corner = {"slow": fast, "fast": slow} if swap else {"slow": slow, "fast": fast}
+    assert flow.worst_crossing(per_corner) == ((176.1, "a/Q", "b/D"), (0.3, "g/Q", "h/D"))
+
+
+def test_missing_corner_of_crossings_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst_crossing({"fast": ((177.0, "e/Q", "f/D"), (0.3, "g/Q", "h/D"))})
+
+
 # the bench itself
+def runs_in(folder):
+    runs = []
+    for instance, design in (("ctrl", "funcal_ctrl"), ("aon", "funcal_aon")):
+        run = flow.Run(instance, design, folder / design, [])
+        run.drc_report = folder / f"{design}_drc.rpt"
+        run.route_log = folder / f"{design}_route.log"
+        run.final_odb = folder / f"{design}.odb"
+        runs.append(run)
+    return runs
+
+
 def test_bench_without_reports_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(flow, "DRC_REPORT", tmp_path / "5_route_drc.rpt")
-    monkeypatch.setattr(flow, "ROUTE_LOG", tmp_path / "5_2_route.log")
+    monkeypatch.setattr(flow, "RUNS", runs_in(tmp_path))
+    assert flow.main() != 0
+    assert "drc_violations" not in capsys.readouterr().out
+
+
+def test_bench_without_second_report_fails(tmp_path, monkeypatch, capsys):
+    runs = runs_in(tmp_path)
+    runs[0].drc_report.write_text("")
+    runs[0].route_log.write_text(ROUTE_LOG.format(last=0))
+    runs[0].final_odb.write_text("")
+    monkeypatch.setattr(flow, "RUNS", runs)
     assert flow.main() != 0
     assert "drc_violations" not in capsys.readouterr().out
 
 
 def test_bench_without_routed_design_fails(tmp_path, monkeypatch, capsys):
-    (tmp_path / "5_route_drc.rpt").write_text("")
-    (tmp_path / "5_2_route.log").write_text(ROUTE_LOG.format(last=0))
-    monkeypatch.setattr(flow, "DRC_REPORT", tmp_path / "5_route_drc.rpt")
-    monkeypatch.setattr(flow, "ROUTE_LOG", tmp_path / "5_2_route.log")
-    monkeypatch.setattr(flow, "FINAL_ODB", tmp_path / "6_final.odb")
+    runs = runs_in(tmp_path)
+    for run in runs:
+        run.drc_report.write_text("")
+        run.route_log.write_text(ROUTE_LOG.format(last=0))
+    monkeypatch.setattr(flow, "RUNS", runs)
     assert flow.main() != 0
     assert "_slack_ns" not in capsys.readouterr().out
+
+
+def test_bench_with_stale_design_fails(tmp_path, monkeypatch):
+    source = tmp_path / "config.mk"
+    run = runs_in(tmp_path)[1]
+    run.final_odb.write_text("")
+    source.write_text("")
+    os.utime(run.final_odb, (1000, 1000))
+    run.sources = [source]
+    with pytest.raises(flow.FlowError):
+        flow.check_fresh(run)
+
+
+def test_sources_hold_every_setting_of_both_runs():
+    names = {source.relative_to(flow.ROOT).as_posix() for source in flow.SOURCES}
+    assert {"rtl/funcal_ctrl.sv", "rtl/funcal_aon.sv", "flow/config.mk", "flow/config_aon.mk",
+            "flow/constraint.sdc", "flow/constraint_aon.sdc"} <= names
+    assert all(source.is_file() for source in flow.SOURCES)

@@ -38,7 +38,7 @@ The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with
     python3 -m pip install pytest numpy matplotlib && make build
     make conv CORNER=ss TEMP=125 VIN=0.4
 
-`make build` netlists the xschem cells, compiles the controller for d_cosim, synthesises it to sky130_fd_sc_hd gates, times those gates in OpenSTA at tt with no clock tree (setup, hold, recovery and removal slack must be at least 0, or the build stops), draws the DAC core in Magic, and runs the controller through the kit's stock OpenROAD flow (about 4 minutes on 2 cores); nothing built is committed. Every transistor command below simulates the DAC extracted from that layout.
+`make build` netlists the xschem cells, compiles the controller for d_cosim, synthesises the controller and the always-on logic to sky130_fd_sc_hd gates, times the two netlists joined at the top in OpenSTA at tt with no clock tree (every slack, crossings between the two included, must be at least 0, or the build stops), draws the DAC core in Magic, and runs each of the two through the kit's stock OpenROAD flow; nothing built is committed. Every transistor command below simulates the DAC extracted from that layout.
 
 | Command | What it does |
 |---|---|
@@ -50,7 +50,7 @@ The machine needs ngspice 45 with d_cosim, Icarus Verilog 13, xschem, Yosys with
 | `make linearity` | the model's calibration and code-density INL and DNL at ten fixed-seed mismatch samples at each corner, recorded in `doc/linearity.md` with its plot |
 | `make sndr` | SNDR of a sine near Nyquist on the model with noise from .noise and the sampling path's tracking error from a transistor run at each corner, and the calibration code's spread against R, recorded in `doc/sndr.md` with the spectrum |
 | `make power-gates` | the power bench's two runs beside the whole macro with its controller as gates (about 45 minutes), recorded in `doc/power.md` |
-| `make flow` | the kit's stock OpenROAD flow on the controller (sky130hd, repaired at the slow and fast corners with a 5 % derate), in `build/flow/`; `make build` runs it |
+| `make flow` | the kit's stock OpenROAD flow on the controller in `build/flow/` and on the always-on logic in `build/flow_aon/` (sky130hd, repaired at the slow and fast corners with a 5 % derate); `make build` runs it |
 | `make crossings` | each block's shortest bench at the crossings of process, supply and temperature, recorded in `doc/crossings.md` |
 | `make cal-mismatch` | the transistor calibration at five fixed-seed mismatch samples at tt and ss_cold, recorded in `doc/cal_mismatch.md` |
 
@@ -72,7 +72,7 @@ and the whole sign-off with `make signoff`, which CI runs through `.ci/run` (`si
 | `model/` | the Python model of the converter: the split DAC as a capacitor network, the comparator, the conversion and the calibration |
 | `benches/` | ngspice decks, the command benches (`dc`, `power`, `linearity`, `sndr`, `logic`, `flow`, calibration range), the model's block simulations, the sweeps, the records and the measurement code |
 | `layout/` | the Magic script of the DAC core and its picture |
-| `flow/` | synthesis of the controller to kit gates and its timing check, and the settings of the stock OpenROAD flow |
+| `flow/` | synthesis of the controller and the always-on logic to kit gates, their joined timing check, and the settings of the stock OpenROAD flow for each |
 | `signoff/` | the sign-off configurations (the macro, and the DAC core as drawn), the locked limits and the pending list |
 | `tests/` | tests of the measurement code and the controller, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | the datasheet, the review findings, the design notes and the sweep records |
