@@ -41,7 +41,8 @@ endif
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 RTL := rtl/funcal_ctrl.sv rtl/funcal_aon.sv
-COSIM_RTL := $(RTL) rtl/funcal_digital_cosim.sv
+COSIM_RTL := $(RTL) rtl/funcal_digital.sv rtl/funcal_digital_cosim.sv
+SPLIT_RTL := $(RTL) rtl/funcal_split_cosim.sv
 
 .PHONY: build netlists cosim synth conv cal tm crossings cal-mismatch model linearity sndr power-gates signoff test clean layout
 
@@ -117,11 +118,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/xschem $<
 	test -s $@
 
-cosim: build/cosim/funcal_digital
+# the logic whole, and split at the isolation for the benches that run the isolation cells as transistors
+cosim: build/cosim/funcal_digital build/cosim/funcal_split
 
 build/cosim/funcal_digital: $(COSIM_RTL)
 	mkdir -p build/cosim
 	iverilog -g2012 -P funcal_digital_cosim.REPEATS=1 -s funcal_digital_cosim -o $@ $(COSIM_RTL)
+
+build/cosim/funcal_split: $(SPLIT_RTL)
+	mkdir -p build/cosim
+	iverilog -g2012 -P funcal_split_cosim.REPEATS=1 -s funcal_split_cosim -o $@ $(SPLIT_RTL)
 
 # the controller and the always-on logic are synthesised apart, since they sit on different supplies
 synth: build/synth/funcal_ctrl_gates.spice build/synth/funcal_aon_gates.spice

@@ -1,5 +1,5 @@
-* funcal with its controller and always-on logic as rtl through d_cosim, and the isolation cells as kit
-* transistors between them, for the transistor benches
+* funcal with its controller and always-on logic as rtl through d_cosim, isolation included, for the
+* transistor benches that never switch the controller off or read no figure of its isolation
 * the controller is built with one repeat a decision, because a transient has no noise and every repeat decides alike
 .option klu
 .model funcal_digital_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/funcal_digital"]
@@ -17,79 +17,22 @@
 
 .subckt funcal_rtl vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd vss
-abin [clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp busy held_cc0 held_cc1 held_cc2 held_cc3
-+ held_trim0 held_trim1 held_trim2 held_trim3 held_trim4 held_trim5 held_store held_calok held_parked] [
-+ clk_d rst_n_d pd_d cal_d tm0_d tm1_d tcode0_d tcode1_d tcode2_d tcode3_d cmp_d busy_d held_cc0_d held_cc1_d
-+ held_cc2_d held_cc3_d held_trim0_d held_trim1_d held_trim2_d held_trim3_d held_trim4_d held_trim5_d
-+ held_store_d held_calok_d held_parked_d] funcal_to_logic
+abin [clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3 cmp]
++ [clk_d rst_n_d pd_d cal_d tm0_d tm1_d tcode0_d tcode1_d tcode2_d tcode3_d cmp_d] funcal_to_logic
 * d_cosim lists each vector from its top bit down
-adigital [held_parked_d held_calok_d held_store_d held_trim5_d held_trim4_d held_trim3_d held_trim2_d
-+ held_trim1_d held_trim0_d held_cc3_d held_cc2_d held_cc1_d held_cc0_d busy_d cmp_d tcode3_d tcode2_d
-+ tcode1_d tcode0_d tm1_d tm0_d cal_d pd_d rst_n_d clk_d] [sleep_d pda_d trim5_d trim4_d trim3_d trim2_d
-+ trim1_d trim0_d cc3_d cc2_d cc1_d cc0_d calok_d dout_open_d isolate_d ctrl_parked_d ctrl_calok_d
-+ ctrl_store_d ctrl_clk_cmp_d ctrl_trim5_d ctrl_trim4_d ctrl_trim3_d ctrl_trim2_d ctrl_trim1_d ctrl_trim0_d
-+ ctrl_cc3_d ctrl_cc2_d ctrl_cc1_d ctrl_cc0_d ctrl_dl5_d ctrl_dl4_d ctrl_dl3_d ctrl_dl2_d ctrl_dl1_d
-+ ctrl_dl0_d ctrl_dm4_d ctrl_dm3_d ctrl_dm2_d ctrl_dm1_d ctrl_dm0_d ctrl_rstx_d ctrl_rstp_d ctrl_smp_d
-+ ctrl_busy_d ctrl_valid_d ctrl_dout9_d ctrl_dout8_d ctrl_dout7_d ctrl_dout6_d ctrl_dout5_d ctrl_dout4_d
-+ ctrl_dout3_d ctrl_dout2_d ctrl_dout1_d ctrl_dout0_d] funcal_digital_rtl
-about [ctrl_dout0_d ctrl_dout1_d ctrl_dout2_d ctrl_dout3_d ctrl_dout4_d ctrl_dout5_d ctrl_dout6_d
-+ ctrl_dout7_d ctrl_dout8_d ctrl_dout9_d ctrl_valid_d ctrl_busy_d ctrl_smp_d ctrl_rstp_d ctrl_rstx_d
-+ ctrl_dm0_d ctrl_dm1_d ctrl_dm2_d ctrl_dm3_d ctrl_dm4_d ctrl_dl0_d ctrl_dl1_d ctrl_dl2_d ctrl_dl3_d
-+ ctrl_dl4_d ctrl_dl5_d ctrl_cc0_d ctrl_cc1_d ctrl_cc2_d ctrl_cc3_d ctrl_trim0_d ctrl_trim1_d ctrl_trim2_d
-+ ctrl_trim3_d ctrl_trim4_d ctrl_trim5_d ctrl_clk_cmp_d ctrl_store_d ctrl_calok_d ctrl_parked_d isolate_d
-+ dout_open_d calok_d cc0_d cc1_d cc2_d cc3_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d pda_d sleep_d]
-+ [ctrl_dout0 ctrl_dout1 ctrl_dout2 ctrl_dout3 ctrl_dout4 ctrl_dout5 ctrl_dout6 ctrl_dout7 ctrl_dout8
-+ ctrl_dout9 ctrl_valid ctrl_busy ctrl_smp ctrl_rstp ctrl_rstx ctrl_dm0 ctrl_dm1 ctrl_dm2 ctrl_dm3 ctrl_dm4
-+ ctrl_dl0 ctrl_dl1 ctrl_dl2 ctrl_dl3 ctrl_dl4 ctrl_dl5 ctrl_cc0 ctrl_cc1 ctrl_cc2 ctrl_cc3 ctrl_trim0
-+ ctrl_trim1 ctrl_trim2 ctrl_trim3 ctrl_trim4 ctrl_trim5 ctrl_clk_cmp ctrl_store ctrl_calok ctrl_parked
-+ isolate dout_open calok cc0 cc1 cc2 cc3 trim0 trim1 trim2 trim3 trim4 trim5 pda sleep] funcal_to_analog
-
-* isolation: low clamps, high clamps and the held result, as the always-on netlist has them, on a supply
-* of their own so that the power bench can count them with the always-on gates
-viso vdd vdd_iso 0
-xiso_valid ctrl_valid isolate vss vss vdd_iso vdd_iso valid sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_busy ctrl_busy isolate vss vss vdd_iso vdd_iso busy sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_smp ctrl_smp isolate vss vss vdd_iso vdd_iso smp sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm0 ctrl_dm0 isolate vss vss vdd_iso vdd_iso dm0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm1 ctrl_dm1 isolate vss vss vdd_iso vdd_iso dm1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm2 ctrl_dm2 isolate vss vss vdd_iso vdd_iso dm2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm3 ctrl_dm3 isolate vss vss vdd_iso vdd_iso dm3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dm4 ctrl_dm4 isolate vss vss vdd_iso vdd_iso dm4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl0 ctrl_dl0 isolate vss vss vdd_iso vdd_iso dl0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl1 ctrl_dl1 isolate vss vss vdd_iso vdd_iso dl1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl2 ctrl_dl2 isolate vss vss vdd_iso vdd_iso dl2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl3 ctrl_dl3 isolate vss vss vdd_iso vdd_iso dl3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl4 ctrl_dl4 isolate vss vss vdd_iso vdd_iso dl4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_dl5 ctrl_dl5 isolate vss vss vdd_iso vdd_iso dl5 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc0 ctrl_cc0 isolate vss vss vdd_iso vdd_iso held_cc0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc1 ctrl_cc1 isolate vss vss vdd_iso vdd_iso held_cc1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc2 ctrl_cc2 isolate vss vss vdd_iso vdd_iso held_cc2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_cc3 ctrl_cc3 isolate vss vss vdd_iso vdd_iso held_cc3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim0 ctrl_trim0 isolate vss vss vdd_iso vdd_iso held_trim0 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim1 ctrl_trim1 isolate vss vss vdd_iso vdd_iso held_trim1 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim2 ctrl_trim2 isolate vss vss vdd_iso vdd_iso held_trim2 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim3 ctrl_trim3 isolate vss vss vdd_iso vdd_iso held_trim3 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim4 ctrl_trim4 isolate vss vss vdd_iso vdd_iso held_trim4 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_trim5 ctrl_trim5 isolate vss vss vdd_iso vdd_iso held_trim5 sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_clk_cmp ctrl_clk_cmp isolate vss vss vdd_iso vdd_iso clk_cmp sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_store ctrl_store isolate vss vss vdd_iso vdd_iso held_store sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_held_calok ctrl_calok isolate vss vss vdd_iso vdd_iso held_calok sky130_fd_sc_hd__lpflow_isobufsrc_1
-xiso_rstp ctrl_rstp isolate vss vss vdd_iso vdd_iso rstp sky130_fd_sc_hd__lpflow_inputiso1p_1
-xiso_rstx ctrl_rstx isolate vss vss vdd_iso vdd_iso rstx sky130_fd_sc_hd__lpflow_inputiso1p_1
-xiso_held_parked ctrl_parked isolate vss vss vdd_iso vdd_iso held_parked sky130_fd_sc_hd__lpflow_inputiso1p_1
-xhold_dout0 ctrl_dout0 dout_open vss vss vdd_iso vdd_iso dout0 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout1 ctrl_dout1 dout_open vss vss vdd_iso vdd_iso dout1 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout2 ctrl_dout2 dout_open vss vss vdd_iso vdd_iso dout2 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout3 ctrl_dout3 dout_open vss vss vdd_iso vdd_iso dout3 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout4 ctrl_dout4 dout_open vss vss vdd_iso vdd_iso dout4 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout5 ctrl_dout5 dout_open vss vss vdd_iso vdd_iso dout5 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout6 ctrl_dout6 dout_open vss vss vdd_iso vdd_iso dout6 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout7 ctrl_dout7 dout_open vss vss vdd_iso vdd_iso dout7 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout8 ctrl_dout8 dout_open vss vss vdd_iso vdd_iso dout8 sky130_fd_sc_hd__lpflow_inputisolatch_1
-xhold_dout9 ctrl_dout9 dout_open vss vss vdd_iso vdd_iso dout9 sky130_fd_sc_hd__lpflow_inputisolatch_1
-
-afinelate ctrl_clk_cmp_d fine_n fine_late
-afineedge [ctrl_clk_cmp_d fine_n] fine0 fine_edge
+actrl [cmp_d tcode3_d tcode2_d tcode1_d tcode0_d tm1_d tm0_d cal_d pd_d rst_n_d clk_d]
++ [sleep_d pda_d clk_cmp_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cc3_d cc2_d cc1_d
++ cc0_d dl5_d dl4_d dl3_d dl2_d dl1_d dl0_d dm4_d dm3_d dm2_d dm1_d
++ dm0_d rstx_d rstp_d smp_d calok_d busy_d valid_d dout9_d dout8_d dout7_d dout6_d
++ dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d] funcal_digital_rtl
+about [dout0_d dout1_d dout2_d dout3_d dout4_d dout5_d dout6_d dout7_d dout8_d dout9_d valid_d busy_d calok_d
++ smp_d rstp_d rstx_d dm0_d dm1_d dm2_d dm3_d dm4_d dl0_d dl1_d dl2_d dl3_d dl4_d dl5_d cc0_d cc1_d cc2_d cc3_d
++ trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d clk_cmp_d pda_d sleep_d]
++ [dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok
++ smp rstp rstx dm0 dm1 dm2 dm3 dm4 dl0 dl1 dl2 dl3 dl4 dl5 cc0 cc1 cc2 cc3
++ trim0 trim1 trim2 trim3 trim4 trim5 clk_cmp pda sleep] funcal_to_analog
+afinelate clk_cmp_d fine_n fine_late
+afineedge [clk_cmp_d fine_n] fine0 fine_edge
 afine1 fine0 fine1 fine_stage
 afine2 fine1 fine2 fine_stage
 afine3 fine2 fine3 fine_stage

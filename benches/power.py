@@ -1,7 +1,7 @@
 """Supply current at 200 kS/s from two transistor runs whose shares add up.
 
-The first runs the analog core and the reference with the logic's RTL, and measures their current over one frame
-period, less that of the isolation cells. The second runs the controller on VDDC behind the power switch and the
+The first runs the analog core and the reference with the logic's RTL, isolation included, and measures their
+current over one frame period. The second runs the controller on VDDC behind the power switch and the
 always-on logic as kit transistors, loaded by the gates that they drive in the macro, with the comparator's decisions
 of the first run replayed through the macro's own buffer, and measures the header's and the always-on logic's current
 over the same period, and VDDC's droop.
@@ -36,16 +36,14 @@ def pin_sources():
 
 
 def analog_deck(env):
-    """The macro with its logic in d_cosim; vcm may sink, so its magnitude counts, and the isolation cells,
-    which the gate run counts, are taken out."""
+    """The macro with its logic in d_cosim; vcm may sink, so its magnitude counts."""
     probes = ["v(xdut.rstp)", "v(xdut.xanalog.cmp_a)", *FRAME_PROBES]
     lines = ["* funcal analog core and reference at 200 ks/s", *macro_lines(env), *pin_sources(),
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save i(vsupply) i(v.xdut.viso) i(vrefsrc) i(vcmsrc) {' '.join(probes)}",
+             f"save i(vsupply) i(vrefsrc) i(vcmsrc) {' '.join(probes)}",
              f"tran 2n {WINDOW[1] + 5e-9:.9g}",
-             average_lines("i_analog", "i(vsupply)"), average_lines("i_iso", "i(v.xdut.viso)"),
-             average_lines("i_ref", "i(vrefsrc)"), average_lines("i_cm", "i(vcmsrc)"),
-             "let analog = (-i_analog - i_iso) * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
+             average_lines("i_analog", "i(vsupply)"), average_lines("i_ref", "i(vrefsrc)"),
+             average_lines("i_cm", "i(vcmsrc)"), "let analog = -i_analog * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
              'echo "idd_analog_ua = $&analog"', 'echo "iref_ua = $&reference"',
              f"wrdata analog.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -135,10 +133,19 @@ def droop(columns, vdd, window):
 
 
 def load_source(time, current):
-    """The controller's supply current as a piecewise-linear load on VDDC."""
+    """The controller's supply current as a piecewise-linear sink on VDDC.
+
+    The gate run's trapezoidal steps leave the ideal source's current ringing from step to step with the charge
+    of each step unchanged, so each step is replayed as its own mean current, with 1 ps ramps between steps."""
     if len(time) < 2 or len(time) != len(current):
         raise measure.MeasureError("the controller's current holds too few samples")
-    return f"iload vddc 0 pwl({' '.join(f'{when:.12g} {-value:.6g}' for when, value in zip(time, current))})"
+    points = []
+    for start, end, first, last in zip(time, time[1:], current, current[1:]):
+        if end <= start:
+            raise measure.MeasureError(f"the controller's current goes back in time at {start * 1e9:.3f} ns")
+        mean = -(first + last) / 2
+        points += [(start + min(1e-12, (end - start) / 4), mean), (end, mean)]
+    return f"iload vddc 0 pwl(0 {points[0][1]:.6g} {' '.join(f'{when:.12g} {value:.6g}' for when, value in points)})"
 
 
 def switch_deck(env, load):

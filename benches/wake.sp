@@ -4,7 +4,7 @@ funcal wake-up from power-down
 .param t_pd={17*tclk} t_release={t_pd+56.5*tclk+5n}
 .include pins.inc
 .include ../spice/funcal_analog.spice
-.include funcal_rtl.inc
+.include funcal_rtl_cells.inc
 xdut vin vref vcm clk rst_n pd cal tm0 tm1 tcode0 tcode1 tcode2 tcode3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 valid busy calok vdd 0 funcal_rtl
 

@@ -34,7 +34,3 @@ set_output_delay -clock clk -min 0 [get_ports {ctrl_reset_n cal_request tm_sync[
 set_output_delay -clock clk -clock_fall -max 10 [get_ports {ctrl_reset_late_n sleep_request}]
 set_output_delay -clock clk -clock_fall -min 0 [get_ports {ctrl_reset_late_n sleep_request}]
 
-# synthesis folds the code latches' reset into their gate, so at its release the gate and the data fall
-# together. That race is the RTL's and no buffer mends it, so repair is kept off the inferred gating check,
-# which the joined timing still reports
-set_disable_inferred_clock_gating [get_cells *]

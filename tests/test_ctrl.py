@@ -8,6 +8,7 @@ from logic import BENCHES, CONTROLLER, MODEL, RUNS, compile_sources, parse, run_
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 COSIM = ROOT / "rtl" / "funcal_digital_cosim.sv"
+SPLIT = ROOT / "rtl" / "funcal_split_cosim.sv"
 AON = ROOT / "rtl" / "funcal_aon.sv"
 DIGITAL = ROOT / "rtl" / "funcal_digital.sv"
 SYNTH = ROOT / "build" / "synth"
@@ -86,5 +87,6 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert parse("tb_reset", output)[1] == 0, output
 
 
-def test_cosim_wrapper_builds_with_one_repeat(tmp_path):
-    compile_sources([COSIM, CONTROLLER, AON], "funcal_digital_cosim", {"REPEATS": 1}, tmp_path / "funcal_digital_cosim")
+@pytest.mark.parametrize("wrapper,top", [(COSIM, "funcal_digital_cosim"), (SPLIT, "funcal_split_cosim")])
+def test_cosim_wrappers_build_with_one_repeat(wrapper, top, tmp_path):
+    compile_sources([wrapper, CONTROLLER, AON, DIGITAL], top, {"REPEATS": 1}, tmp_path / top)

@@ -4,7 +4,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-RTL_DECK = ROOT / "benches" / "funcal_rtl.inc"
+RTL_DECK = ROOT / "benches" / "funcal_rtl_cells.inc"
 AON_GATES = ROOT / "build" / "synth" / "funcal_aon_gates.spice"
 CELL = re.compile(r"^x\S+ (\S+) .* (sky130_fd_sc_hd__lpflow_\w+)\s*$", re.M | re.I)
 

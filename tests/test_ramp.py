@@ -113,11 +113,26 @@ def test_droop_without_vddc_or_samples_fails():
         power.droop(columns, 1.8, (9e-6, 10e-6))
 
 
-def test_the_load_repeats_the_controller_current_as_a_sink():
-    line = power.load_source([0.0, 1e-9], [-2e-6, -5e-6])
-    assert line == "iload vddc 0 pwl(0 2e-06 1e-09 5e-06)"
+def load_charge(line):
+    words = line[line.index("pwl(") + 4:-1].split()
+    points = [(float(words[index]), float(words[index + 1])) for index in range(0, len(words), 2)]
+    return sum((end - start) * (first + last) / 2 for (start, first), (end, last) in zip(points, points[1:]))
+
+
+def test_the_load_keeps_each_steps_charge_and_drops_the_ringing():
+    time = [index * 10e-9 for index in range(11)]
+    ringing = [-2e-6 + (8e-4 if index % 2 else -8e-4) for index in range(11)]
+    line = power.load_source(time, ringing)
+    assert line.startswith("iload vddc 0 pwl(")
+    assert load_charge(line) == pytest.approx(2e-6 * 100e-9, rel=1e-3)
+    assert max(float(word) for word in line[line.index("pwl(") + 4:-1].split()[1::2]) == pytest.approx(2e-6)
+
+
+def test_a_short_or_backward_load_fails():
     with pytest.raises(measure.MeasureError):
         power.load_source([0.0], [-2e-6])
+    with pytest.raises(measure.MeasureError):
+        power.load_source([0.0, 2e-9, 1e-9], [-2e-6, -2e-6, -2e-6])
 
 
 def test_ports_follow_the_subcircuit_with_their_verilog_directions():

@@ -175,3 +175,27 @@ With R = 11 the gate-level controller bench tb_power_down failed 7 checks, becau
 
 ## CI time with the sampling path's bench
 The track bench adds about 27 s of CPU a corner, its planted fault reruns it at the three corners, and the sndr bench runs it once more at each corner, so the sampler costs about 4 core-minutes in CI. The model's DAC block on the DAC core saves about 9. The clean-clone `.ci/run` of commit 9924ab2 with an empty HOME took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes), so a 2-core machine needs about 57 minutes. The smaller repeat count changes no transistor bench's time, because those run the controller with R = 1.
+
+## The sequencer's first decision after reset
+The PD synchroniser first sat on rising edges and started from PD high, so that power-on with PD high would go to sleep without releasing the controller. The sequencer's first rising edge after reset then read the synchroniser's reset value rather than the pin, went to sleep and woke again, and the first frame after RST_N started two cycles late, after the wake bench's power-down (the bench found no conversion before it). The synchroniser now runs on falling edges from RST_N's own release, so the sequencer's first edge sees the pin, and a rising-edge copy hands the request to the controller's falling-edge registers across opposite edges. The first frame after RST_N now starts one cycle later than with the controller alone, and the dc bench's sampling instants moved by that cycle.
+
+## Cc moving twice at the end of a calibration
+With the code latches in the always-on logic, BUSY first fell at the same edge as the store strobe rose. The analog then took the old stored code for half a cycle, until the latches opened in the low phase, and the new one after, so Cc moved twice while X was held in reset, which the calibration bench's X-order check counted. BUSY now stays high through the guard cycle, so the working codes, which are the new ones, pass until the latches hold them. A calibration holds BUSY one cycle longer (48 R + 2 cycles).
+
+## A short PD pulse reset the controller
+A PD pulse of two cycles isolated and reset the controller although PD had already fallen, because the sequencer took the controller's acknowledge before a fallen PD. PD's fall now takes priority while the entry runs, and the controller, which sees the same fall half a cycle later, restarts its frame by itself. `pd_pulse_shorter_than_entry` in the logic bench checks that the header never opens and the controller is never reset.
+
+## Code latches whose reset raced their gate
+Synthesis built the code latches' reset into their gate (`store_gate | !reset_late_n`) with the reset values muxed onto D, so at reset's release the gate closed while D switched to the isolated controller's zeros. The joined timing reported a clock-gating hold of -178 ns, and the gate-level delays showed D moving first, so the latches could leave reset at 0 instead of 8 and 32. The latches are now the kit's dlrtp and dlrbp cells with their own clear, a bit that resets high kept inverted and read from Q_N, and the joined timing has no gating check left.
+
+## Isolation inputs buffered by the stock flow
+The stock flow put a port buffer on every input of the always-on logic, and later hold buffers on the controller's code nets, ahead of the isolation cells. Those nets float while the controller is off, so a buffer there would leak and defeat the isolation. The always-on run buffers no port and keeps the `ctrl_` nets untouched, so its hold buffers sit after the isolation cells.
+
+## Isolation cells in the transistor benches
+The transistor benches run the logic's RTL through d_cosim and the 40 isolation cells as kit transistors between the controller's outputs and the rest, as the always-on netlist has them. Over the first 10 us of the wake deck at ss_cold they took 92 s of CPU, against 50 s with the cells replaced by wires and 70 s with only the ten DOUT latches replaced, at the same number of time points: the cost is the evaluation of about 350 more transistors at every step. The conversion bench at ss_cold grew from about 4.5 to about 15 minutes of CPU on a loaded machine, and the dc bench's forced-code run at tt passed 21 minutes where the whole dc bench had taken about 20 over three corners' worth of its runs, so the three corners of dc and conv alone would have passed CI's 150 core-minutes. The wake bench, whose row judges the reset, isolation and wake sequence, keeps the isolation cells as kit transistors (`benches/funcal_rtl_cells.inc`, with the logic split at the isolation in `rtl/funcal_split_cosim.sv`). The other RTL benches (conv, dc, tm, the power bench's analog run) take the whole logic, isolation included, through d_cosim (`benches/funcal_rtl.inc`); the conversion bench's power-downs still hold the controller in reset and isolated in that RTL, and `tests/test_isolation.py` checks that the transistor benches' 40 cells are those of the always-on netlist.
+
+## The gate run behind the header
+The supply bench's gate run with the controller behind the header did not finish in 40 minutes of CPU, where the controller on an ideal source takes about 15: VDDC recovers after every clock edge through the header and the decoupling over about 100 ns, and the time step follows that recovery between edges. The gate run keeps the controller on its own ideal source, which draws the same average current as the header would carry, and a short run of the switch alone, awake and loaded by that current as a piecewise-linear sink, gives VDDC's droop and the header's current.
+
+## The power switch
+The decoupling is a MOS capacitor (nfet_01v8, 10/5 um, m = 64, 3200 um2, about 25 pF), because a hand AC deck gave 7.9 fF/um2 for it against 2.1 fF/um2 for the MIM. Its first deck gave the device `mult=64`, which the kit's subcircuit ignores, and VDDC rose to 0.92 V within 4 ns on 0.4 pF; the schematic's `mult` becomes `m`, which the kit scales. The header's width was swept against the ramp at ss_cold with the controller's gates as load: 2 um gave 0.308 us, 2.5 um 0.245 us, 3 um 0.204 us and 4 um 0.155 us, and 3 um was taken for margin. The bleeder, 0.42/2 um, takes VDDC from VDD to 10 mV in 2.2 us at ss_cold. The ramp bench first read VDDC at the 50 percent point of sleep's edge, where the interpolation took in the header's first current, and now reads it at the last time point before sleep starts to fall.
