@@ -50,7 +50,6 @@ def test_unknown_mode_fails(tmp_path):
 
 def power_wave(folder, code):
     names, rows = strobe_wave([(6e-6, code)], [(0, 603.5 * 1.2 / 1024)])
-    names = ["v(rstp)" if name == "v(xdut.rstp)" else name for name in names]
     write_wave(folder / "power.txt", names, rows)
 
 
@@ -68,6 +67,7 @@ def test_power_frame_with_a_wrong_code_fails(tmp_path):
 
 def test_power_frame_without_the_sampling_pin_fails(tmp_path):
     names, rows = strobe_wave([(6e-6, 604)], [(0, 603.5 * 1.2 / 1024)])
+    names = ["v(rstp)" if name == "v(xdut.rstp)" else name for name in names]
     write_wave(tmp_path / "power.txt", names, rows)
     assert run_codes("power", tmp_path).returncode != 0
 
