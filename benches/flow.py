@@ -94,6 +94,16 @@ def drc_violations(report, log):
     return found
 
 
+def finite_slack(value, line):
+    try:
+        slack = float(value)
+    except ValueError:
+        slack = math.nan
+    if not math.isfinite(slack):
+        raise FlowError(f"unreadable slack in {line!r}")
+    return slack
+
+
 def corner_slack(text):
     setup = []
     hold = []
@@ -104,12 +114,7 @@ def corner_slack(text):
         if not match:
             raise FlowError(f"unreadable slack line: {line!r}")
         role, value = match.groups()
-        try:
-            slack = float(value)
-        except ValueError:
-            slack = math.nan
-        if not math.isfinite(slack):
-            raise FlowError(f"unreadable slack in {line!r}")
+        slack = finite_slack(value, line)
         if role in ("setup", "recovery") or role.endswith("_setup"):
             setup.append(slack)
         elif role in ("hold", "removal") or role.endswith("_hold"):
@@ -132,12 +137,7 @@ def crossing_slack(text):
         if not match:
             raise FlowError(f"unreadable path line: {line!r}")
         part, role, value, start, end = match.groups()
-        try:
-            slack = float(value)
-        except ValueError:
-            slack = math.nan
-        if not math.isfinite(slack):
-            raise FlowError(f"unreadable slack in {line!r}")
+        slack = finite_slack(value, line)
         if part != "crossing":
             continue
         if role in ("setup", "recovery") or role.endswith("_setup"):

@@ -59,7 +59,8 @@ def wake(runs, out):
 
 def supply_split(runs, out):
     text = run_file(runs, "spec/power/tt/command.log").read_text(errors="replace")
-    parts = {"analog core": "idd_analog_ua", "reference": "iref_ua", "controller gates": "idd_ctrl_ua"}
+    parts = {"analog core": "idd_analog_ua", "reference": "iref_ua", "controller gates": "idd_ctrl_ua",
+             "always-on logic": "idd_aon_ua"}
     values = {}
     for label, name in parts.items():
         found = re.search(rf"(?m)^{name}\s*=\s*([-+\d.eE]+)", text)

@@ -2,7 +2,7 @@
 
 Funcal is a 10-bit, 200 kS/s successive-approximation ADC hard macro for SKY130 sensor chips in automotive and industrial parts. It runs from 1.62 to 1.98 V over -40 to 125 C, is built to be duty-cycled, and calibrates its own split-capacitor DAC so that it holds 9 effective bits over that range. Production testers reach it through a test mode on pins.
 
-The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on purpose, so the LSB array always weighs too much. A 4-bit calibration capacitor Cc from the LSB-side node X to ground, in quarter-unit steps, trims it back to exactly one unit. The condition is Cc = 31 Cb - 32 C - Cp1, and the controller finds the code on chip: first a 6-bit offset trim of the comparator, then two interleaved searches over Cc with the test pattern in opposite polarity, so that the comparator's residual offset cancels. Both codes sit in latches that stay powered in power-down, so wake-up does not calibrate again.
+The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on purpose, so the LSB array always weighs too much. A 4-bit calibration capacitor Cc from the LSB-side node X to ground, in quarter-unit steps, trims it back to exactly one unit. The condition is Cc = 31 Cb - 32 C - Cp1, and the controller finds the code on chip: first a 6-bit offset trim of the comparator, then two interleaved searches over Cc with the test pattern in opposite polarity, so that the comparator's residual offset cancels. Both codes sit in always-on latches that drive the DAC and the comparator directly, so wake-up does not calibrate again and its first conversion already uses them. In power-down the controller's own supply is switched off: it runs on VDDC behind a 4 um hvt header with 38 pF of decoupling, while the analog core and a small always-on block (PD and TM synchronisers, power sequencer, code latches, CAL edge capture and the kit's isolation cells on every controller output) stay on VDD.
 
 ```
  VIN --1k--[sample TG]-- VS --+-- MSB bottoms (16 8 4 2 1 C, Cg) ----- P --+--[preamp + trim > StrongARM > SR]-- cmp
@@ -10,26 +10,29 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
  VREF, VSS --[bottom-plate switches]-- LSB bottoms (16 8 4 2 1 C, Ct) -- X --Cb (9/8 C)--+
                                        Cc (8 4 2 1 x C/4) to VSS ------- X
  [bias, PD] -- VBP, VBN --> preamp tail and trim
- [controller] <-- cmp ; --> smp, rstp, rstx, dm[4:0], dl[5:0], cc[3:0], trim[5:0], clk_cmp, pda
+ [controller on VDDC] <-- cmp ; --> [isolation, code latches, sequencer on VDD] --> smp, rstp, rstx, dm[4:0],
+                                     dl[5:0], cc[3:0], trim[5:0], clk_cmp, pda ; [VDD --header--> VDDC]
 ```
 
 ## Results
 
-The clean-clone `.ci/run` of commit 9924ab2, with an empty HOME, ended with SIGNOFF PASS on both configurations, the four planted faults of the macro and the layout fault of the DAC core caught, and 229 project tests passed. It took 21 minutes 17 seconds on 8 otherwise idle cores and 113.3 core-minutes of CPU (user 111.1 plus sys 2.2 minutes of `time bash .ci/run`), so a 2-core machine needs about 57 minutes. The clean-clone runs of commits 44bb454 and a57b89f, which add only a design bench that CI does not run, its tests, comments, docs and plots, gave every figure the same in 21 minutes 56 seconds and 118.6 core-minutes, and in 22 minutes 45 seconds and 125.6 core-minutes. Earlier clean-clone runs of the same benches varied by about a tenth from run to run on this machine. Every binding row of the specification is met at every corner that it names. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit 8415b03, with an empty HOME, ended with SIGNOFF PASS on both configurations, the five planted faults of the macro and the layout fault of the DAC core caught, and 293 project tests passed. It took 26 minutes 39 seconds on 8 cores and 122.6 core-minutes of CPU (user 120.2 plus sys 2.4 minutes of `time bash .ci/run`), so a 2-core machine needs about 62 minutes; the build, which now runs the stock flow twice, took about 7 of those minutes. Every binding row of the specification is met at every corner that it names, and the power-down stretch row is met. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|
 | dc_error, six DC levels after calibration | 2 LSB | 0.54 LSB (tt) |
 | cal_code, calibration code against the trim equation | 1 step | 0.67 step (ff_hot) |
-| wake_up, first valid code after power-down release | 7 us | 5.71 us (ss_cold) |
-| supply_current at 200 kS/s | 100 uA | 20.18 uA (tt) |
+| wake_up, first valid code after power-down release | 7 us | 5.35 us (ss_cold) |
+| supply_current at 200 kS/s | 100 uA | 20.56 uA (tt) |
 | inl_after_cal, ten mismatch samples a corner (model) | 1 LSB | 0.37 LSB (ff_hot) |
-| sndr near Nyquist, with the sampling path's tracking error (model) | 56 dB | 60.34 dB (ff_hot), and the 58 dB stretch row met |
+| sndr near Nyquist, with the sampling path's tracking error (model) | 56 dB | 60.32 dB (ff_hot), and the 58 dB stretch row met |
 | sampling_sndr, the sampling path alone on the same sine (project row) | 68 dB | 71.42 dB (ss_cold) |
 | model_agreement, model against transistors | 1 LSB | 1 LSB |
-| pd_current at ff_hot (stretch) | 1 uA | 2.19 uA, missed (2.51 uA with the comparator's last decision low, earlier deck on commit 3562a6d) |
+| pd_current at ff_hot (stretch) | 1 uA | 0.379 uA, met (0.353 uA of it in the always-on logic) |
+| vddc_ramp, the controller's rail after the header closes (project row) | 0.3 us | 0.228 us (ss_cold) |
+| vddc_droop, the controller's rail over a frame period (project row) | 50 mV | 36.2 mV (tt) |
 
-Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics. The sampling gate and the VS switches are sized for tracking a sine near Nyquist from 1 kohm (2.5 um a unit capacitor in each VS switch), and the sndr bench applies the tracking error of a transistor run of the sampling path to every sample of its record. The calibration repeats each decision R = 11 times and takes 189 us. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), the sampling gate's pmos driven by the nmos's phase (caught by sampling_sndr), a forced Cc code loaded at the frame boundary instead of the guard cycle (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the controller's RTL and the controller's gates with the comparator's decisions replayed, whose sum lay 0.15 percent from the whole macro with its gates on the controller's earlier netlist (`doc/power.md`). The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics. The sampling gate and the VS switches are sized for tracking a sine near Nyquist from 1 kohm (2.5 um a unit capacitor in each VS switch), and the sndr bench applies the tracking error of a transistor run of the sampling path to every sample of its record. The calibration repeats each decision R = 11 times and takes 189 us. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), the sampling gate's pmos driven by the nmos's phase (caught by sampling_sndr), a forced Cc code stored at the frame boundary instead of the guard cycle (caught by logic_bench), isolation released before the controller's reset (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the logic's RTL and the controller's and always-on logic's gates with the comparator's decisions replayed; the whole gate-level macro (`make power-gates`, `doc/power.md`) was last recorded before the controller's supply was switched and was not rerun. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 

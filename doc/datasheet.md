@@ -31,9 +31,9 @@ At ss and -40 C both devices of each switch conduct weakly between about 0.8 and
 
 | Corner | Sampler SNDR | HD2 | HD3 | Converter SNDR | Converter without the sampler's error |
 |---|---|---|---|---|---|
-| tt | 74.87 dB | -76.7 dBc | -81.0 dBc | 60.59 dB | 60.58 dB |
+| tt | 74.87 dB | -76.7 dBc | -81.0 dBc | 60.60 dB | 60.60 dB |
 | ss_cold | 71.42 dB | -73.2 dBc | -85.2 dBc | 60.82 dB | 60.99 dB |
-| ff_hot | 75.99 dB | -76.3 dBc | -94.2 dBc | 60.34 dB | 60.28 dB |
+| ff_hot | 75.99 dB | -76.3 dBc | -94.2 dBc | 60.32 dB | 60.29 dB |
 
 The converter's two columns differ by the sampler's share and by the noise of two records with their own seeded noise, which is why the sampler's error appears to help at tt and ff_hot.
 
@@ -63,7 +63,21 @@ Each controller output is clamped to its power-down value while the controller i
 
 PD released before the controller has acknowledged returns to normal operation without opening the header, and PD raised again during the ramp puts the macro back to sleep. Power-on with PD high goes to sleep without releasing the controller. The first VALID comes 14.5 to 15 cycles after PD falls, depending on where PD falls within the clock period.
 
-POWER_DOWN_FIGURES
+In power-down at ff_hot the macro draws 0.379 uA, with the rail settled (VDDC at 0.009 mV behind the open header at both ends of the window, the two halves of the window within 1 percent):
+
+| Share at ff_hot, 125 C | Current |
+|---|---|
+| header, off | 0.39 nA |
+| always-on logic with its 40 isolation cells and the PD synchroniser's clock | 353.2 nA |
+| switch drivers | 20.9 nA |
+| comparator | 3.8 nA |
+| bias | 0.19 nA |
+| sampling switch | 0.24 nA |
+| DAC core | 0.26 nA |
+| reference | under 0.01 nA |
+| total | 0.379 uA |
+
+The power-down bench starts from reset with PD high, so the always-on logic goes to sleep without releasing the controller, whose outputs sit at VDDC. The comparator's latch and output stages use hvt devices, so its leakage no longer depends on its last decision (3.7 and 3.8 nA with it high and low, `signoff sim signoff/funcal.toml pd_core --corner ff_hot`). When the header closes, VDDC reaches 90 percent of VDD within 0.228 us at ss_cold, drawing 44.7 pC from VDD with a peak of 0.27 mA; the sequence allows 3 clock periods (1.07 us) from PD's fall to the controller's first reset release. All figures of this section come from the run named under Performance, apart from the comparator's two latch states.
 
 ## Test modes
 
@@ -78,7 +92,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit 9924ab2 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -89,35 +103,37 @@ Every figure below comes from one run: the `.ci/run` of commit 9924ab2 on a clea
 | Model against transistors, six levels after calibration and at Cc 0 and 15 (model_agreement) | 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and transistors |
 | Offset after calibration, not trimmed | none | -0.44 LSB | 0 LSB | 0.21 LSB | transistors |
 | Gain error at full scale after calibration, not trimmed | none | -0.13 LSB | 0 LSB | -0.76 LSB | transistors |
-| INL after calibration, mismatch run (inl_after_cal) | 1 LSB | 0.36 LSB | 0.33 LSB | 0.37 LSB | model |
-| INL before calibration (Cc 8, trim 32), mismatch run | none | 0.35 LSB | 0.45 LSB | 0.35 LSB | model |
-| INL without Cc (Cc 0, calibrated trim), mismatch run | none | 1.48 LSB | 1.54 LSB | 1.43 LSB | model |
+| INL after calibration, mismatch run (inl_after_cal) | 1 LSB | 0.37 LSB | 0.33 LSB | 0.37 LSB | model |
+| INL before calibration (Cc 8, trim 32), mismatch run | none | 0.35 LSB | 0.40 LSB | 0.30 LSB | model |
+| INL without Cc (Cc 0, calibrated trim), mismatch run | none | 1.54 LSB | 1.54 LSB | 1.43 LSB | model |
 | INL sigma from the unit spread (unit_mismatch) | 0.2 LSB | 0.150 LSB | 0.146 LSB | 0.155 LSB | model, kit MIM mismatch |
-| SNDR near Nyquist (sndr, sndr_stretch) | 56 dB (58 stretch) | 60.59 dB | 60.82 dB | 60.34 dB | model, noise from .noise, tracking from the sampling path's transistors |
+| SNDR near Nyquist (sndr, sndr_stretch) | 56 dB (58 stretch) | 60.60 dB | 60.82 dB | 60.32 dB | model, noise from .noise, tracking from the sampling path's transistors |
 | Sampling path alone, the same sine from 1 kohm (sampling_sndr) | 68 dB | 74.87 dB | 71.42 dB | 75.99 dB | transistors, extracted DAC |
 | Calibration code more than one step from the trim equation, share of samples | 0 | 0 | 0 | 0 | model |
-| Spread of the code's distance from the trim equation | 0.4 step | 0.17 step | 0.14 step | 0.18 step | model |
+| Spread of the code's distance from the trim equation | 0.4 step | 0.17 step | 0.14 step | 0.23 step | model |
 | Every search found its edge, share of samples | 1 | 1 | 1 | 1 | model |
 | Conversion error at codes 341 and 682, forced code 8 (convert_tt, convert) | 2 LSB | 1 LSB | 0 LSB | 1 LSB | transistors |
 | Lowest voltage of X over the frames and power-downs (x_floor) | at least -0.2 V | -0.091 V | -0.107 V | -0.072 V | transistors |
-| First valid code after power-down release (wake_up) | 7 us | | 5.71 us | | transistors |
+| First valid code after power-down release (wake_up) | 7 us | | 5.35 us | | transistors, isolation cells as kit transistors |
+| VDDC from 0 to 90 percent after the header closes (vddc_ramp, project row) | 0.3 us | | 0.228 us | | transistors, controller's gates as load |
+| VDDC droop over a frame period (vddc_droop, project row) | 50 mV | 36.2 mV | | | transistors, switch carrying the gate run's current |
 | Bias start-up, 2 percent (bias_startup) | 1.5 us | 0.26 us | 0.33 us | 0.21 us | transistors |
 | Sampling error at the sampling instant (sampling_settle) | 0.5 LSB | 0.00005 LSB | 0.0003 LSB | 0.0012 LSB | transistors |
 | Inputs 50 mV beyond either end (outside_range) | 0 codes | | 0 | 0 | transistors |
 | Conversion after an input beyond the range (after_outside_range) | 2 LSB | | 0 LSB | 1 LSB | transistors |
 | Codes 13 and 2 kept through power-down (code_memory) | 0 misread | 0 | 0 | 0 | transistors |
-| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.18 uA | | | transistors, controller as synthesised gates in a run of their own |
-| Power-down current (pd_current, stretch) | 1 uA | | | 2.19 uA, missed | transistors, controller as synthesised gates |
+| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.56 uA | | | transistors, controller and always-on logic as synthesised gates in a run of their own |
+| Power-down current (pd_current, stretch) | 1 uA | | | 0.379 uA, met | transistors, always-on logic as synthesised gates, controller switched off |
 | Controller bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus |
-| Routed controller: violations, worst setup and hold slack (flow_drc, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 69.3 ns, 0.17 ns | | | stock OpenROAD flow, slow and fast corners, 5 % derate |
+| Routed controller and always-on logic, timed joined: violations, worst setup and hold slack (flow_drc, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 68.2 ns, 0.11 ns | | | stock OpenROAD flow, slow and fast corners, 5 % derate |
 
-The supply current at tt divides into 13.66 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.27 uA of reference charge and 6.25 uA in the controller's gates. The power bench measures it in two runs over the same frame period: the analog core and the reference with the controller's RTL, and the controller's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. With the controller's earlier netlist (R = 21) their sum lay 0.15 percent below the whole macro simulated with its gates in one run, 20.24 uA (`make power-gates`, recorded in `doc/power.md`); that comparison was not rerun with the present netlist. In power-down at ff_hot 1.81 uA leaks in the controller and 0.38 uA in the analog core and switch drivers. The comparator's output latch keeps its last decision through power-down, and with that decision low the analog share is 0.70 uA and the total 2.51 uA (the earlier power-down deck, which entered power-down after a comparison at the sampling instant, rerun on commit 3562a6d). The power-down bench starts in power-down from reset, where the only comparison comes out high, so it measures the lower figure. The stretch row stays missed either way while the controller is powered.
+The supply current at tt divides into 13.67 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.27 uA of reference charge, 5.59 uA in the controller's gates and 1.03 uA in the always-on logic with its isolation cells. The power bench measures it in two runs over the same frame period: the analog core and the reference with the logic's RTL, and the controller's and the always-on logic's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. The header carries the controller's current, 5.58 uA averaged over the window when the switch alone is loaded by the gate run's current, and VDDC dips by at most 36.2 mV in that run, at the clock edges, each of which draws about 1 pC from the decoupling. The whole macro simulated with its gates in one run (`make power-gates`, `doc/power.md`) was last recorded with the controller's earlier netlist (R = 21, 20.24 uA, 0.15 percent from the two runs' sum then) and was not rerun with the switched domain.
 
 ![Supply current at tt](plots/supply_split.png)
 
 The power benches simulate the synthesised netlist, which has no clock tree, because the routed one did not fit CI's time. In the routed controller at tt (`make flow-power`, OpenROAD's report_power with its default activity, which is far above a real frame's) the clock tree is 19 percent of the gates' power (28 clkbuf_4 cells), the clock gates 1 percent, the port buffers 6 percent and the repair buffers 7 percent, and the flow inserted no hold buffers.
 
-The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). A transient has no noise, so the rounding step, which relies on the comparator's noise to decide the half step, keeps the lower code, and these codes are those of a noiseless calibration. Their margin against the row's one step is 0.52, 0.75 and 0.33 step at tt, ss_cold and ff_hot. At ff_hot the residual at P, from the same run's DAC block simulation, is +0.192 mV at code 7 and -0.092 mV at code 8, so code 8 is the nearer one, which the noisy calibration of the model reaches: over the mismatch run its distance from the trim equation has a spread of 0.17, 0.14 and 0.18 step and never exceeds one step. The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). The model's records are in `doc/linearity.md` (every sample, with the INL and DNL of the worst one), `doc/sndr.md` (SNDR, the noise estimates and the calibration code against R) `doc/model.md` (the six codes of the model against the transistors) and `doc/power.md` (the supply current's two runs against the whole gate-level macro), each naming its run, and the records of earlier sweeps in `doc/cal_mismatch.md` and `doc/crossings.md`.
+The calibration codes of the transistor benches are 7 at every corner, with the comparator trim at 30 (tt and ff_hot) and 31 (ss_cold). A transient has no noise, so the rounding step, which relies on the comparator's noise to decide the half step, keeps the lower code, and these codes are those of a noiseless calibration. Their margin against the row's one step is 0.52, 0.75 and 0.33 step at tt, ss_cold and ff_hot. At ff_hot the residual at P, from the same run's DAC block simulation, is +0.192 mV at code 7 and -0.092 mV at code 8, so code 8 is the nearer one, which the noisy calibration of the model reaches: over the mismatch run its distance from the trim equation has a spread of 0.17, 0.14 and 0.23 step and never exceeds one step. The comparator's trim step is 0.481 mV at tt, 0.394 mV at ss_cold and 0.585 mV at ff_hot, for a range of +/-15.2, +/-12.4 and +/-18.4 mV (`signoff sim signoff/funcal.toml comp_trim --corner tt,ss_cold,ff_hot`). The model's records are in `doc/linearity.md` (every sample, with the INL and DNL of the worst one), `doc/sndr.md` (SNDR, the noise estimates and the calibration code against R) `doc/model.md` (the six codes of the model against the transistors) and `doc/power.md` (the supply current's two runs against the whole gate-level macro), each naming its run, and the records of earlier sweeps in `doc/cal_mismatch.md` and `doc/crossings.md`.
 
 ![INL and DNL before and after calibration](plots/linearity.png)
 
@@ -168,6 +184,6 @@ The six DC levels after the calibration on transistors, as codes less the ideal 
 
 ![Wake-up](plots/wake_ss_cold.png)
 
-Codes at each VALID around a 20 us power-down at ss_cold, with PD released just after a rising CLK edge. The first code after the release comes 5.71 us later and equals the code before power-down.
+Codes at each VALID around a 20 us power-down at ss_cold, with PD released just after a rising CLK edge. The first code after the release comes 5.35 us later and equals the code before power-down.
 
 These two plots and the supply split are drawn by `doc/plots.py` from the waveforms and logs of the run named under Performance, the INL and spectrum plots by `benches/record.py` from the model's record runs (which give the same figures as that run, with the same seeds), the schematics by `doc/schematic_plot.py` and the layout's picture by `layout/plot.py` in `make layout`.
