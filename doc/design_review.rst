@@ -150,7 +150,7 @@ The plan was reviewed before design work against the specification, by reading a
    * - P3
      - The plan's power-down budget came to 1.04 to 1.12 uA before clock power: drivers and analog at 0.40 uA where 0.70 uA was measured, about 0.3 uA for ``funcal_aon`` and its isolation, and a header sized for the clock edges' charge that would leak 0.1 to 0.35 uA.
      - Serious
-     - The analog share's leakage was found device by device in the power-down bench of the analog core (``pd_core``): minimum-length standard-threshold PMOS devices in the comparator's latch and output stages leaked 356 or 677 nA at ff_hot, and became hvt devices widened to their old on-current, so the analog core now leaks about 25 nA in either latch state. A 25 pF MOS capacitor on VDDC carries the clock edges' charge, so the header is a 3 um hvt device, and every register of ``funcal_aon`` but the PD synchroniser is clock-gated in sleep. The isolation cells are the kit's of least leakage with their input at VSS.
+     - The analog share's leakage was found device by device in the power-down bench of the analog core (``pd_core``): minimum-length standard-threshold PMOS devices in the comparator's latch and output stages leaked 356 or 677 nA at ff_hot, and became hvt devices widened to their old on-current, so the analog core now leaks about 25 nA in either latch state. A 38 pF MOS capacitor on VDDC carries the clock edges' charge, so the header is a 4 um hvt device, and every register of ``funcal_aon`` but the PD synchroniser is clock-gated in sleep. The isolation cells are the kit's of least leakage with their input at VSS.
      - The ``pd_current`` row at ff_hot with each share printed apart (header, always-on logic with its isolation, drivers, comparator, bias, sampling switch, DAC, reference).
    * - P4
      - The gate-level power bench alone took about 40 minutes at tt, and the plan made power and pd longer and added a ramp deck with the controller's gates, about 95 core-minutes before any other bench.

@@ -45,7 +45,7 @@ When all three searches have found their edge, the controller stores the trim an
 
 ## Power-down
 
-The macro has two supply domains. The analog core, the switch drivers and the always-on logic (`funcal_aon`) are on VDD. The controller (`funcal_ctrl`) is on VDDC, an internal rail fed from VDD through a pfet_01v8_hvt header in `funcal_switch`, with a bleeder that holds VDDC at VSS while the header is open and a 25 pF MOS capacitor that carries the charge of the controller's clock edges. The always-on logic holds the PD and TM synchronisers, the power sequencer, the calibration code latches, the CAL edge capture and the kit's isolation cells on every controller output.
+The macro has two supply domains. The analog core, the switch drivers and the always-on logic (`funcal_aon`) are on VDD. The controller (`funcal_ctrl`) is on VDDC, an internal rail fed from VDD through a pfet_01v8_hvt header in `funcal_switch`, with a bleeder that holds VDDC at VSS while the header is open and a 38 pF MOS capacitor that carries the charge of the controller's clock edges. The always-on logic holds the PD and TM synchronisers, the power sequencer, the calibration code latches, the CAL edge capture and the kit's isolation cells on every controller output.
 
 | Domain | Supply | Content |
 |---|---|---|
