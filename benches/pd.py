@@ -4,12 +4,11 @@ The always-on logic runs as kit transistors with its clock, brought to sleep fro
 controller is switched off behind the open header, so its outputs sit at VDDC, which the bleeder holds at VSS, and
 it draws nothing; the analog core's supply is split by block."""
 
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from deck import KIT_CELLS, ROOT, TCLK, BenchError, environment, run_ngspice, subckt_lines  # noqa: E402
+from deck import KIT_CELLS, ROOT, TCLK, BenchError, environment, printed, run_ngspice, subckt_lines  # noqa: E402
 from pd_core import halves, settled  # noqa: E402
 from shares import split_supply  # noqa: E402
 
@@ -72,18 +71,11 @@ def pd_deck(env):
     return "\n".join(text) + "\n", names
 
 
-def value(log, name):
-    found = re.search(rf"(?m)^{name}\s*=\s*([-+\d.eE]+)(?:\s|$)", log)
-    if not found:
-        raise BenchError(f"the run printed no {name}")
-    return float(found[1])
-
-
 def rail(log, vdd):
     """VDDC at the window's two ends, which must show an open header and a settled rail."""
-    if value(log, "sleep_v") < vdd / 2:
+    if printed(log, "sleep_v") < vdd / 2:
         raise BenchError("the header was not open in the window")
-    start, end = value(log, "vddc_start"), value(log, "vddc_end")
+    start, end = printed(log, "vddc_start"), printed(log, "vddc_end")
     if abs(start) > SETTLED_VDDC or abs(end) > SETTLED_VDDC:
         raise BenchError(f"vddc was {start * 1e3:.2f} and {end * 1e3:.2f} mV at the window's ends, not settled")
     return start, end

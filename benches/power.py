@@ -1,10 +1,10 @@
 """Supply current at 200 kS/s from two transistor runs whose shares add up.
 
 The first runs the analog core and the reference with the logic's RTL, isolation included, and measures their
-current over one frame period. The second runs the controller on VDDC behind the power switch and the
-always-on logic as kit transistors, loaded by the gates that they drive in the macro, with the comparator's decisions
-of the first run replayed through the macro's own buffer, and measures the header's and the always-on logic's current
-over the same period, and VDDC's droop.
+current over one frame period. The second runs the controller's and the always-on logic's gates as kit transistors,
+each from its own source, loaded by the gates that they drive in the macro, with the comparator's decisions of the
+first run replayed through the macro's own buffer, and measures their current over the same period. A third runs the
+power switch alone, carrying the controller's current of the second, for the header's current and VDDC's droop.
 """
 
 import sys
@@ -40,10 +40,10 @@ def analog_deck(env):
     probes = ["v(xdut.rstp)", "v(xdut.xanalog.cmp_a)", *FRAME_PROBES]
     lines = ["* funcal analog core and reference at 200 ks/s", *macro_lines(env), *pin_sources(),
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"save i(vsupply) i(vrefsrc) i(vcmsrc) {' '.join(probes)}",
-             f"tran 2n {WINDOW[1] + 5e-9:.9g}",
+             f"save i(vsupply) i(vrefsrc) i(vcmsrc) {' '.join(probes)}", f"tran 2n {WINDOW[1] + 5e-9:.9g}",
              average_lines("i_analog", "i(vsupply)"), average_lines("i_ref", "i(vrefsrc)"),
-             average_lines("i_cm", "i(vcmsrc)"), "let analog = -i_analog * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
+             average_lines("i_cm", "i(vcmsrc)"),
+             "let analog = -i_analog * 1e6", "let reference = (-i_ref + abs(i_cm)) * 1e6",
              'echo "idd_analog_ua = $&analog"', 'echo "iref_ua = $&reference"',
              f"wrdata analog.txt {' '.join(probes)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -190,12 +190,13 @@ def main():
         controller, aon = printed(log, "idd_ctrl_ua"), printed(log, "idd_aon_ua")
         gate_columns = measure.read_wrdata(folder / "gates.txt")
         gate_code = frame_code(gate_columns, vdd, vref, "v(rstp)")
+        if gate_code != code:
+            raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
+
         load = load_source(measure.column(gate_columns, "time"), measure.column(gate_columns, "i(vctrlsupply)"))
         log = run_ngspice(folder, "switch", switch_deck(env, load))
         header = printed(log, "idd_header_ua")
         vddc_droop = droop(measure.read_wrdata(folder / "switch.txt"), vdd, WINDOW)
-        if gate_code != code:
-            raise measure.MeasureError(f"the gates converted {gate_code} from the replayed decisions, the RTL {code}")
     except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

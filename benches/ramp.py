@@ -71,28 +71,20 @@ def clock_lines():
             "xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2"]
 
 
-def deck_lines(env, title, sleep_source, ports, inputs):
-    """The switch from its own supply source, the controller's gates on vddc, and the inputs given."""
-    lines = [title, f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
-             f'.include "{GATES_SPICE}"', f".param tclk={TCLK}",
-             "vsupply vdd 0 {vdd}", "vswitch vdd_switch 0 {vdd}", *clock_lines(), sleep_source,
+def ramp_deck(env, ports):
+    """From power-down with vddc at its bleeder's level, sleep falls through a kit buffer at RELEASE; the switch
+    has its own supply source, the controller's gates sit on vddc, and every input but the clock is low."""
+    lines = ["* funcal supply switch ramp from power-down, controller as gates", f'.include "{env["header"]}"',
+             f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"', f'.include "{GATES_SPICE}"',
+             f".param tclk={TCLK}", "vsupply vdd 0 {vdd}", "vswitch vdd_switch 0 {vdd}", *clock_lines(),
+             f"vsleep sleep_s 0 pwl(0 {{vdd}} {RELEASE:.9g} {{vdd}} {RELEASE + 1e-9:.9g} 0)",
              "xbsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2",
              "xswitch sleep vddc vdd_switch 0 funcal_switch"]
     names = [port for port, _ in ports]
     for start in range(0, len(names), 12):
         lines.append(("xctrl " if start == 0 else "+ ") + " ".join(names[start:start + 12]))
     lines.append("+ vddc 0 funcal_ctrl_gates")
-    for port, kind in ports:
-        if kind == "input" and port.lower() != "clk":
-            lines.append(inputs(port))
-    return lines
-
-
-def ramp_deck(env, ports):
-    """From power-down with vddc at its bleeder's level, sleep falls through a kit buffer at RELEASE."""
-    sleep = f"vsleep sleep_s 0 pwl(0 {{vdd}} {RELEASE:.9g} {{vdd}} {RELEASE + 1e-9:.9g} 0)"
-    lines = deck_lines(env, "* funcal supply switch ramp from power-down, controller as gates", sleep, ports,
-                       lambda port: f"v{port} {port} 0 0")
+    lines += [f"v{port} {port} 0 0" for port, kind in ports if kind == "input" and port.lower() != "clk"]
     lines += [".option klu", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(sleep) v(vddc) i(vswitch)", f"tran 1n {RAMP_END:.9g} 0 10n",
               "wrdata ramp.txt v(sleep) v(vddc) i(vswitch)", ".endc", ".end"]
