@@ -77,7 +77,7 @@ In power-down at ff_hot the macro draws 0.379 uA, with the rail settled (VDDC at
 | reference | under 0.01 nA |
 | total | 0.379 uA |
 
-The power-down bench starts from reset with PD high, so the always-on logic goes to sleep without releasing the controller, whose outputs sit at VDDC. The comparator's latch and output stages use hvt devices, so its leakage no longer depends on its last decision (3.7 and 3.8 nA with it high and low, `signoff sim signoff/funcal.toml pd_core --corner ff_hot`). When the header closes, VDDC reaches 90 percent of VDD within 0.228 us at ss_cold, drawing 44.7 pC from VDD with a peak of 0.27 mA; the sequence allows 3 clock periods (1.07 us) from PD's fall to the controller's first reset release. All figures of this section come from the run named under Performance, apart from the comparator's two latch states.
+The power-down bench starts from reset with PD high, so the always-on logic goes to sleep without releasing the controller, whose outputs sit at VDDC. The comparator's latch and output stages use hvt devices, so its leakage no longer depends on its last decision (3.70 and 3.84 nA with it high and low, `signoff sim signoff/funcal.toml pd_core --corner ff_hot` on commit af7d3d8, schematic comparator). When the header closes, VDDC reaches 90 percent of VDD within 0.228 us at ss_cold, drawing 44.7 pC from VDD with a peak of 0.27 mA; the sequence allows 3 clock periods (1.07 us) from PD's fall to the controller's first reset release. All figures of this section come from the run named under Performance, apart from the comparator's two latch states.
 
 ## Test modes
 
@@ -92,7 +92,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -198,10 +198,16 @@ The transistor benches run the logic's RTL through d_cosim and the 40 isolation 
 The supply bench's gate run with the controller behind the header did not finish in 40 minutes of CPU, where the controller on an ideal source takes about 15: VDDC recovers after every clock edge through the header and the decoupling over about 100 ns, and the time step follows that recovery between edges. The gate run keeps the controller on its own ideal source, which draws the same average current as the header would carry, and a short run of the switch alone, awake and loaded by that current as a piecewise-linear sink, gives VDDC's droop and the header's current.
 
 ## The power switch
-The decoupling is a MOS capacitor (nfet_01v8, 10/5 um, m = 64, 3200 um2, about 25 pF), because a hand AC deck gave 7.9 fF/um2 for it against 2.1 fF/um2 for the MIM. Its first deck gave the device `mult=64`, which the kit's subcircuit ignores, and VDDC rose to 0.92 V within 4 ns on 0.4 pF; the schematic's `mult` becomes `m`, which the kit scales. The header's width was swept against the ramp at ss_cold with the controller's gates as load: 2 um gave 0.308 us, 2.5 um 0.245 us, 3 um 0.204 us and 4 um 0.155 us, and 3 um was taken for margin. With 25 pF the supply bench's switch run then read a droop of 56 mV at tt against the row's 50 mV, because each clock edge draws about 1 pC from the decoupling, so the decoupling grew to 96 units (4800 um2, about 38 pF) and the header to 4 um to keep the ramp inside 0.3 us: 37.6 mV of droop in a design run on the same gate-run current, and 0.228 us of ramp at ss_cold in the run named in the datasheet. The bleeder, 0.42/2 um, takes VDDC from VDD to 10 mV in 2.2 us at ss_cold. The ramp bench first read VDDC at the 50 percent point of sleep's edge, where the interpolation took in the header's first current, and now reads it at the last time point before sleep starts to fall.
+The decoupling is a MOS capacitor (nfet_01v8, 10/5 um, m = 64, 3200 um2, about 25 pF), because a hand AC deck gave 7.9 fF/um2 for it against 2.1 fF/um2 for the MIM. Its first deck gave the device `mult=64`, which the kit's subcircuit ignores, and VDDC rose to 0.92 V within 4 ns on 0.4 pF; the schematic's `mult` becomes `m`, which the kit scales. The header's width was swept against the ramp at ss_cold with the controller's gates as load: 2 um gave 0.308 us, 2.5 um 0.245 us, 3 um 0.204 us and 4 um 0.155 us, and 3 um was taken for margin. With 25 pF the supply bench's switch run then read a droop of 56 mV at tt against the row's 50 mV, because each clock edge draws about 1 pC from the decoupling, so the decoupling grew to 96 units (4800 um2, about 38 pF) and the header to 4 um to keep the ramp inside 0.3 us: 37.6 mV of droop in a hand run of the switch deck on the gate run of `signoff sim signoff/funcal.toml power --corner tt` on commit 5e7a799, and 0.228 us of ramp at ss_cold in the run named in the datasheet. The bleeder, 0.42/2 um, takes VDDC from VDD to 10 mV in 2.2 us at ss_cold. The ramp bench first read VDDC at the 50 percent point of sleep's edge, where the interpolation took in the header's first current, and now reads it at the last time point before sleep starts to fall.
 
 ## CI time with the switched controller
 The clean-clone `.ci/run` of commit 8415b03 took 26 minutes 39 seconds on 8 cores and 122.6 core-minutes of CPU, against 113.3 to 125.6 for the last runs before the switched domain. The power-down bench now runs the always-on gates and the analog core alone (about 2 minutes of CPU at ff_hot, where the powered controller's gates took about 15), the supply bench's gate run carries the always-on gates too (about 15 minutes in all), the ramp bench adds about 1.5 minutes at ss_cold, and the wake bench with its isolation cells as transistors about 5. The build runs the stock flow twice and took about 7 minutes.
 
 ## The replayed controller current ringing
 The first switch run read a droop of 104 mV and VDDC 80 mV above VDD between clock edges. The gate run's 10 ns trapezoidal steps leave the ideal source's current alternating by about 0.86 mA from step to step with each step's charge unchanged, and a piecewise-linear replay of those samples turned the alternation into a triangle wave of about 2 pC on the decoupling. Each step is now replayed as its own mean current, which keeps every step's charge, and the droop at tt with 25 pF came out at 56 mV, at the clock edges alone.
+
+## DOUT unknown after reset
+The reset test first counted 130 unknown output bits: the DOUT isolation latches closed as soon as RST_N set isolation, before the controller's reset had cleared its result, so they held the unknown value of power-on until the first release. The latches now follow the controller while the always-on logic is in reset, so DOUT leaves reset at 0, and the reset test also counts the controller's own outputs ahead of isolation and the always-on logic's outputs to it.
+
+## An instance named cell
+The first synthesis of the always-on logic failed in read_slang because the isolation cells' instances were named `cell`, a SystemVerilog keyword; they are named `clamp` and `hold`.
