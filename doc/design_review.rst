@@ -187,3 +187,8 @@ The plan was reviewed before design work against the specification, by reading a
      - Minor
      - The bias and preamplifier follow the synchronised PD directly, outside isolation. The header and the bleeder are driven from one net, ``sleep``.
      - The ``wake_up`` row and the planted fault ``bias_off_after_pd``; the ``vddc_ramp`` row's inrush figures.
+   * - D1
+     - The documents gave the logic's currents from gates without junction areas as whole, VREF's current at one unnamed input, and no RST_N condition for power-up.
+     - Minor
+     - The datasheet and README state each.
+     - Reading both documents.

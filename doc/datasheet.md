@@ -8,9 +8,9 @@ Funcal is a 10-bit, 200 kS/s single-ended SAR ADC hard macro for SKY130. It conv
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, ground; VDD feeds the analog core, the always-on logic and the power switch |
 | VIN | analog in | 0 to VREF, driven through at most 1 kohm |
-| VREF, VCM | analog in | 1.2 V and 0.6 V, each shown at every row through 50 ohm; VREF draws 0.27 uA on average at 200 kS/s and up to 398 fC in bit 9's trial, which its source must restore within the 178 ns before the comparison |
+| VREF, VCM | analog in | 1.2 V and 0.6 V, each shown at every row through 50 ohm; VREF draws 0.27 uA on average at 200 kS/s with a mid-range input (code 603), and more at lower inputs, and up to 398 fC in bit 9's trial, which its source must restore within the 178 ns before the comparison |
 | CLK | in | 2.8 MHz, 14 cycles a conversion |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low; hold it low while VDD rises, since the bias's start-up acts only when power-down is released |
 | PD | in | power-down, active high; switches the controller's supply off |
 | CAL | in | a rising edge starts calibration |
 | TM[1:0], TCODE[3:0] | in | test mode and forced calibration code |
@@ -92,7 +92,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. The controller's and the always-on logic's gates are simulated from the kit's cell netlists, which carry no junction areas or cell parasitics, so the supply and power-down currents leave out that part of the logic's current. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
