@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from deck import KIT_CELLS, ROOT, TCLK, BenchError, environment, printed, run_ngspice, subckt_lines  # noqa: E402
+import shared_models  # noqa: E402
+from deck import ROOT, TCLK, BenchError, environment, printed, run_ngspice, subckt_lines  # noqa: E402
 from pd_core import halves, settled  # noqa: E402
 from shares import split_supply  # noqa: E402
 
@@ -52,15 +53,18 @@ def pd_deck(env):
     for name, probe in currents.items():
         measures += [f"meas tran {name}_first avg {probe} from={WINDOW[0]:.9g} to={middle:.9g}",
                      f"meas tran {name}_second avg {probe} from={middle:.9g} to={WINDOW[1]:.9g}"]
+    circuit = [f".param tclk={TCLK} vdd={env['vdd']} vref={env['vref']} vcm={env['vcm']}",
+               (ROOT / "benches/pins.inc").read_text(),
+               f"vinput vin_s 0 {{603.5*vref/1024}}",
+               f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} {{vdd}})",
+               "vpd pd_s 0 {vdd}",
+               *(f"v{pin} {pin}_s 0 0" for pin in ("cal", "tm0", "tm1", "tc0", "tc1", "tc2", "tc3")),
+               aon_instance(), "xswitch sleep vddc vdd_header 0 funcal_switch",
+               *(f"v{name} vdd vdd_{name} 0" for name in [*OWN_SHARES, *names]), *lines]
+    # the kit cells with their transistors' models shared by geometry (benches/shared_models.py)
     text = ["* funcal power-down current in the settled sleep state",
-            f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
-            f'.include "{AON}"', f".param tclk={TCLK} vdd={env['vdd']} vref={env['vref']} vcm={env['vcm']}",
-            (ROOT / "benches/pins.inc").read_text(),
-            f"vinput vin_s 0 {{603.5*vref/1024}}",
-            f"vrst rst_s 0 pwl(0 0 {RESET_RELEASE:.9g} 0 {RESET_RELEASE + 2e-9:.9g} {{vdd}})",
-            "vpd pd_s 0 {vdd}", *(f"v{pin} {pin}_s 0 0" for pin in ("cal", "tm0", "tm1", "tc0", "tc1", "tc2", "tc3")),
-            aon_instance(), "xswitch sleep vddc vdd_header 0 funcal_switch",
-            *(f"v{name} vdd vdd_{name} 0" for name in [*OWN_SHARES, *names]), *lines,
+            f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+            shared_models.include_line(env, "pd", circuit, [AON]), f'.include "{AON}"', *circuit,
             # trtol=1 keeps the step within its error estimate across the clock edges, and the step may grow to
             # 10 ns between them, where nothing moves
             ".option klu trtol=1",

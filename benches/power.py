@@ -12,7 +12,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from deck import (KIT_CELLS, ROOT, TCLK, BenchError, environment, link_controller, macro_lines,  # noqa: E402
+import shared_models  # noqa: E402
+from deck import (ROOT, TCLK, BenchError, environment, link_controller, macro_lines,  # noqa: E402
                   printed, run_ngspice, subckt_lines)
 
 INPUT_CODE = 603
@@ -106,13 +107,16 @@ def logic_lines(macro):
 
 def gate_deck(env, replay):
     probes = ["v(rstp)", "i(vctrlsupply)", *FRAME_PROBES]
+    netlists = [ROOT / "build/synth" / name for name in ("funcal_ctrl_gates.spice", "funcal_aon_gates.spice")]
+    circuit = [f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), *pin_sources(),
+               *logic_lines(ROOT / "spice/funcal.spice"), f"vctrlsupply vdd_ctrl 0 {env['vdd']}", "vaon vdd vdd_aon 0",
+               *controller_loads(ROOT / "spice/funcal_analog.spice"), replay]
+    # the kit cells with their transistors' models shared by geometry, which ngspice reads in about 10 s and
+    # 155 MB, where the kit's own cell netlist took about 80 s and 5.7 GB
     lines = ["* funcal controller and always-on gates at 200 ks/s with the comparator's decisions replayed",
-             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"',
-             *(f'.include "{ROOT / "build/synth" / name}"' for name in ("funcal_ctrl_gates.spice",
-                                                                         "funcal_aon_gates.spice")),
-             f".param tclk={TCLK}", (ROOT / "benches/pins.inc").read_text(), *pin_sources(),
-             *logic_lines(ROOT / "spice/funcal.spice"), f"vctrlsupply vdd_ctrl 0 {env['vdd']}", "vaon vdd vdd_aon 0",
-             *controller_loads(ROOT / "spice/funcal_analog.spice"), replay,
+             f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+             shared_models.include_line(env, "gates", circuit, netlists),
+             *(f'.include "{netlist}"' for netlist in netlists), *circuit,
              # trtol=1 keeps the step within its truncation-error estimate across clock edges; at the default of 7
              # a kit flop's output flipped within one 0.4 ns step at its inactive edge, with d equal to q
              ".option klu trtol=1",

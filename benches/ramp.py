@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from deck import KIT_CELLS, ROOT, TCLK, BenchError, environment, run_ngspice  # noqa: E402
+import shared_models  # noqa: E402
+from deck import ROOT, TCLK, BenchError, environment, run_ngspice  # noqa: E402
 
 GATES_SPICE = ROOT / "build/synth/funcal_ctrl_gates.spice"
 GATES_VERILOG = ROOT / "build/synth/funcal_ctrl_gates.v"
@@ -74,12 +75,14 @@ def clock_lines():
 def ramp_deck(env, ports):
     """From power-down with vddc at its bleeder's level, sleep falls through a kit buffer at RELEASE; the switch
     has its own supply source, the controller's gates sit on vddc, and every input but the clock is low."""
+    circuit = [f".param tclk={TCLK}", "vsupply vdd 0 {vdd}", "vswitch vdd_switch 0 {vdd}", *clock_lines(),
+               f"vsleep sleep_s 0 pwl(0 {{vdd}} {RELEASE:.9g} {{vdd}} {RELEASE + 1e-9:.9g} 0)",
+               "xbsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2",
+               "xswitch sleep vddc vdd_switch 0 funcal_switch"]
+    # the kit cells with their transistors' models shared by geometry (benches/shared_models.py)
     lines = ["* funcal supply switch ramp from power-down, controller as gates", f'.include "{env["header"]}"',
-             f'.include "{env["netlist"]}"', f'.include "{KIT_CELLS}"', f'.include "{GATES_SPICE}"',
-             f".param tclk={TCLK}", "vsupply vdd 0 {vdd}", "vswitch vdd_switch 0 {vdd}", *clock_lines(),
-             f"vsleep sleep_s 0 pwl(0 {{vdd}} {RELEASE:.9g} {{vdd}} {RELEASE + 1e-9:.9g} 0)",
-             "xbsleep sleep_s 0 0 vdd vdd sleep sky130_fd_sc_hd__buf_2",
-             "xswitch sleep vddc vdd_switch 0 funcal_switch"]
+             f'.include "{env["netlist"]}"', shared_models.include_line(env, "ramp", circuit, [GATES_SPICE]),
+             f'.include "{GATES_SPICE}"', *circuit]
     names = [port for port, _ in ports]
     for start in range(0, len(names), 12):
         lines.append(("xctrl " if start == 0 else "+ ") + " ".join(names[start:start + 12]))

@@ -32,7 +32,7 @@ The clean-clone `.ci/run` of commit 8415b03, with an empty HOME, ended with SIGN
 | vddc_ramp, the controller's rail after the header closes (project row) | 0.3 us | 0.228 us (ss_cold) |
 | vddc_droop, the controller's rail over a frame period (project row) | 50 mV | 36.2 mV (tt) |
 
-Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics; the logic's gates come from the kit's cell netlists without junction areas or cell parasitics, so supply_current and pd_current understate the logic's share. The sampling gate and the VS switches are sized for tracking a sine near Nyquist from 1 kohm (2.5 um a unit capacitor in each VS switch), and the sndr bench applies the tracking error of a transistor run of the sampling path to every sample of its record. The calibration repeats each decision R = 11 times and takes 189 us. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), the sampling gate's pmos driven by the nmos's phase (caught by sampling_sndr), a forced Cc code stored at the frame boundary instead of the guard cycle (caught by logic_bench), isolation released before the controller's reset (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the logic's RTL and the controller's and always-on logic's gates with the comparator's decisions replayed; the whole gate-level macro (`make power-gates`, `doc/power.md`) was last recorded before the controller's supply was switched and was not rerun. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
+Rows marked (model) come from the Python model refitted in that run, the others from transistors with the DAC extracted from its layout and the other leaf cells as schematics; the logic's gates come from the kit's cell netlists without junction areas or cell parasitics, so supply_current and pd_current understate the logic's share; in the gate-level decks each transistor geometry's model is evaluated once and shared (`benches/shared_models.py`), which draws each cell's leakage within 1e-5 of the kit's netlist, moved the supply current at tt by 0.4 percent, and cuts the expansion of the power bench's gate deck from about 80 s and 5.7 GB to about 10 s and 155 MB. The sampling gate and the VS switches are sized for tracking a sine near Nyquist from 1 kohm (2.5 um a unit capacitor in each VS switch), and the sndr bench applies the tracking error of a transistor run of the sampling path to every sample of its record. The calibration repeats each decision R = 11 times and takes 189 us. The planted faults are the bias start-up switch enabled by the inverted power-down (caught by wake_up), the preamplifier's tail drawn as one unit instead of ten (caught by sndr), the sampling gate's pmos driven by the nmos's phase (caught by sampling_sndr), a forced Cc code stored at the frame boundary instead of the guard cycle (caught by logic_bench), isolation released before the controller's reset (caught by logic_bench) and one LSB unit drawn on its neighbour bit's bus (caught by LVS of the DAC core). The supply current comes from two runs, the analog core with the logic's RTL and the controller's and always-on logic's gates with the comparator's decisions replayed; the whole gate-level macro (`make power-gates`, `doc/power.md`) was last recorded before the controller's supply was switched and was not rerun. The rows still open, with the figure seen and the reason, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
