@@ -16,14 +16,14 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-The clean-clone `.ci/run` of commit 8415b03, with an empty HOME, ended with SIGNOFF PASS on both configurations, the five planted faults of the macro and the layout fault of the DAC core caught, and 293 project tests passed. It took 26 minutes 39 seconds on 8 cores and 122.6 core-minutes of CPU (user 120.2 plus sys 2.4 minutes of `time bash .ci/run`), so a 2-core machine needs about 62 minutes; the build, which now runs the stock flow twice, took about 7 of those minutes. A second clean-clone run on commit 319e463, which adds docs, regenerated plots and a shared slack parser in the flow bench, gave every figure the same, with SIGNOFF PASS on both configurations and 293 tests passed, in 29 minutes 25 seconds and 137.9 core-minutes (about 69 minutes on 2 cores); a third on commit ecff049, which simplifies three benches' code and adds tests, passed the same way with every figure the same and 300 tests, in 29 minutes 15 seconds and 141.0 core-minutes (about 71 minutes on 2 cores). A fourth, on commit 48cc184, which changes documents only, passed the same way with every figure the same and 300 tests, but took 42 minutes 3 seconds and 222.8 core-minutes (user 219.7 plus sys 3.0), past the budget of 150 core-minutes and 30 minutes on 8 cores: that host ran slower, a separate run of the track bench at tt on it taking 45 s of CPU against about 27 s on the earlier hosts, and a 2-core machine as slow would need about 111 minutes, close to CI's refusal at 120; `signoff/pending` holds the budget as unmet (ci:cpu_budget). The commits after it change the README and that list only. Every binding row of the specification is met at every corner that it names, and the power-down stretch row is met. The datasheet (`doc/datasheet.md`) gives each row's figure from that run, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit ac17923, with an empty HOME, ended with SIGNOFF PASS on both configurations, the five planted faults of the macro and the layout fault of the DAC core caught, and 307 project tests passed; its lock check was not applicable, since the clone had no `../shared/lock` beside it. Every figure was the same as in the earlier runs of 8415b03 and 48cc184 but the supply current, 20.578 uA at tt against 20.556 uA, after the gate-level decks began to share each kit transistor geometry's model (the design note on the gate runs' models). It took 50 minutes 13 seconds on 8 cores and 245.2 core-minutes of CPU (user 242.2 plus sys 3.0 minutes of `time bash .ci/run`), past the budget of 150 core-minutes and 30 minutes on 8 cores, and a 2-core machine as slow would need about 123 minutes, past CI's refusal at 120; the power bench, whose time-out of 30 minutes had stopped CI's own run of 48cc184, took 24.3 minutes in it. The same benches took 122.6 core-minutes in the run of 8415b03 and 137.9 and 141.0 in two later runs on the earlier hosts, and 222.8 in the run of 48cc184 on a host that ran the track bench at tt in 45 s of CPU against about 27 s; `signoff/pending` holds the budget as unmet (ci:cpu_budget). Every binding row of the specification is met at every corner that it names, and the power-down stretch row is met. The datasheet (`doc/datasheet.md`) gives each row's figure from the run of ac17923, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|
 | dc_error, six DC levels after calibration | 2 LSB | 0.54 LSB (tt) |
 | cal_code, calibration code against the trim equation | 1 step | 0.67 step (ff_hot) |
 | wake_up, first valid code after power-down release | 7 us | 5.35 us (ss_cold) |
-| supply_current at 200 kS/s | 100 uA | 20.56 uA (tt) |
+| supply_current at 200 kS/s | 100 uA | 20.58 uA (tt) |
 | inl_after_cal, ten mismatch samples a corner (model) | 1 LSB | 0.37 LSB (ff_hot) |
 | sndr near Nyquist, with the sampling path's tracking error (model) | 56 dB | 60.32 dB (ff_hot), and the 58 dB stretch row met |
 | sampling_sndr, the sampling path alone on the same sine (project row) | 68 dB | 71.42 dB (ss_cold) |

@@ -92,7 +92,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clean clone with an empty HOME (2026-12-24), which ended with SIGNOFF PASS on both configurations. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. The controller's and the always-on logic's gates are simulated from the kit's cell netlists, which carry no junction areas or cell parasitics, so the supply and power-down currents leave out that part of the logic's current. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit ac17923 on a clean clone with an empty HOME (2026-12-25), which ended with SIGNOFF PASS on both configurations; every figure but the supply current's is the same as in the runs of 8415b03 and 48cc184. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. The controller's and the always-on logic's gates are simulated from the kit's cell netlists, which carry no junction areas or cell parasitics, so the supply and power-down currents leave out that part of the logic's current; in those runs each transistor geometry's model is evaluated once and shared, which moved the supply current by 0.4 percent against the kit's netlist as read (20.578 against 20.556 uA) and left the power-down current the same. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -122,12 +122,12 @@ Every figure below comes from one run: the `.ci/run` of commit 8415b03 on a clea
 | Inputs 50 mV beyond either end (outside_range) | 0 codes | | 0 | 0 | transistors |
 | Conversion after an input beyond the range (after_outside_range) | 2 LSB | | 0 LSB | 1 LSB | transistors |
 | Codes 13 and 2 kept through power-down (code_memory) | 0 misread | 0 | 0 | 0 | transistors |
-| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.56 uA | | | transistors, controller and always-on logic as synthesised gates in a run of their own |
+| Supply current with reference charge, 200 kS/s (supply_current) | 100 uA | 20.58 uA | | | transistors, controller and always-on logic as synthesised gates in a run of their own |
 | Power-down current (pd_current, stretch) | 1 uA | | | 0.379 uA, met | transistors, always-on logic as synthesised gates, controller switched off |
 | Controller bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0 | 0 and 0 | | | RTL in Icarus |
 | Routed controller and always-on logic, timed joined: violations, worst setup and hold slack (flow_drc, flow_setup, flow_hold) | 0, 0 ns, 0 ns | 0, 68.2 ns, 0.11 ns | | | stock OpenROAD flow, slow and fast corners, 5 % derate |
 
-The supply current at tt divides into 13.67 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.27 uA of reference charge, 5.59 uA in the controller's gates and 1.03 uA in the always-on logic with its isolation cells. The power bench measures it in two runs over the same frame period: the analog core and the reference with the logic's RTL, and the controller's and the always-on logic's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. The header carries the controller's current, 5.58 uA averaged over the window when the switch alone is loaded by the gate run's current, and VDDC dips by at most 36.2 mV in that run, at the clock edges, each of which draws about 1 pC from the decoupling. The whole macro simulated with its gates in one run (`make power-gates`, `doc/power.md`) was last recorded with the controller's earlier netlist (R = 21, 20.24 uA, 0.15 percent from the two runs' sum then) and was not rerun with the switched domain.
+The supply current at tt divides into 13.67 uA in the analog core (preamplifier, bias, latch and switch drivers), 0.27 uA of reference charge, 5.61 uA in the controller's gates and 1.03 uA in the always-on logic with its isolation cells. The power bench measures it in two runs over the same frame period: the analog core and the reference with the logic's RTL, and the controller's and the always-on logic's gates, loaded by the gates that they drive, with the comparator's transitions of the first run replayed through its own output buffer. The header carries the controller's current, 5.60 uA averaged over the window when the switch alone is loaded by the gate run's current, and VDDC dips by at most 36.2 mV in that run, at the clock edges, each of which draws about 1 pC from the decoupling. The whole macro simulated with its gates in one run (`make power-gates`, `doc/power.md`) was last recorded with the controller's earlier netlist (R = 21, 20.24 uA, 0.15 percent from the two runs' sum then) and was not rerun with the switched domain.
 
 ![Supply current at tt](plots/supply_split.png)
 
