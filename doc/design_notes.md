@@ -216,4 +216,4 @@ The first synthesis of the always-on logic failed in read_slang because the isol
 The CI run on 48cc184 on CI's own host failed after 2777 s: the power bench had not finished within its 30-minute time-out, where the clean-clone run on this machine had taken 28 minutes for it (25.6 of them in the gate run). Each kit transistor is a subcircuit that holds every bin of its model, with expressions in its own parameters, so every one of the gate run's 16,000 or so transistors carries its own copy of all the bins. ngspice's expansion of such instances grows with the square of their number: decks of 50, 100 and 200 kit buffers alone took 1.7, 5.3 and 18.6 s to expand without the sign-off tool's start-up file. With that file (`ngbehavior=hsa`), the gate deck of the clean-clone run of 48cc184 took 56 s to expand and 23 s to parse, and 5.7 GB of memory, beside the transient of about 15 minutes. The gate decks of the power, ramp and power-down benches now take the kit cells from `benches/shared_models.py`, which writes each cell that a deck uses with its transistors as the device lines of their subcircuits, each geometry's parameters evaluated once at the top level and its bins shared by every device of that geometry (15 geometries in the power bench). ngspice evaluates the same expressions on the same values, and a header with mismatch switched on is refused, since the subcircuit draws its mismatch for each instance. Rerun by hand with the tool's start-up file, the first version of that deck (below) expanded and parsed in about 10 s with 155 MB and gave the same 5.58965 and 1.02883 uA on the same 3190 time points, in a transient of 993 s beside two other runs. The first version wrote every bin of a geometry and left the choice to ngspice, and the power-down bench then read 0.3942 uA at ff_hot against 0.3789 uA: under the tool's start-up file (`ngbehavior=hsa`) the kit's subcircuit gives a 1 um pfet_01v8_hvt its 1 to 3 um bin, and ngspice's binning of a top-level model gave it the 0.55 to 1 um bin, which draws the same current at tt but not at ff. The file now writes only the bin whose ranges hold the drawn size, lmin <= L < lmax and wmin <= W < wmax, which is the bin that `showmod` gave for each of the 15 geometries in a deck of the kit's own cells, and `signoff sim signoff/funcal.toml pd --corner ff_hot` read 0.3789 uA again, with every share as before; the ramp bench read the same 0.2277 us at ss_cold. The 69 cells that the gate decks use, each alone at its operating point at tt, drew the same leakage both ways within 1e-5 of it, but not to the last digit, and the power bench at tt (`signoff sim signoff/funcal.toml power --corner tt`) read 5.6103 uA for the controller and 1.0295 uA for the always-on logic against 5.5896 and 1.0288 uA with the kit's netlist, 20.578 uA in all against 20.556 uA, on the same frame code; the cause of that 0.4 percent was not isolated. `tests/test_shared_models.py` runs a flop, an inverter, a nand and the tie cell both ways at ff_hot with the tool's start-up settings and gets the same current to seven digits, which the first version did not (0.035 percent apart). The device bypass of ngspice (`bypass=1`) was tried on that first version: 842 s of transient, with 5.62332 uA for the controller, 0.6 percent off, so it was left out. The transient, about 15 minutes on an idle core, is what remains, and under CI's load it ran about 25; the power bench's time-out is 45 minutes, since the bench, not a hang, is what ran past 30.
 
 ## Where the transistor benches' time goes
-In the clean-clone run of ac17923 the run folders' wall times were 61 minutes for the three dc runs (each holding two transistor runs at once), 51 for the 30 linearity runs, 42 for the three conv runs, 24 for the power bench, 12 for wake, 19 for the six planted faults and under 10 for each of the rest; the run took 245.2 core-minutes. The dc bench's calibration run at tt, rerun by hand with `rusage` from the run folder of the clean-clone run of 48cc184 (531 s of CPU), took 81,207 time points for 54.3 us at 2.84 Newton iterations each, 70 percent of the time in device evaluation: about 324 of each cycle's 540 points fall in the first 18 ns after the comparator's clock, and 27,802 steps are shorter than 10 ps. The fine-step grid puts a breakpoint every 40 ps for 2.8 ns there, and after each breakpoint ngspice restarts at a tenth of the gap to the next one (`dctran.c`), so each 40 ps slot takes about four steps where the grid meant one. A grid that limits the step without breakpoints, or a coarser one shown to leave the comparator's decisions unchanged at every corner, is where the dc, conv, wake and linearity benches could save time; neither was tried.
+In the clean-clone run of ac17923 the run folders' wall times were 61 minutes for the three dc runs (each holding two transistor runs at once), 51 for the 30 linearity runs, 42 for the three conv runs, 24 for the power bench, 12 for wake, 19 for the five planted faults of the macro and under 10 for each of the rest; the run took 245.2 core-minutes. The dc bench's calibration run at tt, rerun by hand with `rusage` from the run folder of the clean-clone run of 48cc184 (531 s of CPU), took 81,207 time points for 54.3 us at 2.84 Newton iterations each, 70 percent of the time in device evaluation: about 324 of each cycle's 540 points fall in the first 18 ns after the comparator's clock, and 27,802 steps are shorter than 10 ps. The fine-step grid puts a breakpoint every 40 ps for 2.8 ns there, and after each breakpoint ngspice restarts at a tenth of the gap to the next one (`dctran.c`), so each 40 ps slot takes about four steps where the grid meant one. A grid that limits the step without breakpoints, or a coarser one shown to leave the comparator's decisions unchanged at every corner, is where the dc, conv, wake and linearity benches could save time; neither was tried.
