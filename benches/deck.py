@@ -39,12 +39,18 @@ def run_ngspice(folder, name, body):
     return text
 
 
-def number(text):
-    """A SPICE number, with or without its scale suffix."""
+def number_parts(text):
+    """A SPICE number's mantissa as written and its scale suffix (None without one)."""
     found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?\w*", text.strip().lower())
     if not found:
         raise BenchError(f"not a number: {text}")
-    return float(found[1]) * SI.get(found[2], 1)
+    return found[1], found[2]
+
+
+def number(text):
+    """A SPICE number, with or without its scale suffix."""
+    mantissa, suffix = number_parts(text)
+    return float(mantissa) * SI.get(suffix, 1)
 
 
 def subckt_lines(path, name):

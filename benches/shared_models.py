@@ -16,12 +16,11 @@ import re
 from decimal import Decimal
 from pathlib import Path
 
-from deck import KIT_CELLS, BenchError, number
+from deck import KIT_CELLS, SI, BenchError, number, number_parts
 
 ASSIGNMENT = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^{}]*\}|[^\s{}=]+)")
 NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
 CELL = re.compile(r"\bsky130_fd_sc_hd__\w+", re.IGNORECASE)
-SUFFIX = {"f": "1e-15", "p": "1e-12", "n": "1e-9", "u": "1e-6", "m": "1e-3", "k": "1e3", "meg": "1e6"}
 
 
 def logical_lines(path):
@@ -41,11 +40,9 @@ def logical_lines(path):
 
 
 def decimal(text):
-    """A SPICE number with its scale suffix, exactly."""
-    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.strip().lower())
-    if not found:
-        raise BenchError(f"not a plain number: {text}")
-    return Decimal(found[1]) * Decimal(SUFFIX.get(found[2], "1"))
+    """A SPICE number with its scale suffix, exactly, so that a size on a bin's boundary compares as equal."""
+    mantissa, suffix = number_parts(text)
+    return Decimal(mantissa) * (Decimal(repr(SI[suffix])) if suffix else 1)
 
 
 def split_assignments(text):
@@ -56,9 +53,9 @@ def split_assignments(text):
 
 
 def subcircuits(paths, wanted):
-    """{name: lines} of the .subckt blocks named in wanted, from the files and everything that they include, with
-    found["scale"] the last scale option that they set (1 without one)."""
-    found, seen = {"scale": Decimal(1)}, set()
+    """{name: lines} of the .subckt blocks named in wanted, from the files and everything that they include, and
+    the last scale option that they set (1 without one)."""
+    found, seen, scale = {}, set(), [Decimal(1)]
 
     def walk(path):
         path = Path(path).resolve()
@@ -79,7 +76,7 @@ def subcircuits(paths, wanted):
             elif key in (".option", ".options"):
                 for name, value in ASSIGNMENT.findall(lines[index]):
                     if name.lower() == "scale":
-                        found["scale"] = decimal(value)
+                        scale[0] = decimal(value)
             elif key == ".subckt":
                 end = next((at for at in range(index + 1, len(lines)) if lines[at].split()[0].lower() == ".ends"), None)
                 if end is None:
@@ -94,7 +91,7 @@ def subcircuits(paths, wanted):
 
     for path in paths:
         walk(path)
-    return found
+    return found, scale[0]
 
 
 def holds(model, length, width):
@@ -199,14 +196,12 @@ def write_cells(header, deck_texts, path, library=KIT_CELLS):
     geometries."""
     mismatch_off(header)
     wanted = {name.lower() for text in deck_texts for name in CELL.findall(text)}
-    cells = subcircuits([library], wanted)
-    cells.pop("scale")
+    cells, _ = subcircuits([library], wanted)
     if missing := wanted - set(cells):
         raise BenchError(f"the kit's cell netlist has no {', '.join(sorted(missing))}")
     calls = {split_assignments(line)[0][-1].lower()
              for lines in cells.values() for line in lines[1:] if line[0] in "xX"}
-    found = subcircuits([header], calls)
-    scale = found.pop("scale")
+    found, scale = subcircuits([header], calls)
     devices = {name: Device(name, lines) for name, lines in found.items()}
     if missing := calls - set(devices):
         raise BenchError(f"the corner header defines no {', '.join(sorted(missing))}")
