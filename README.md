@@ -16,7 +16,7 @@ The DAC is a 5+5 split array of 3 x 3 um MIM units whose bridge is made 9/8 C on
 
 ## Results
 
-The clean-clone `.ci/run` of commit ac17923, with an empty HOME, ended with SIGNOFF PASS on both configurations, the five planted faults of the macro and the layout fault of the DAC core caught, and 307 project tests passed; its lock check was not applicable, since the clone had no `../shared/lock` beside it. Every figure was the same as in the earlier runs of 8415b03 and 48cc184 but the supply current, 20.578 uA at tt against 20.556 uA, after the gate-level decks began to share each kit transistor geometry's model (the design note on the gate runs' models). It took 50 minutes 13 seconds on 8 cores and 245.2 core-minutes of CPU (user 242.2 plus sys 3.0 minutes of `time bash .ci/run`), past the budget of 150 core-minutes and 30 minutes on 8 cores, and a 2-core machine as slow would need about 123 minutes, past CI's refusal at 120; the power bench, whose time-out of 30 minutes had stopped CI's own run of 48cc184, took 24.3 minutes in it. The same benches took 122.6 core-minutes in the run of 8415b03 and 137.9 and 141.0 in two later runs on the earlier hosts, and 222.8 in the run of 48cc184 on a host that ran the track bench at tt in 45 s of CPU against about 27 s; `signoff/pending` holds the budget as unmet (ci:cpu_budget). Every binding row of the specification is met at every corner that it names, and the power-down stretch row is met. The datasheet (`doc/datasheet.md`) gives each row's figure from the run of ac17923, its source (transistors with the extracted DAC, or the model) and the plots. In short:
+The clean-clone `.ci/run` of commit 7967f9a (a refactor of `benches/shared_models.py` after ac17923 whose generated cell files are byte for byte the same), with an empty HOME, ended with SIGNOFF PASS on both configurations, the five planted faults of the macro and the layout fault of the DAC core caught, and 307 project tests passed; its lock check was not applicable, since the clone had no `../shared/lock` beside it. Every figure was the same as in the earlier runs of 8415b03 and 48cc184 but the supply current, 20.578 uA at tt against 20.556 uA, after the gate-level decks began to share each kit transistor geometry's model (the design note on the gate runs' models). It took 54 minutes 1 second on 8 cores and 271.1 core-minutes of CPU (user 268.0 plus sys 3.1 minutes of `time bash .ci/run`), past the budget of 150 core-minutes and 30 minutes on 8 cores, and a 2-core machine as slow would need about 136 minutes, past CI's refusal at 120; the power bench, whose time-out of 30 minutes had stopped CI's own run of 48cc184, took 26.8 minutes in it. The clean-clone run of ac17923 before it gave the same table of figures in 50 minutes 13 seconds and 245.2 core-minutes (power bench 24.3 minutes). The same benches took 122.6 core-minutes in the run of 8415b03 and 137.9 and 141.0 in two later runs on the earlier hosts, and 222.8 in the run of 48cc184 on a host that ran the track bench at tt in 45 s of CPU against about 27 s; `signoff/pending` holds the budget as unmet (ci:cpu_budget). Every binding row of the specification is met at every corner that it names, and the power-down stretch row is met. The datasheet (`doc/datasheet.md`) gives each row's figure from the run of 7967f9a, its source (transistors with the extracted DAC, or the model) and the plots. In short:
 
 | Row | Limit | Worst corner |
 |---|---|---|

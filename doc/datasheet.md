@@ -92,7 +92,7 @@ TM and TCODE pass through two-flop synchronisers, so a skewed change of TM loads
 
 ## Performance
 
-Every figure below comes from one run: the `.ci/run` of commit ac17923 on a clean clone with an empty HOME (2026-12-25), which ended with SIGNOFF PASS on both configurations; every figure but the supply current's is the same as in the runs of 8415b03 and 48cc184. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. The controller's and the always-on logic's gates are simulated from the kit's cell netlists, which carry no junction areas or cell parasitics, so the supply and power-down currents leave out that part of the logic's current; in those runs each transistor geometry's model is evaluated once and shared, which moved the supply current by 0.4 percent against the kit's netlist as read (20.578 against 20.556 uA) and left the power-down current the same. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
+Every figure below comes from one run: the `.ci/run` of commit 7967f9a on a clean clone with an empty HOME (2026-12-25), which ended with SIGNOFF PASS on both configurations; every figure is the same as in the clean-clone run of ac17923, and every figure but the supply current's as in the runs of 8415b03 and 48cc184. Transistor figures simulate the DAC extracted from its layout and the other leaf cells (sampling switch, comparator, bias, power switch) as schematics with junction areas. The controller's and the always-on logic's gates are simulated from the kit's cell netlists, which carry no junction areas or cell parasitics, so the supply and power-down currents leave out that part of the logic's current; in those runs each transistor geometry's model is evaluated once and shared, which moved the supply current by 0.4 percent against the kit's netlist as read (20.578 against 20.556 uA) and left the power-down current the same. Model figures come from the Python model, refitted in each run from block simulations at that corner and mismatch sample. Mismatch rows cover ten fixed-seed samples at each corner, and their column gives the worst sample.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
